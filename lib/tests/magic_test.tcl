@@ -1,0 +1,62 @@
+# lib/tests/magic_test.tcl: tcltest of the generators inside Magic: the drawn quad and ring are clean in Magic's
+# own rules, and bad parameters stop the generator with nothing painted and nothing written.
+# Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> lib/tests/magic_test.tcl
+# (Magic sources only .tcl files); its last line is MAGIC TESTS PASS or MAGIC TESTS FAIL.
+
+set argv {}
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. quad_cc.tcl]
+source [file join [file dirname [info script]] .. guard_ring.tcl]
+
+set tmp [file join [pwd] build tcltest]
+file delete -force $tmp
+file mkdir $tmp
+cd $tmp
+
+proc drc_count {cell} {
+    load $cell
+    select top cell
+    drc check
+    drc catchup
+    return [drc list count total]
+}
+
+test quad-drc "the default quad is clean in Magic's rules" -body {
+    drc_count [balind::quad_cc {name t_quad}]
+} -result 0
+
+test pquad-drc "a p quad with its n ring is clean in Magic's rules" -body {
+    set q [balind::quad_cc_plan {name t_pq kind p w 3.0 nf 4 rows ABBA common_source 1}]
+    balind::quad_cc {name t_pq kind p w 3.0 nf 4 rows ABBA common_source 1}
+    balind::guard_ring [list name t_pr kind n box [dict get $q bbox]]
+    load t_ptop -silent
+    getcell t_pq child 0 0 parent 0 0
+    getcell t_pr child 0 0 parent 0 0
+    drc_count t_ptop
+} -result 0
+
+test bad-quad-nothing-painted "a gate under Gat.a: error, no cell, no file" -body {
+    set code [catch {balind::quad_cc {name t_bad l 0.12}} msg]
+    list $code [string match {*Gat.a*} $msg] [lsearch -exact [cellname list allcells] t_bad] [glob -nocomplain -directory $tmp t_bad*]
+} -result {1 1 -1 {}}
+
+test bad-ring-nothing-painted "a ring with a garbled box: error, no cell" -body {
+    set code [catch {balind::guard_ring {name t_badring box {0 0 x 1}}} msg]
+    list $code [lsearch -exact [cellname list allcells] t_badring]
+} -result {1 -1}
+
+test emit-twice "a cell name used twice is refused" -body {
+    balind::quad_cc {name t_quad}
+} -returnCodes error -match glob -result {*exists already*}
+
+set failed $::tcltest::numTests(Failed)
+cleanupTests
+cd [file join $tmp .. ..]
+file delete -force $tmp
+if {$failed > 0} {
+    puts "MAGIC TESTS FAIL"
+    exit 1
+}
+puts "MAGIC TESTS PASS"
+quit -noprompt

@@ -128,10 +128,9 @@ proc balind::quad_row_x {p pattern} {
     return [dict create islands $islands fingers $fingers strips $strips length [balind::snap $x1]]
 }
 
-# Buses in the order in which they lie away from a row: gate side and source/drain side.
-proc balind::quad_bus_order {p} {
-    set sd [expr {[dict get $p common_source] ? {da sa db} : {da sa sb db}}]
-    return [dict create gate {ga gb} sd $sd]
+# Source/drain buses in the order in which they lie away from a row that reaches A's first.
+proc balind::quad_sd_order {p} {
+    return [expr {[dict get $p common_source] ? {da sa db} : {da sa sb db}}]
 }
 
 # The whole quad: shapes {layer x0 y0 x1 y1}, labels {text layer x0 y0 x1 y1 0}, fingers {xc yc dev row} and bbox.
@@ -151,15 +150,14 @@ proc balind::quad_cc_plan {given} {
     set g1 [expr {$pc0 + $cA + [balind::rule M1.b] + $padh / 2.0}]
     set dpc0 [expr {[balind::rule Cnt.e]}]
     set s1 [expr {$dpc0 + $cA + [balind::rule M1.b] + $padh / 2.0}]
-    set order [balind::quad_bus_order $p]
-    set nsd [llength [dict get $order sd]]
+    set sdorder [balind::quad_sd_order $p]
+    set nsd [llength $sdorder]
     set rows [dict get $p rows]
     set nrow [llength $rows]
     # y of each row's active (with the direction of its gate side) and the bus centres, from the bottom up.
     # Two rows face each other across the gate buses; each row's source/drain buses lie outside it. Every
     # row reaches its own device's buses first on one side and the other device's first on the other, so
     # A and B see the same wiring.
-    set sdorder [dict get $order sd]
     set sdext [expr {$s1 + ($nsd - 1) * $pbus + $wbus / 2.0}]
     set bus {}
     if {$nrow == 2} {
@@ -302,17 +300,19 @@ proc balind::quad_cc_plan {given} {
             }
         }
     }
-    # Buses in metal2 over the whole width; labels at their left ends.
+    # Buses in metal2 over the whole width; a label on each.
     set nets [dict get $p nets]
     set labels {}
     dict for {role ys} $bus {
         foreach y $ys {
             lappend shapes [balind::rect metal2 $xl [expr {$y - $wbus / 2.0}] $xr [expr {$y + $wbus / 2.0}]]
         }
+        # The label is an M2.a square on the bus, between the first contact and the side verticals.
         set lx [expr {-$pv / 2.0}]
         set ly [lindex $ys 0]
-        lappend labels [list [dict get $nets $role] metal2 [balind::snap [expr {$lx - $wbus / 2.0}]] \
-            [balind::snap [expr {$ly - $wbus / 2.0}]] [balind::snap [expr {$lx + $wbus / 2.0}]] [balind::snap [expr {$ly + $wbus / 2.0}]] 0]
+        set h [expr {[balind::rule M2.a] / 2.0}]
+        lappend labels [list [dict get $nets $role] metal2 [balind::snap [expr {$lx - $h}]] \
+            [balind::snap [expr {$ly - $h}]] [balind::snap [expr {$lx + $h}]] [balind::snap [expr {$ly + $h}]] 0]
     }
     set k 0
     foreach role $sdorder {

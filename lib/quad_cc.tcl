@@ -1,6 +1,7 @@
 # lib/quad_cc.tcl: the common-centroid quad, two matched MOS devices A and B in groups of fingers, laid in one
-# or two rows (ABBA over BAAB), dummies at both row ends, gate and drain buses laid so that A and B see the
-# same wiring, and optionally cross-coupled (gate of A on drain of B and back). Reads lib/draw.tcl.
+# or two rows (ABBA over BAAB), dummies at both row ends, optionally cross-coupled (gate of A on drain of B
+# and back). In two rows the buses are laid so that A and B see the same wiring; in one row A's buses lie
+# nearer the row than B's. Reads lib/draw.tcl.
 # balind::quad_cc_plan gives the shapes (plain Tcl); balind::quad_cc paints them into a Magic cell.
 
 source [file join [file dirname [info script]] draw.tcl]

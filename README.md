@@ -26,7 +26,7 @@ Other targets: `make layout` (build/gds, build/mag), `make netlist` (cells/*.spi
 |---|---|---|
 | rules | lib/rules.tcl | each value under its rule name in the kit's "SG13G2 Layout Rules" |
 | shared pieces | lib/draw.tcl | grid, parameter checks, via, emit into Magic |
-| quad_cc | lib/quad_cc.tcl | common-centroid quad: rows ABBA over BAAB, end dummies, optional cross-coupling |
+| quad_cc | lib/quad_cc.tcl | common-centroid quad: rows ABBA over BAAB (equal wiring for A and B in two rows only), end dummies, optional cross-coupling |
 | guard_ring | lib/guard_ring.tcl | closed p+ substrate ring or n+ n-well ring, contacted all round |
 | own layout check | lib/check_layout.py | rings closed and contacted, dummies at row ends, centroids |
 | cells | layout/cells.tcl, xschem/, cells/ | quad_m12, quad_m34 (cross-coupled), quad_pload: provisional sizes |

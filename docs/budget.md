@@ -8,10 +8,10 @@ limit being 120). Reads the logs of the runs named below; updated with each issu
 
 | run | machine | wall time | notes |
 |---|---|---|---|
-| `.ci/run` on a fresh clone, empty HOME, issue 2 | 8 cores | 36 s | includes making .venv (pip) |
-| the same under `taskset -c 0,1` (2 cores), issue 2 | 2 cores | 44 s | |
+| `.ci/run` on a fresh clone of commit c03a56c, empty HOME | 8 cores | 36 s | includes making .venv (pip) |
+| the same, under `taskset -c 0,1` | 2 cores | 44 s | |
 
-## Counts of the signoff run (`signoff run signoff/active_inductor.toml`, issue 2)
+## Counts of the signoff run (`signoff run signoff/active_inductor.toml`, the 2-core run above)
 
 | check | items | time (2 cores) |
 |---|---|---|

@@ -1,6 +1,4 @@
-# lib/check_layout.py: balind's own layout check of what the kit's DRC and LVS cannot see: a closed, contacted
-# guard ring, dummies at both ends of every device row, coincident centroids of the matched devices A and B.
-# Reads GDS files (python lib/check_layout.py GDS...); writes one line per cell and check; exit 0 only on pass.
+# Own layout check of guard rings, device rows and matched devices
 
 import os
 import re
@@ -8,12 +6,13 @@ import sys
 
 import numpy as np
 import klayout.db as db
+from scipy.spatial import Delaunay, QhullError
 
 RULES_TCL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "rules.tcl")
 
 
 def rule_um(name, path=RULES_TCL):
-    """One rule value from lib/rules.tcl (the generators' own table), by the kit's rule name."""
+    """One rule value from lib/rules.tcl, by the kit's rule name."""
     with open(path) as f:
         for line in f:
             m = re.match(r"\s*(\S+)\s+([-+0-9.eE]+)\s*$", line)
@@ -22,10 +21,14 @@ def rule_um(name, path=RULES_TCL):
     raise KeyError(f"lib/check_layout.py: no rule named {name} in {path}")
 
 
-GRID_UM = rule_um("grid")      # layout grid; the centroids of A and B may lie this far apart in x and in y
-CNT_B1_UM = rule_um("Cnt.b1")  # the largest contact spacing allowed (large arrays): the widest gap in the ring
-LAYERS = {           # IHP SG13G2 GDS layer/datatype
-    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "metal1": (8, 0),
+GRID_UM = rule_um("grid")
+CNT_B1_UM = rule_um("Cnt.b1")
+
+# Diffusion pieces that overlap in y and stand closer than this in x form one device row.
+ROW_GAP_UM = 1.0
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0), "metal1": (8, 0),
     "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0),
 }
 TEXTS = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
@@ -36,7 +39,7 @@ class CannotCheck(Exception):
 
 
 def read_top(path):
-    """Read a GDS file and return (layout, top cell), flattened; stops with a message on bad input."""
+    """Read a GDS file and return (layout, top cell), flattened."""
     if not os.path.exists(path):
         raise CannotCheck("no such file")
     if not os.path.isfile(path):
@@ -65,6 +68,14 @@ def layer_regions(layout, top):
     return {name: db.Region(top.begin_shapes_rec(layout.layer(*ld))).merged() for name, ld in LAYERS.items()}
 
 
+def where(box, dbu):
+    return f"({box.left * dbu:.3f}, {box.bottom * dbu:.3f}; {box.right * dbu:.3f}, {box.top * dbu:.3f}) um"
+
+
+def point(x, y, dbu=1.0):
+    return f"({x * dbu:.3f}, {y * dbu:.3f})"
+
+
 def loop_closed(region, gates):
     """True when some polygon of the region has a hole that holds every gate."""
     for poly in region.merged().each():
@@ -75,76 +86,168 @@ def loop_closed(region, gates):
     return False
 
 
-def contacts_closed(contacts, gates, gap_dbu):
-    """True when the contacts, each grown by half gap_dbu, join into a loop around the gates. Shapes are
-    doubled first so that half a gap of odd dbu stays exact."""
-    x2 = db.ICplxTrans(2.0)
-    grown = contacts.transformed(x2).sized(gap_dbu, gap_dbu, 2).merged()
-    return loop_closed(grown, gates.transformed(x2))
+# --- guard rings ---
 
-
-def widest_contact_gap_dbu(contacts, gates, limit_dbu):
-    """The smallest gap (dbu) at which the contacts close a loop around the gates, i.e. the widest gap
-    the ring's contacts leave; None when they close no loop at any gap up to the ring's size."""
-    hi = limit_dbu
-    top = max(contacts.bbox().width(), contacts.bbox().height())
-    while not contacts_closed(contacts, gates, hi):
-        if hi > top:
-            return None
-        hi *= 2
-    lo = 0 if hi == limit_dbu else hi // 2
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        if contacts_closed(contacts, gates, mid):
-            hi = mid
-        else:
-            lo = mid
-    return hi
-
-
-def gap_places_um(contacts, gap_dbu, dbu):
-    """Midpoints (um) of the neighbouring contact pairs that stand gap_dbu apart (the larger of the x and
-    y gaps); a pair is neighbouring when no third contact is nearer (centre to centre) to both."""
-    b = np.array([(c.left, c.bottom, c.right, c.top) for c in (p.bbox() for p in contacts.each())], float)
-    mid = (b[:, :2] + b[:, 2:]) / 2.0
-    places = set()
-    for i in range(len(b)):
-        gx = np.maximum(b[:, 0] - b[i, 2], b[i, 0] - b[:, 2])
-        gy = np.maximum(b[:, 1] - b[i, 3], b[i, 1] - b[:, 3])
-        for j in np.nonzero(np.maximum(gx, gy) == gap_dbu)[0]:
-            dij = np.hypot(*(mid[j] - mid[i]))
-            di = np.hypot(*(mid - mid[i]).T)
-            dj = np.hypot(*(mid - mid[j]).T)
-            if j > i and not np.any((di < dij) & (dj < dij)):
-                x, y = (mid[i] + mid[j]) / 2.0 * dbu
-                places.add((round(x, 3), round(y, 3)))
-    return sorted(places)
-
-
-def check_ring(regs, dbu):
-    """Check 1: tie diffusion, its contacts and the metal1 over it each close a loop around all gates.
-    Returns (figure text, list of faults)."""
+def find_rings(regs):
+    """Every piece of tie diffusion whose bounding box holds gates is a ring; the other pieces are taps.
+    A ring is closed when a hole of it holds every gate of its bounding box."""
     gates = regs["activ"] & regs["gatpoly"]
     tie = regs["activ"].not_interacting(regs["gatpoly"])
-    faults = []
-    if not loop_closed(tie, gates):
-        faults.append("ring open: the tie diffusion (Activ) is no closed loop around the gates")
-    if not loop_closed(regs["metal1"] & tie, gates):
-        faults.append("ring open: the metal1 over the ring is no closed loop around the gates")
-    contacts = regs["cont"].interacting(tie)
-    limit_dbu = round(CNT_B1_UM / dbu)
-    gap_dbu = widest_contact_gap_dbu(contacts, gates, limit_dbu) if not contacts.is_empty() else None
-    if gap_dbu is None:
-        faults.append("ring not contacted: the ring's contacts close no loop around the gates")
-        return "none", faults
-    gap_um = gap_dbu * dbu
-    if gap_dbu > limit_dbu:
-        places = gap_places_um(contacts, gap_dbu, dbu)
-        at = ", ".join(f"({x:.3f}, {y:.3f})" for x, y in places[:4]) + (" ..." if len(places) > 4 else "")
-        faults.append(f"ring not contacted: the ring's contacts leave a gap of {gap_um:.3f} um, "
-                      f"over Cnt.b1 = {CNT_B1_UM:.3f} um, at {at} um")
-    return f"{gap_um:.3f}", faults
+    rings = []
+    for poly in tie.each():
+        near = gates.interacting(db.Region(poly.bbox()))
+        if near.is_empty():
+            continue
+        piece = db.Region(poly)
+        holes = db.Region([db.Polygon(list(poly.each_point_hole(h))) for h in range(poly.holes())])
+        if (piece - regs["psd"]).is_empty():
+            kind = "p"
+        elif (piece & regs["psd"]).is_empty():
+            kind = "n"
+        else:
+            kind = "mixed"
+        if (piece - regs["nwell"]).is_empty():
+            well = "in"
+        elif (piece & regs["nwell"]).is_empty():
+            well = "out"
+        else:
+            well = "partly"
+        rings.append({"piece": piece, "box": poly.bbox(), "holes": holes, "near": near, "kind": kind,
+                      "well": well, "closed": not holes.is_empty() and near.not_inside(holes).is_empty()})
+    return sorted(rings, key=lambda r: (r["box"].left, r["box"].bottom))
 
+
+def gates_outside(gates, rings, kind):
+    """Gates that lie in no hole of a closed ring of the given kind."""
+    inside = db.Region()
+    for ring in rings:
+        if ring["closed"] and ring["kind"] == kind:
+            inside += ring["holes"]
+    return gates.not_inside(inside.merged())
+
+
+def check_rings(rings, regs, dbu):
+    """Every ring closed in diffusion and metal1, of the type its gates need: NMOS gates in a closed p+
+    ring outside the n-well, PMOS gates in a closed n+ ring in the n-well."""
+    faults = []
+    for ring in rings:
+        at = where(ring["box"], dbu)
+        if not ring["closed"]:
+            faults.append(f"ring open: the tie diffusion (Activ) at {at} is no closed loop around the gates")
+        elif not loop_closed(regs["metal1"] & ring["piece"], ring["near"]):
+            faults.append(f"ring open: the metal1 over the ring at {at} is no closed loop around the gates")
+        if ring["kind"] == "mixed":
+            faults.append(f"ring type: the ring at {at} is partly p+ and partly n+")
+        elif ring["kind"] == "p" and ring["well"] != "out":
+            how = "in" if ring["well"] == "in" else "partly in"
+            faults.append(f"ring type: the p+ ring at {at} lies {how} an n-well")
+        elif ring["kind"] == "n" and ring["well"] != "in":
+            faults.append(f"ring type: the n+ ring at {at} is not inside an n-well")
+    gates = regs["activ"] & regs["gatpoly"]
+    for mos, kind, gs in (("NMOS", "p", gates - regs["psd"]), ("PMOS", "n", gates & regs["psd"])):
+        out = gates_outside(gs, rings, kind)
+        if not out.is_empty():
+            c = out.bbox().center()
+            held = [r["kind"] for r in rings if r["closed"] and r["kind"] != kind and
+                    out.not_inside(r["holes"]).is_empty()]
+            why = f" (a closed {held[0]}+ ring holds them)" if held else ""
+            faults.append(f"gates outside a ring: {out.count()} {mos} gates lie in no closed {kind}+ ring{why}, "
+                          f"around {point(c.x, c.y, dbu)} um")
+    kinds = ", ".join(r["kind"] for r in rings)
+    return f"{len(rings)} ({kinds})" if rings else "0", faults
+
+
+def contact_edges(boxes):
+    """Neighbouring contacts: the edges of a Delaunay triangulation of their centres, with the
+    distance (dbu) between the two contacts' edges in any direction."""
+    n = len(boxes)
+    centres = (boxes[:, :2] + boxes[:, 2:]) / 2.0
+    pairs = set()
+    try:
+        if n < 3:
+            raise QhullError("too few points")
+        for simplex in Delaunay(centres).simplices:
+            for a in range(3):
+                i, j = sorted((int(simplex[a]), int(simplex[(a + 1) % 3])))
+                pairs.add((i, j))
+    except QhullError:
+        # Contacts in one line enclose nothing: neighbours along the line are enough.
+        order = np.lexsort((centres[:, 1], centres[:, 0]))
+        pairs = {tuple(sorted((int(a), int(b)))) for a, b in zip(order, order[1:])}
+    pairs = np.array(sorted(pairs), dtype=int).reshape(-1, 2)
+    a, b = boxes[pairs[:, 0]], boxes[pairs[:, 1]]
+    gx = np.maximum(0.0, np.maximum(b[:, 0] - a[:, 2], a[:, 0] - b[:, 2]))
+    gy = np.maximum(0.0, np.maximum(b[:, 1] - a[:, 3], a[:, 1] - b[:, 3]))
+    return pairs, np.hypot(gx, gy)
+
+
+def hull(points):
+    """Convex hull of a few integer points (monotone chain), counter-clockwise."""
+    pts = sorted(set(points))
+
+    def half(seq):
+        out = []
+        for p in seq:
+            while len(out) >= 2 and ((out[-1][0] - out[-2][0]) * (p[1] - out[-2][1]) -
+                                     (out[-1][1] - out[-2][1]) * (p[0] - out[-2][0])) <= 0:
+                out.pop()
+            out.append(p)
+        return out
+
+    lower, upper = half(pts), half(reversed(pts))
+    return lower[:-1] + upper[:-1]
+
+
+def bridged(contacts, boxes, pairs, dist, limit):
+    """The contacts with every neighbouring pair no further apart than limit joined by their hull."""
+    region = contacts.dup()
+    for (i, j), d in zip(pairs, dist):
+        if d <= limit:
+            corners = [(int(x), int(y)) for k in (i, j) for x in boxes[k, 0::2] for y in boxes[k, 1::2]]
+            region.insert(db.Polygon([db.Point(x, y) for x, y in hull(corners)]))
+    return region.merged()
+
+
+def widest_contact_gap(contacts, gates):
+    """The widest gap (dbu, edge to edge in any direction) that the ring's contacts leave: the least
+    distance at which joining neighbouring contacts closes a loop around the gates; with the places of the
+    pairs that stand that far apart. None when they close no loop at all."""
+    boxes = np.array([(b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in contacts.each())], float)
+    pairs, dist = contact_edges(boxes)
+
+    # Step up through the distances: longer joins cross the ring's inside, so closing is not monotonic
+    for gap in np.unique(dist):
+        if loop_closed(bridged(contacts, boxes, pairs, dist, gap), gates):
+            break
+    else:
+        return None, []
+    at = [pairs[k] for k in np.nonzero(np.abs(dist - gap) < 1e-6)[0]]
+    places = sorted({(round((boxes[i, 0] + boxes[i, 2] + boxes[j, 0] + boxes[j, 2]) / 4.0),
+                      round((boxes[i, 1] + boxes[i, 3] + boxes[j, 1] + boxes[j, 3]) / 4.0)) for i, j in at})
+    return float(gap), places
+
+
+def check_contacts(rings, regs, dbu):
+    """Every ring's contacts close a loop with no gap over Cnt.b1; the figure is the widest gap of all
+    rings."""
+    faults, widest = [], None
+    limit = CNT_B1_UM / dbu
+    for ring in rings:
+        at = where(ring["box"], dbu)
+        contacts = regs["cont"].interacting(ring["piece"])
+        gap, places = widest_contact_gap(contacts, ring["near"]) if not contacts.is_empty() else (None, [])
+        if gap is None:
+            faults.append(f"ring not contacted: the contacts of the ring at {at} close no loop around the gates")
+            continue
+        widest = gap if widest is None else max(widest, gap)
+        if gap > limit + 1e-6:
+            spots = ", ".join(point(x, y, dbu) for x, y in places[:4]) + (" ..." if len(places) > 4 else "")
+            faults.append(f"ring not contacted: the contacts of the ring at {at} leave a gap of "
+                          f"{gap * dbu:.3f} um, over Cnt.b1 = {CNT_B1_UM:.3f} um, at {spots} um")
+    return ("none" if widest is None else f"{widest * dbu:.3f}"), faults
+
+
+# --- devices ---
 
 def net_key(net, device, terminal):
     """Identity of a terminal's net; an open terminal is a net of its own."""
@@ -156,7 +259,8 @@ def net_name(net):
 
 
 def extract_fingers(layout, top, regs):
-    """MOS fingers of the top cell with their nets and gate geometry (dbu), one dict per finger."""
+    """MOS fingers of the top cell with their nets, gate geometry (dbu) and diffusion piece; a dummy
+    (gate, source and drain on one net) also says whether that net reaches a rail, a port or a device."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     lay = {name: l2n.make_layer(layout.layer(*ld), name) for name, ld in LAYERS.items()}
     txt = {name: l2n.make_text_layer(layout.layer(*ld), name + "_text") for name, ld in TEXTS.items()}
@@ -168,6 +272,8 @@ def extract_fingers(layout, top, regs):
         l2n.register(region, name)
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": sd, "G": ngate, "P": lay["gatpoly"]})
     l2n.extract_devices(db.DeviceExtractorMOS3Transistor("PMOS"), {"SD": sd, "G": pgate, "P": lay["gatpoly"]})
+
+    # Connect diffusion, poly and the metal stack
     chain = ("metal1", "via1", "metal2", "via2", "metal3")
     for name in chain + ("gatpoly", "cont"):
         l2n.connect(lay[name])
@@ -180,6 +286,8 @@ def extract_fingers(layout, top, regs):
     for name, t in txt.items():
         l2n.connect(lay[name], t)
     l2n.extract_netlist()  # devices are not combined: one device per finger
+
+    # Read each finger
     circuit = l2n.netlist().top_circuit()
     fingers = []
     for dev in circuit.each_device() if circuit is not None else []:
@@ -190,15 +298,28 @@ def extract_fingers(layout, top, regs):
         shapes.merge()
         pts = [np.array([(p.x, p.y) for p in poly.each_point_hull()], float) for poly in shapes.each()]
         area, cx, cy = polygon_moments(pts)
-        act = regs["activ"].interacting(shapes).bbox()
+        island = regs["activ"].interacting(shapes)
         nets = {k: dev.net_for_terminal(term[k]) for k in ("G", "S", "D")}
         keys = {k: net_key(n, dev, k) for k, n in nets.items()}
+        gbox = shapes.bbox()
         fingers.append({
-            "x": cx, "y": cy, "area": area, "row": (act.bottom, act.top), "kind": dev.device_class().name,
-            "g": keys["G"], "sd": frozenset((keys["S"], keys["D"])),
+            "x": cx, "y": cy, "area": area, "kind": dev.device_class().name,
+            "island": island.bbox(), "island_box": island.count() == 1 and next(island.each()).is_box(),
+            "size": (gbox.height(), gbox.width()), "gbox": gbox,
+            "g": keys["G"], "sd": frozenset((keys["S"], keys["D"])), "net": nets["G"],
             "names": {k: net_name(n) for k, n in nets.items()},
             "dummy": keys["G"] == keys["S"] == keys["D"],
         })
+
+    # Find the nets that tie a dummy down: a rail's diffusion, a port label or a working device
+    tie = regs["activ"].not_interacting(regs["gatpoly"])
+    working = {k for f in fingers if not f["dummy"] for k in (f["g"], *f["sd"])}
+    for f in fingers:
+        if f["dummy"]:
+            net = f["net"]
+            labelled = net is not None and bool(net.name)
+            railed = net is not None and not l2n.shapes_of_net(net, sd, True).interacting(tie).is_empty()
+            f["tied"] = labelled or railed or f["g"] in working
     return fingers
 
 
@@ -217,12 +338,33 @@ def polygon_moments(hulls):
     return abs(area), cx / area, cy / area
 
 
-def rows_of(fingers):
-    """Fingers grouped into rows by their Activ y-range, rows from the bottom up, fingers left to right."""
+def rows_of(fingers, dbu):
+    """Fingers grouped into rows: diffusion pieces of one kind that overlap in y and stand less than
+    ROW_GAP_UM apart in x; rows from the bottom up, fingers left to right."""
+    pieces = sorted({(f["kind"], f["island"].left, f["island"].bottom, f["island"].right, f["island"].top)
+                     for f in fingers})
+    parent = list(range(len(pieces)))
+
+    def root(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+
+    gap = ROW_GAP_UM / dbu
+    for i, a in enumerate(pieces):
+        for j, b in enumerate(pieces[:i]):
+            overlap_y = min(a[4], b[4]) > max(a[2], b[2])
+            apart_x = max(a[1] - b[3], b[1] - a[3])
+            if a[0] == b[0] and overlap_y and apart_x < gap:
+                parent[root(i)] = root(j)
+    row_of = {p: root(i) for i, p in enumerate(pieces)}
     rows = {}
     for f in fingers:
-        rows.setdefault((f["kind"], f["row"]), []).append(f)
-    return [sorted(rows[k], key=lambda f: f["x"]) for k in sorted(rows, key=lambda k: (k[1], k[0]))]
+        b = f["island"]
+        rows.setdefault(row_of[(f["kind"], b.left, b.bottom, b.right, b.top)], []).append(f)
+    rows = [sorted(r, key=lambda f: f["x"]) for r in rows.values()]
+    return sorted(rows, key=lambda r: (min(f["island"].bottom for f in r), r[0]["x"]))
 
 
 def describe(f):
@@ -230,44 +372,104 @@ def describe(f):
     return f"gate {n['G']}, source/drain {n['S']}/{n['D']}"
 
 
-def check_dummies(fingers, dbu):
-    """Check 2: the first and the last finger of every row are dummies. Returns (figure text, faults)."""
-    rows = rows_of(fingers)
+def check_rows(fingers, dbu):
+    """Every row straight (one height, rectangular pieces) and ending in a dummy at both ends; every
+    dummy tied to a rail, a port or a device."""
+    rows = rows_of(fingers, dbu)
     faults = []
     for i, row in enumerate(rows, 1):
-        y0, y1 = row[0]["row"]
-        where = f"row {i} of {len(rows)} (y {y0 * dbu:.3f} to {y1 * dbu:.3f} um)"
+        y0 = min(f["island"].bottom for f in row)
+        y1 = max(f["island"].top for f in row)
+        name = f"row {i} of {len(rows)} (y {y0 * dbu:.3f} to {y1 * dbu:.3f} um)"
+        spans = sorted({(f["island"].bottom, f["island"].top) for f in row})
+        if len(spans) > 1:
+            heights = ", ".join(f"{a * dbu:.3f} to {b * dbu:.3f}" for a, b in spans)
+            faults.append(f"row not aligned: {name} holds diffusion at y {heights} um")
+        for f in row:
+            if not f["island_box"]:
+                faults.append(f"row not straight: the diffusion of {name} at {where(f['island'], dbu)} "
+                              f"is no rectangle")
+                break
         for end, f in (("left", row[0]), ("right", row[-1])):
             if not f["dummy"]:
-                faults.append(f"no dummy at row end: {where}, {end} end: the finger there is on {describe(f)}")
+                faults.append(f"no dummy at row end: {name}, {end} end: the finger there is on {describe(f)}")
+        for f in row:
+            if f["dummy"] and not f["tied"]:
+                faults.append(f"dummy floating: {name}, the dummy at x {f['x'] * dbu:.3f} um has gate, source and "
+                              f"drain on net {f['names']['G']}, which reaches no rail, port or device")
     counts = " ".join(str(len(r)) for r in rows)
     return f"{len(rows)} (fingers {counts})", faults
 
 
-def check_centroids(fingers, dbu):
-    """Check 3: the gate-area-weighted centroids of A and B lie within one grid step in x and in y."""
-    groups = {}
+def end_sides(fingers):
+    """For each finger (by id), how many of its sides face the end of its diffusion piece."""
+    pieces = {}
+    for f in fingers:
+        b = f["island"]
+        pieces.setdefault((f["kind"], b.left, b.bottom, b.right, b.top), []).append(f)
+    sides = {}
+    for piece in pieces.values():
+        piece.sort(key=lambda f: f["x"])
+        for k, f in enumerate(piece):
+            sides[id(f)] = (k == 0) + (k == len(piece) - 1)
+    return sides
+
+
+def matched_pairs(groups):
+    """Pairs of groups that are matched devices: one kind, as many fingers, the same finger sizes, and
+    interleaved (their gate areas' bounding boxes overlap)."""
+    pairs = []
+    for i, a in enumerate(groups):
+        for b in groups[i + 1:]:
+            if a["kind"] != b["kind"] or len(a["fingers"]) != len(b["fingers"]) or a["sizes"] != b["sizes"]:
+                continue
+            if a["box"].overlaps(b["box"]):
+                pairs.append((a, b))
+    return pairs
+
+
+def check_matching(fingers, dbu):
+    """Every matched pair: gate-area-weighted centroids within one grid step in x and in y, and as many
+    finger sides at a diffusion end."""
+    found = {}
     for f in fingers:
         if not f["dummy"]:
-            groups.setdefault((f["kind"], f["g"], f["sd"]), []).append(f)
-    big = sorted(groups.values(), key=len, reverse=True)[:2]
-    if len(big) < 2 or len(big[0]) != len(big[1]):
-        sizes = ", ".join(str(len(g)) for g in big) or "none"
-        return "none", [f"no matched pair: the largest groups of fingers on the same nets hold {sizes} fingers"]
-    cen = []
-    for g in big:
-        w = np.array([f["area"] for f in g])
-        xy = np.array([(f["x"], f["y"]) for f in g])
-        cen.append((w[:, None] * xy).sum(axis=0) / w.sum() * dbu)
-    dx, dy = cen[1] - cen[0]
-    dist = float(np.hypot(dx, dy))
-    figure = f"{dist:.3f} (dx {dx:.3f}, dy {dy:.3f})"
-    gates = [g[0]["names"]["G"] for g in big]
-    if max(abs(dx), abs(dy)) > GRID_UM + 1e-9:
-        return figure, [f"centroids apart: A (gate {gates[0]}, {len(big[0])} fingers) at ({cen[0][0]:.3f}, "
-                        f"{cen[0][1]:.3f}) um and B (gate {gates[1]}) at ({cen[1][0]:.3f}, {cen[1][1]:.3f}) um "
-                        f"are {dist:.3f} um apart (dx {dx:.3f} um, dy {dy:.3f} um; limit {GRID_UM} um in x and y)"]
-    return figure, []
+            found.setdefault((f["kind"], f["g"], f["sd"]), []).append(f)
+    groups = []
+    for (kind, _, _), members in found.items():
+        box = db.Box()
+        for f in members:
+            box += f["gbox"]
+        w = np.array([f["area"] for f in members])
+        xy = np.array([(f["x"], f["y"]) for f in members])
+        groups.append({"kind": kind, "fingers": members, "box": box, "gate": members[0]["names"]["G"],
+                       "sizes": sorted(f["size"] for f in members),
+                       "centre": (w[:, None] * xy).sum(axis=0) / w.sum() * dbu})
+    groups.sort(key=lambda g: (g["gate"], g["box"].left, g["box"].bottom))
+    pairs = matched_pairs(groups)
+    if not pairs:
+        sizes = ", ".join(str(len(g["fingers"])) for g in groups) or "none"
+        return "none", [f"no matched pair: no two interleaved groups of fingers of one kind, count and size "
+                        f"(the groups hold {sizes} fingers)"]
+    sides = end_sides(fingers)
+    faults, worst = [], None
+    for a, b in pairs:
+        dx, dy = b["centre"] - a["centre"]
+        if worst is None or max(abs(dx), abs(dy)) > max(abs(worst[0]), abs(worst[1])):
+            worst = (dx, dy)
+        if max(abs(dx), abs(dy)) > GRID_UM + 1e-9:
+            ca, cb = a["centre"], b["centre"]
+            faults.append(f"centroids apart: A (gate {a['gate']}, {len(a['fingers'])} fingers) at "
+                          f"({ca[0]:.3f}, {ca[1]:.3f}) um and B (gate {b['gate']}) at ({cb[0]:.3f}, {cb[1]:.3f}) um "
+                          f"are {float(np.hypot(dx, dy)):.3f} um apart (dx {dx:.3f} um, dy {dy:.3f} um; "
+                          f"limit {GRID_UM} um in x and y)")
+        ends_a = sum(sides[id(f)] for f in a["fingers"])
+        ends_b = sum(sides[id(f)] for f in b["fingers"])
+        if ends_a != ends_b:
+            faults.append(f"unequal diffusion ends: A (gate {a['gate']}) has {ends_a} finger sides at a diffusion "
+                          f"end, B (gate {b['gate']}) has {ends_b}")
+    dx, dy = worst
+    return f"{float(np.hypot(dx, dy)):.3f} (dx {dx:.3f}, dy {dy:.3f})", faults
 
 
 def check_file(path):
@@ -282,8 +484,9 @@ def check_file(path):
         raise CannotCheck(f"no devices extracted in top cell {top.name}")
     if regs["activ"].not_interacting(regs["gatpoly"]).is_empty():
         raise CannotCheck(f"no ring: no tie diffusion (Activ without gates) in top cell {top.name}")
-    results = (("ring_gap_um", check_ring(regs, dbu)), ("rows", check_dummies(fingers, dbu)),
-               ("centroid_apart_um", check_centroids(fingers, dbu)))
+    rings = find_rings(regs)
+    results = (("rings", check_rings(rings, regs, dbu)), ("ring_gap_um", check_contacts(rings, regs, dbu)),
+               ("rows", check_rows(fingers, dbu)), ("centroid_apart_um", check_matching(fingers, dbu)))
     lines, ok = [], True
     for name, (figure, faults) in results:
         verdict = "pass" if not faults else "FAIL: " + "; ".join(faults)
@@ -299,6 +502,7 @@ def main(argv):
         return 2
     status = 0
     for path in argv:
+        print(f"checking {path}", file=sys.stderr)
         try:
             lines, ok = check_file(path)
         except CannotCheck as err:

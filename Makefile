@@ -1,11 +1,12 @@
-# Makefile: balind's main job (`make`: layout, netlists, sign-off) and its tests (`make test`).
-# Reads lib/, layout/, xschem/, cells/, signoff/; writes build/ and .venv/ (both ignored by git).
-# Needs PDK_ROOT (the IHP SG13G2 kit) and the tools magic, netgen, xschem, ngspice, signoff on PATH.
+# Build and test balind
 
+# Stop without the kit
+# The tools magic, netgen, xschem, ngspice and signoff must be on PATH too.
 ifndef PDK_ROOT
 $(error PDK_ROOT is not set: it must point at the folder that holds ihp-sg13g2)
 endif
 
+# Set the shell, tools and paths
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
 VENV := .venv
@@ -20,12 +21,14 @@ CONFIG := signoff/active_inductor.toml
 
 .PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean
 
+# Build the layout, sign off and list what is pending
 all: setup
 	$(MAKE) layout
 	$(MAKE) signoff
 	$(MAKE) pending
 
-# The tests, in order; SIGNOFF PASS or OPEN is green, FAIL or ERROR is red.
+# Run every test in order
+# A SIGNOFF PASS or OPEN counts as green, and FAIL or ERROR as red.
 test: setup
 	$(MAKE) pytest
 	$(MAKE) tcltest
@@ -35,6 +38,7 @@ test: setup
 	$(MAKE) signoff
 	$(MAKE) pending
 
+# Install the Python packages into .venv
 setup: $(VENV)/.installed
 
 $(VENV)/.installed: requirements.txt
@@ -42,7 +46,8 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet -r requirements.txt
 	touch $@
 
-# Layout: the generators draw the cells in Magic; the script's last line says it finished.
+# Draw the cells in Magic
+# Magic's exit code is not used. The build is done only when the log holds LAYOUT BUILT.
 layout: build/gds/.built
 
 build/gds/.built: layout/cells.tcl $(LIBTCL)
@@ -53,20 +58,23 @@ build/gds/.built: layout/cells.tcl $(LIBTCL)
 	for g in $(GDS); do test -s $$g || { echo "make layout: $$g was not written"; exit 1; }; done
 	touch $@
 
-# Netlists: xschem writes cells/*.spice from xschem/*.sch; check-netlist fails if a committed one differs.
+# Write cells/*.spice from the schematics
 netlist:
 	for c in $(CELLS); do xschem/netlist.sh xschem/$$c.sch cells/$$c.spice; done
 
+# Fail if a committed netlist is not what xschem writes now
 check-netlist:
 	mkdir -p build/netlist
 	for c in $(CELLS); do xschem/netlist.sh xschem/$$c.sch build/netlist/$$c.spice; done
 	for c in $(CELLS); do diff -u cells/$$c.spice build/netlist/$$c.spice || { echo "check-netlist: cells/$$c.spice is not what xschem writes now: run make netlist"; exit 1; }; done
 	echo "check-netlist: the committed netlists are what xschem writes"
 
-# The project's own layout check (architecture 3.6) on the built GDS.
+# Check the rings, dummies and centroids in the GDS
 check-layout: layout setup
 	$(PY) lib/check_layout.py $(GDS)
 
+# Run the Tcl tests in tclsh and in Magic
+# Magic's exit code is not used. The tests pass only when the log holds MAGIC TESTS PASS.
 tcltest:
 	tclsh lib/tests/quad_cc.test
 	tclsh lib/tests/guard_ring.test
@@ -75,16 +83,20 @@ tcltest:
 	grep -E 'Total|Failed|^====|MAGIC TESTS' build/magic_test.out || true
 	grep -q '^MAGIC TESTS PASS' build/magic_test.out || { echo "tcltest: the Magic tests did not pass (build/magic_test.out)"; exit 1; }
 
+# Test the Python checks
 pytest: setup
 	$(PY) -m pytest -q tests
 
+# Sign off and accept a PASS or OPEN verdict
 signoff: layout
 	signoff run $(CONFIG) | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "signoff: the verdict is not PASS or OPEN"; exit 1; }
 
+# List what is not met or not built yet
 pending:
 	echo "signoff/pending (what is not met or not built yet):"
 	cat signoff/pending
 
+# Remove the build
 clean:
 	rm -rf build

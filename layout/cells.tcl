@@ -1,11 +1,11 @@
-# layout/cells.tcl: the signed-off primitive cells of balind at their provisional sizes: each a quad_cc
-# inside its guard ring, ports labelled on metal in the top cell. Reads lib/*.tcl; writes build/mag/*.mag
-# and build/gds/*.gds. Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/cells.tcl
+# Primitive cells of balind
 
 source [file join [file dirname [info script]] .. lib quad_cc.tcl]
 source [file join [file dirname [info script]] .. lib guard_ring.tcl]
 
-# name, quad parameters, ring kind, ring net, port order (the schematic's).
+# List the cells
+# Each entry gives the name, the quad parameters, the ring kind, the ring net and the ports in the
+# schematic's order. The sizes are provisional.
 set balind_cells {
     quad_m12 {kind n w 6.0 l 0.13 nf 8 rows {ABBA BAAB} common_source 0 cross 0
               nets {da inp db inn ga g1 gb g2 sa s1 sb s2}} p vss {inp inn g1 g2 s1 s2 vss}
@@ -15,13 +15,14 @@ set balind_cells {
               nets {da inp db inn ga gp1 gb gp2 sa vdd sb vdd}} n vdd {inp inn gp1 gp2 vdd}
 }
 
-# The plans of one cell (quad core and ring around it) and its port labels; stops on a bad parameter or a
-# port that no bus or ring carries.
+# Plan one cell's core, ring and port labels
 proc balind_cell_plan {name qp rkind rnet ports} {
     set qp [dict merge $qp [list name ${name}_core]]
     set qplan [balind::quad_cc_plan $qp]
     set rp [list name ${name}_ring kind $rkind box [dict get $qplan bbox] net $rnet]
     set rplan [balind::guard_ring_plan $rp]
+
+    # Refuse a port that no bus or ring carries
     set labs [concat [dict get $qplan labels] [dict get $rplan labels]]
     foreach port $ports {
         if {[lsearch -exact -index 0 $labs $port] < 0} { error "port '$port' of $name is on no bus or ring" }
@@ -29,18 +30,21 @@ proc balind_cell_plan {name qp rkind rnet ports} {
     return [dict create qp $qp qplan $qplan rp $rp rplan $rplan labs $labs]
 }
 
-# Build one cell: quad core, ring around it, the core's buses of the ring's net tied to the ring; then the
-# whole is flattened into the named cell, and its ports are labelled there on their metal.
+# Build one cell
 proc balind_cell {name qp rkind rnet ports} {
     set plan [balind_cell_plan $name $qp $rkind $rnet $ports]
     dict with plan {}
+
+    # Place the core inside its ring
     set core [balind::quad_cc $qp]
     set ring [balind::guard_ring $rp]
     load ${name}_hier -silent
     getcell $core child 0 0 parent 0 0
     getcell $ring child 0 0 parent 0 0
-    # Buses of the ring's net run on in metal2 to the ring on both sides and drop a via1 onto a metal1 tab
-    # on the ring's inner edge (not onto its contact row).
+
+    # Tie the core to the ring
+    # The labelled bus of the ring's net runs on in metal2 at both sides and drops a via1 onto a metal1 tab
+    # on the ring's inner edge, clear of the ring's contact row.
     lassign [dict get $rplan inner] ix0 iy0 ix1 iy1
     set wr [dict get $rplan params width]
     set wbus [dict get $qplan params wbus]
@@ -57,6 +61,10 @@ proc balind_cell {name qp rkind rnet ports} {
             paint metal2
         }
     }
+
+    # Flatten the cell and label its ports
+    # The flattening drops the labels of the core and the ring, so the ports are labelled again
+    # on their metal.
     select top cell
     flatten -nolabels $name
     load $name
@@ -69,12 +77,15 @@ proc balind_cell {name qp rkind rnet ports} {
         incr i
     }
     select clear
+
+    # Save the cell and write its GDS
     save $name
     gds write [file join .. gds $name.gds]
     return $name
 }
 
-# Check every cell's parameters and ports before anything is drawn, so that a bad one writes nothing.
+# Check every cell before drawing any
+# A bad parameter or port then writes nothing. BALIND_CELLS, if set, names the cells to build.
 set only [expr {[info exists ::env(BALIND_CELLS)] ? $::env(BALIND_CELLS) : ""}]
 foreach {name qp rkind rnet ports} $balind_cells {
     if {$only ne "" && $name ni $only} continue
@@ -84,6 +95,8 @@ foreach {name qp rkind rnet ports} $balind_cells {
     }
 }
 
+# Build each cell and report its DRC count
+# The build folders are made under the current folder, so Magic must run from the project root.
 file mkdir build/mag build/gds
 cd build/mag
 foreach {name qp rkind rnet ports} $balind_cells {
@@ -98,5 +111,8 @@ foreach {name qp rkind rnet ports} $balind_cells {
     drc catchup
     puts "magic_drc_count $name = [drc list count total]"
 }
+
+# Report the end of the build
+# make layout ignores Magic's exit code and looks for this line instead.
 puts "LAYOUT BUILT"
 quit -noprompt

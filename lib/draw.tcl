@@ -1,18 +1,17 @@
-# lib/draw.tcl: shared pieces of the balind generators: grid snapping, parameter checks, and the shapes
-# of a contact row, a via and a label. Reads lib/rules.tcl; shapes are lists {layer x0 y0 x1 y1} in um.
-# balind::emit paints a shape list into a new Magic cell; everything else runs in plain tclsh too.
+# Shared pieces of the balind generators
 
 source [file join [file dirname [info script]] rules.tcl]
 
-# Round a length in um to the layout grid (nearest step).
+# Snap a length to the grid
 proc balind::snap {x} {
     set g [balind::rule grid]
     return [format %.3f [expr {round($x / $g) * $g}]]
 }
 
-# Merge user parameters over defaults: an unknown key, a missing value or a value that is not a number
-# where a number is expected stops the generator with a message naming the parameter.
+# Merge the given parameters over the defaults
+# A bad name or value stops the generator with a message that names the parameter.
 proc balind::params {who defaults given numeric} {
+    # Refuse odd lists and unknown names
     if {[llength $given] % 2 != 0} {
         error "balind::$who: parameters must be a dict of name value pairs, got '$given'"
     }
@@ -21,6 +20,8 @@ proc balind::params {who defaults given numeric} {
             error "balind::$who: unknown parameter '$k' (known: [dict keys $defaults])"
         }
     }
+
+    # Refuse empty values and garbled numbers
     set p [dict merge $defaults $given]
     dict for {k v} $p {
         if {$v eq ""} {
@@ -33,7 +34,7 @@ proc balind::params {who defaults given numeric} {
     return $p
 }
 
-# Refuse a value below a rule, naming both.
+# Refuse a value under a rule
 proc balind::at_least {who pname value rule {what ""}} {
     set r [balind::rule $rule]
     if {$value < $r - 1e-9} {
@@ -41,7 +42,7 @@ proc balind::at_least {who pname value rule {what ""}} {
     }
 }
 
-# Refuse a value that is off the layout grid.
+# Refuse a value off the grid
 proc balind::on_grid {who pname value} {
     set g [balind::rule grid]
     if {abs($value / $g - round($value / $g)) > 1e-6} {
@@ -49,12 +50,14 @@ proc balind::on_grid {who pname value} {
     }
 }
 
+# Make one shape {layer x0 y0 x1 y1} on the grid
 proc balind::rect {layer x0 y0 x1 y1} {
     return [list $layer [balind::snap $x0] [balind::snap $y0] [balind::snap $x1] [balind::snap $y1]]
 }
 
-# A via1 or via2 as Magic draws it (cut plus M(n+1).c on each side), centred at x y, with its landing metal:
-# the lower metal Vn.c1 beyond the cut along y and Vn.c along x; the upper metal is the bus or line itself.
+# Make a via1 or via2 at x y with its lower metal
+# Magic's via is the cut grown by M(n+1).c on each side. The lower metal encloses the cut by Vn.c
+# along x and by Vn.c1 along y. The upper metal is left to the bus or line that the via lands on.
 proc balind::via {n x y} {
     set cut [expr {[balind::rule V$n.a] + 2 * [balind::rule M[expr {$n + 1}].c]}]
     set h [expr {$cut / 2.0}]
@@ -67,25 +70,32 @@ proc balind::via {n x y} {
         [balind::rect $vlayer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]]
 }
 
-# The width of a bus or line that lands vias of level n: the cut plus the endcap enclosure on both sides.
+# Size a line for vias of level n
+# The width is the cut plus the endcap enclosure M(n+1).c1 on both sides, rounded up to the grid.
 proc balind::line_width {n} {
     set w [expr {[balind::rule V$n.a] + 2 * [balind::rule M[expr {$n + 1}].c1]}]
     set g [balind::rule grid]
     return [format %.3f [expr {ceil($w / $g - 1e-9) * $g}]]
 }
 
-# Paint a list of shapes and labels into a new Magic cell; labels are {text layer x0 y0 x1 y1 port_index}
-# (port_index 0: a plain label). Returns the cell name. Fails if the cell exists already.
+# Paint shapes and labels into a new Magic cell
+# This is the only proc here that needs Magic. A label is {text layer x0 y0 x1 y1 port_index},
+# and port_index 0 makes a plain label.
 proc balind::emit {cell shapes labels} {
+    # Refuse a cell that exists already
     if {[lsearch -exact [cellname list allcells] $cell] >= 0} {
         error "balind::emit: cell '$cell' exists already"
     }
+
+    # Paint the shapes
     load $cell -silent
     foreach s $shapes {
         lassign $s layer x0 y0 x1 y1
         box $x0 $y0 $x1 $y1
         paint $layer
     }
+
+    # Place the labels and ports
     foreach l $labels {
         lassign $l text layer x0 y0 x1 y1 port
         box $x0 $y0 $x1 $y1

@@ -1,11 +1,10 @@
-# lib/quad_cc.tcl: the common-centroid quad, two matched MOS devices A and B in groups of fingers, laid in one
-# or two rows (ABBA over BAAB), dummies at both row ends, optionally cross-coupled (gate of A on drain of B
-# and back). In two rows the buses are laid so that A and B see the same wiring; in one row A's buses lie
-# nearer the row than B's. Reads lib/draw.tcl.
-# balind::quad_cc_plan gives the shapes (plain Tcl); balind::quad_cc paints them into a Magic cell.
+# Common-centroid quad generator
 
 source [file join [file dirname [info script]] draw.tcl]
 
+# Give the default quad
+# The matched devices A and B are laid in groups of fingers, ABBA over BAAB, with dummies at both row ends.
+# With cross 1 the gate of each device is tied to the drain of the other.
 proc balind::quad_cc_defaults {} {
     return {
         name quad_cc kind n w 6.0 l 0.13 nf 8 rows {ABBA BAAB} dummies 1
@@ -13,10 +12,12 @@ proc balind::quad_cc_defaults {} {
     }
 }
 
-# Check the parameters; returns the merged dict, or stops with a message that names what is wrong.
+# Check the parameters
 proc balind::quad_cc_check {given} {
     set p [balind::params quad_cc [balind::quad_cc_defaults] $given {w l nf dummies common_source cross wbus}]
     dict with p {}
+
+    # Check the device sizes
     if {$kind ni {n p}} { error "balind::quad_cc: kind must be n or p, got '$kind'" }
     balind::on_grid quad_cc l $l
     balind::on_grid quad_cc w $w
@@ -26,6 +27,8 @@ proc balind::quad_cc_check {given} {
     if {$w < $wmin - 1e-9} {
         error "balind::quad_cc: w = $w is under Cnt.a + 2 Cnt.c ($wmin um): the finger cannot hold its contacts"
     }
+
+    # Check the counts and flags
     if {![string is integer -strict $nf] || $nf < 1} { error "balind::quad_cc: nf must be a positive whole number, got '$nf'" }
     if {![string is integer -strict $dummies] || $dummies < 0 || $dummies > 4} {
         error "balind::quad_cc: dummies must be a whole number from 0 to 4, got '$dummies'"
@@ -33,6 +36,8 @@ proc balind::quad_cc_check {given} {
     foreach flag {common_source cross} {
         if {[dict get $p $flag] ni {0 1}} { error "balind::quad_cc: $flag must be 0 or 1, got '[dict get $p $flag]'" }
     }
+
+    # Check the row patterns against nf
     if {[llength $rows] < 1 || [llength $rows] > 2} { error "balind::quad_cc: rows must hold one or two patterns, got '$rows'" }
     foreach r $rows {
         if {![regexp {^[AB]+$} $r]} { error "balind::quad_cc: row pattern '$r' may hold only the letters A and B" }
@@ -44,6 +49,8 @@ proc balind::quad_cc_check {given} {
     if {$nf % $na != 0 || ($nf / $na) % 2 != 0} {
         error "balind::quad_cc: nf = $nf must split into $na groups of an even number of fingers (rows '$rows')"
     }
+
+    # Check the nets, buses and name
     if {[llength $nets] % 2 != 0} { error "balind::quad_cc: nets must be a dict, got '$nets'" }
     foreach k {da db ga gb sa sb} {
         if {![dict exists $nets $k] || [dict get $nets $k] eq ""} { error "balind::quad_cc: nets has no name for '$k'" }
@@ -56,13 +63,15 @@ proc balind::quad_cc_check {given} {
     return $p
 }
 
-# The bus (role) that a net of device X reaches: drain, source or gate.
+# Name the bus that a drain, source or gate of a device reaches
 proc balind::quad_role {p what dev} {
     if {$what eq "s" && [dict get $p common_source]} { return sa }
     return [string tolower $what][string tolower $dev]
 }
 
-# One row along x: islands of diffusion, gate fingers (A, B or dummy D) and contact strips with their roles.
+# Lay out one row along x
+# The result holds the diffusion islands, the gate fingers (A, B or dummy D)
+# and the contact strips with their roles.
 proc balind::quad_row_x {p pattern} {
     set l [dict get $p l]
     set cA [balind::rule Cnt.a]
@@ -72,7 +81,9 @@ proc balind::quad_row_x {p pattern} {
     set k [expr {[dict get $p nf] / [regexp -all A $all]}]
     set groups [split $pattern ""]
     set d [dict get $p dummies]
-    # Tokens: {strip role} {gate dev group} {break}
+
+    # List the tokens {strip role}, {gate dev group} and {break}
+    # The dummies form group -1 at the left end and group -2 at the right end.
     set tok {}
     set srole_first [balind::quad_role $p s [lindex $groups 0]]
     for {set i 0} {$i < $d} {incr i} { lappend tok [list strip $srole_first] [list gate D -1] }
@@ -80,6 +91,8 @@ proc balind::quad_row_x {p pattern} {
     set gi 0
     foreach g $groups {
         set srole [balind::quad_role $p s $g]
+
+        # Break the diffusion where A meets B, unless the source is common
         if {$prev ne ""} {
             if {$prev ne $g && ![dict get $p common_source]} { lappend tok [list break] }
         }
@@ -91,10 +104,13 @@ proc balind::quad_row_x {p pattern} {
         set prev $g
         incr gi
     }
+
     set srole_last [balind::quad_role $p s [lindex $groups end]]
     for {set i 0} {$i < $d} {incr i} { lappend tok [list gate D -2] [list strip $srole_last] }
-    # Place the tokens: a strip at an island's start sits Cnt.c inside its edge, the next gate endx inside;
-    # after a gate, the strip sits Cnt.f from it and the next gate sd further on.
+
+    # Place the tokens
+    # A strip at the start of an island sits Cnt.c inside its edge, and the next gate endx inside it.
+    # After a gate, the strip sits Cnt.f from it and the next gate sd further on.
     set x0 0.0
     set islands {}
     set fingers {}
@@ -124,17 +140,20 @@ proc balind::quad_row_x {p pattern} {
             }
         }
     }
+
+    # Close the last island
     set x1 [expr {$xr + $endx}]
     lappend islands [list [balind::snap $x0] [balind::snap $x1]]
     return [dict create islands $islands fingers $fingers strips $strips length [balind::snap $x1]]
 }
 
-# Source/drain buses in the order in which they lie away from a row that reaches A's first.
+# List the source and drain buses outward from a row that meets A's first
 proc balind::quad_sd_order {p} {
     return [expr {[dict get $p common_source] ? {da sa db} : {da sa sb db}}]
 }
 
-# The whole quad: shapes {layer x0 y0 x1 y1}, labels {text layer x0 y0 x1 y1 0}, fingers {xc yc dev row} and bbox.
+# Plan the whole quad
+# The plan holds shapes, labels, fingers {xc yc dev row} and the bounding box, and it paints nothing.
 proc balind::quad_cc_plan {given} {
     set p [balind::quad_cc_check $given]
     set kind [dict get $p kind]
@@ -144,7 +163,9 @@ proc balind::quad_cc_plan {given} {
     set cA [balind::rule Cnt.a]
     set pbus [expr {$wbus + [balind::rule M2.b]}]
     set padh [expr {[balind::rule V1.a] + 2 * [balind::rule V1.c1]}]
-    # Outward distances from an active edge: gate bar, first gate bus, dummy contact, first source/drain bus.
+
+    # Measure out from the active edge
+    # These are the gate bar, the first gate bus, the dummy contact and the first source or drain bus.
     set bar0 [balind::rule Gat.c]
     set bar1 [expr {$bar0 + $cA + 2 * [balind::rule Cnt.d]}]
     set pc0 [expr {$bar0 + [balind::rule Cnt.d]}]
@@ -155,10 +176,11 @@ proc balind::quad_cc_plan {given} {
     set nsd [llength $sdorder]
     set rows [dict get $p rows]
     set nrow [llength $rows]
-    # y of each row's active (with the direction of its gate side) and the bus centres, from the bottom up.
-    # Two rows face each other across the gate buses; each row's source/drain buses lie outside it. Every
-    # row reaches its own device's buses first on one side and the other device's first on the other, so
-    # A and B see the same wiring.
+
+    # Stack the rows and buses from the bottom up
+    # Two rows face each other across the gate buses. The top row meets A's buses first on both sides and
+    # the bottom row meets B's first, which evens out the wiring when each row holds half of every device
+    # (ABBA over BAAB). In one row A's buses lie nearer the row than B's.
     set sdext [expr {$s1 + ($nsd - 1) * $pbus + $wbus / 2.0}]
     set bus {}
     if {$nrow == 2} {
@@ -179,8 +201,10 @@ proc balind::quad_cc_plan {given} {
         dict lappend bus gb [expr {$a0 + $w + $g1 + $pbus}]
         set rowy [list [list $a0 1]]
     }
-    # Side verticals in metal3: they join a role's buses of the two rows and, when cross-coupled, each
-    # device's drain to the other's gate; mirrored on both sides of the rows.
+
+    # Pick the buses to join with metal3 verticals
+    # A vertical joins the two rows' buses of a role and, in a cross-coupled quad, each drain
+    # to the other gate.
     set vert {}
     if {$nrow == 2} { foreach r $sdorder { dict set vert $r [dict get $bus $r] } }
     if {[dict get $p cross]} {
@@ -189,7 +213,8 @@ proc balind::quad_cc_plan {given} {
             dict lappend vert $d {*}[dict get $bus $g]
         }
     }
-    # Rows along x, centred on the longest.
+
+    # Centre the rows on the longest
     set plans {}
     set len 0.0
     foreach r $rows {
@@ -197,6 +222,7 @@ proc balind::quad_cc_plan {given} {
         lappend plans $rp
         set len [expr {max($len, [dict get $rp length])}]
     }
+
     set diff [expr {$kind eq "n" ? "ndiff" : "pdiff"}]
     set dc [expr {$kind eq "n" ? "ndc" : "pdc"}]
     set shapes {}
@@ -210,16 +236,22 @@ proc balind::quad_cc_plan {given} {
         lassign $ry ya dir
         set dx [balind::snap [expr {($len - [dict get $rp length]) / 2.0}]]
         set yb [expr {$ya + $w}]
-        # Gate side edge and source/drain side edge of the active, and the outward sign.
+
+        # Find the gate and source/drain edges of the active
         set ge [expr {$dir > 0 ? $yb : $ya}]
         set se [expr {$dir > 0 ? $ya : $yb}]
+
+        # Draw the diffusion islands
         foreach is [dict get $rp islands] {
             lassign $is x0 x1
             lappend shapes [balind::rect $diff [expr {$x0 + $dx}] $ya [expr {$x1 + $dx}] $yb]
         }
         set strips [dict get $rp strips]
         set fl [dict get $rp fingers]
-        # Fingers: poly from the source/drain side endcap to the gate side (bar or endcap).
+
+        # Draw the fingers
+        # A finger runs from its endcap on the source/drain side to the far edge of its gate bar.
+        # A dummy has no bar and stops at the endcap on the gate side.
         foreach f $fl {
             lassign $f xg dev gi
             set xg [expr {$xg + $dx}]
@@ -228,7 +260,8 @@ proc balind::quad_cc_plan {given} {
             lappend shapes [balind::rect poly $xg [expr {min($yin, $yout)}] [expr {$xg + $l}] [expr {max($yin, $yout)}]]
             lappend fingers [list [balind::snap [expr {$xg + $l / 2.0}]] [balind::snap [expr {($ya + $yb) / 2.0}]] $dev $ri]
         }
-        # Gate bars: one per group, contacted along its length, with a stub to the group's gate bus.
+
+        # Draw one contacted gate bar per group
         set groups {}
         foreach f $fl {
             lassign $f xg dev gi
@@ -249,8 +282,10 @@ proc balind::quad_cc_plan {given} {
             lappend shapes [balind::rect pc $cx0 [expr {min($yp0, $yp1)}] $cx1 [expr {max($yp0, $yp1)}]]
             lappend shapes [balind::rect metal1 [expr {$cx0 - [balind::rule M1.c1]}] [expr {min($yp0, $yp1)}] \
                 [expr {$cx1 + [balind::rule M1.c1]}] [expr {max($yp0, $yp1)}]]
-            # The stub stands at the bar's left end in the first row and at its right end in the second, so
-            # that stubs of the two rows that cross the gate buses never meet.
+
+            # Run a stub from the bar to the gate bus
+            # The stub stands at the left end of the bar in the first row and at its right end in the second.
+            # This keeps apart the stubs of the two rows that cross the gate buses.
             set hp [expr {([balind::rule V1.a] + 2 * [balind::rule V1.c]) / 2.0}]
             set xm [balind::snap [expr {$ri == 0 ? $gx0 + $hp : $gx1 - $hp}]]
             set yv [balind::quad_bus_y $bus g[string tolower $dev] [expr {$ge + $dir * $g1}] $dir]
@@ -258,7 +293,9 @@ proc balind::quad_cc_plan {given} {
                 [expr {$xm + [balind::rule M1.a] / 2.0}] [expr {max($yp0, $yv)}]]
             lappend shapes {*}[balind::via 1 $xm $yv]
         }
-        # Contact strips: each down to its own bus; a dummy's strips only to its strap.
+
+        # Run each contact strip to its bus
+        # A strip between dummies only, or outside them, runs only to the dummy strap.
         set ctop [expr {$ge - $dir * ([balind::rule Cnt.c] - [balind::rule M1.c1])}]
         set dstrap0 [expr {$se - $dir * $dpc0}]
         set dstrap1 [expr {$dstrap0 - $dir * $cA}]
@@ -280,7 +317,10 @@ proc balind::quad_cc_plan {given} {
             lappend shapes [balind::rect metal1 [expr {$xc - [balind::rule M1.a] / 2.0}] [expr {min($ctop, $yend)}] \
                 [expr {$xc + [balind::rule M1.a] / 2.0}] [expr {max($ctop, $yend)}]]
         }
-        # Dummies: gate contacted on the source/drain side and strapped to its strips in metal1.
+
+        # Tie the dummies to the strips beside them
+        # Each dummy gate is contacted on the source/drain side. The metal1 strap runs on to the nearest
+        # source strip of the row, which ties the dummies to that source.
         if {$d > 0} {
             foreach side {left right} {
                 set ds [expr {$side eq "left" ? [lrange $fl 0 [expr {$d - 1}]] : [lrange $fl end-[expr {$d - 1}] end]}]
@@ -301,20 +341,24 @@ proc balind::quad_cc_plan {given} {
             }
         }
     }
-    # Buses in metal2 over the whole width; a label on each.
+
+    # Draw the metal2 buses and label them
     set nets [dict get $p nets]
     set labels {}
     dict for {role ys} $bus {
         foreach y $ys {
             lappend shapes [balind::rect metal2 $xl [expr {$y - $wbus / 2.0}] $xr [expr {$y + $wbus / 2.0}]]
         }
-        # The label is an M2.a square on the bus, between the first contact and the side verticals.
+
+        # Place the label as an M2.a square between the first contact and the side verticals
         set lx [expr {-$pv / 2.0}]
         set ly [lindex $ys 0]
         set h [expr {[balind::rule M2.a] / 2.0}]
         lappend labels [list [dict get $nets $role] metal2 [balind::snap [expr {$lx - $h}]] \
             [balind::snap [expr {$ly - $h}]] [balind::snap [expr {$lx + $h}]] [balind::snap [expr {$ly + $h}]] 0]
     }
+
+    # Draw the verticals at both sides with their via2
     set k 0
     foreach role $sdorder {
         if {![dict exists $vert $role]} continue
@@ -329,21 +373,25 @@ proc balind::quad_cc_plan {given} {
             foreach y $ys { lappend shapes {*}[balind::via 2 $x $y] }
         }
     }
-    # The n-well of a p quad: over all its active, NW.c beyond it.
+
+    # Cover the active of a p quad with n-well
     set ylo [tcl::mathfunc::min {*}[lmap r $rowy {lindex $r 0}]]
     set yhi [expr {[tcl::mathfunc::max {*}[lmap r $rowy {lindex $r 0}]] + $w}]
     if {$kind eq "p"} {
         lappend shapes [balind::rect nwell [expr {-[balind::rule NW.c]}] [expr {$ylo - [balind::rule NW.c]}] \
             [expr {$len + [balind::rule NW.c]}] [expr {$yhi + [balind::rule NW.c]}]]
     }
+
+    # Find the bounding box
     set ybot [expr {min(0.0, [lindex [lsort -real [lmap s $shapes {lindex $s 2}]] 0])}]
     set bbox [list [balind::snap [expr {min($xl, -[balind::rule NW.c])}]] [balind::snap $ybot] \
         [balind::snap [expr {max($xr, $len + ($kind eq "p" ? [balind::rule NW.c] : 0))}]] [balind::snap [lindex [lsort -real [lmap s $shapes {lindex $s 4}]] end]]]
     return [dict create shapes $shapes labels $labels fingers $fingers bbox $bbox params $p]
 }
 
-# The y of the bus that serves a role from a row: of the role's buses (two for a gate in two rows), the one
-# nearest the row's edge on that side.
+# Find the bus of a role that serves a row
+# In two rows a source or drain role has a bus below and a bus above, and the nearest one
+# beyond the row's edge is taken.
 proc balind::quad_bus_y {bus role yref dir} {
     set best ""
     foreach y [dict get $bus $role] {
@@ -354,7 +402,8 @@ proc balind::quad_bus_y {bus role yref dir} {
     return [balind::snap $best]
 }
 
-# Draw the quad as a Magic cell; returns its name. Nothing is painted unless the parameters pass.
+# Draw the quad into a new Magic cell
+# The whole plan is made first, so a bad parameter paints nothing.
 proc balind::quad_cc {given} {
     set plan [balind::quad_cc_plan $given]
     set p [dict get $plan params]

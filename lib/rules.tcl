@@ -1,10 +1,8 @@
-# lib/rules.tcl: every layout rule value that the balind generators use, in um (areas in um2).
-# Reads nothing; defines balind::rule NAME, which returns the value under the kit's rule name.
-# Values and section numbers are those of the kit's "SG13G2 Layout Rules" document, read from the kit's
-# KLayout rule table (libs.tech/klayout/tech/drc/docs/main_rules.md and rule_decks/sg13g2_tech_default.json),
-# which quotes that document rule by rule.
+# Layout rules of the balind generators
 
 namespace eval balind {
+    # Take the values in um from the kit's "SG13G2 Layout Rules" (sections 5.1 to 5.20 and 7.2)
+    # Keep one rule a line, because lib/check_layout.py reads the values from this file too.
     variable rules
     array set rules {
         grid    0.005
@@ -63,13 +61,14 @@ namespace eval balind {
         LU.d    6.0
         LU.d1   6.0
     }
-    # Sections of the Layout Rules document that hold each family of rules above.
+
+    # Name the document section of each rule family
     variable sections {
         NW 5.1 Act 5.5 Gat 5.8 pSD 5.10 Cnt 5.14 M1 5.16 M2 5.17 M3 5.17 V1 5.19 V2 5.20 LU 7.2
     }
 }
 
-# The value of one rule; an unknown name is an error that names it.
+# Look up one rule by name
 proc balind::rule {name} {
     variable rules
     if {![info exists rules($name)]} {

@@ -1,16 +1,16 @@
-# lib/tests/guard_ring.test: tcltest of the guard_ring generator's plan, in plain tclsh: box in, a closed
-# contacted ring out; refusals of bad parameters. Reads lib/guard_ring.tcl.
-# Run: tclsh lib/tests/guard_ring.test (exit 1 on any failure).
+# Tests of the guard_ring plan
 
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. guard_ring.tcl]
 
+# List the shapes on a layer and find their area
 proc rects {plan layer} { lsearch -all -inline -index 0 [dict get $plan shapes] $layer }
 proc area {r} { lassign $r l x0 y0 x1 y1; expr {($x1 - $x0) * ($y1 - $y0)} }
 
-# 1 if the four side rectangles of a layer tile the annulus between the outer and inner box exactly:
-# the sides do not overlap, and their areas add up to the annulus, so the ring is one closed loop.
+# Test that a layer's four sides tile the ring
+# It returns 1 when the sides do not overlap and their areas add up to the area between the
+# outer and inner box.
 proc closed {plan layer} {
     set rs [rects $plan $layer]
     if {[llength $rs] != 4} { return 0 }
@@ -30,8 +30,10 @@ proc closed {plan layer} {
     expr {abs($sum - $want) < 1e-6}
 }
 
+# Use one box for every test
 set box {0 0 10 6}
 
+# Check that the ring is closed
 test closed-p "a p ring: tie diffusion and metal1 are closed loops" -body {
     set p [balind::guard_ring_plan [list box $box]]
     list [closed $p psd] [closed $p metal1]
@@ -44,7 +46,7 @@ test closed-n "an n ring: closed, in an n-well that covers it by NW.e" -body {
     list [closed $p nsd] [expr {abs($ox0 - $x0 - 0.24) < 1e-9 && abs($y1 - $oy1 - 0.24) < 1e-9}]
 } -result {1 1}
 
-# The contacts on one side of the ring (bottom, top, left or right), sorted along it.
+# List the contacts of one side (bottom, top, left or right) along it
 proc side_cuts {plan side} {
     lassign [dict get $plan outer] ox0 oy0 ox1 oy1
     set h [expr {[dict get $plan params width] / 2.0}]
@@ -63,6 +65,7 @@ proc side_cuts {plan side} {
     lsort -real $out
 }
 
+# Check the contacts
 test contacted "contacts run corner to corner on every side, spaced within Cnt.b and Cnt.b1" -body {
     set p [balind::guard_ring_plan [list box $box]]
     lassign [dict get $p outer] ox0 oy0 ox1 oy1
@@ -89,13 +92,14 @@ test contact-size "every contact is one Cnt.a square" -body {
     set odd
 } -result 0
 
-# Clearance from the box to the ring's inner edge on each side.
+# Measure the clearance from the box to the ring on each side
 proc clearances {plan box} {
     lassign $box x0 y0 x1 y1
     lassign [dict get $plan inner] ix0 iy0 ix1 iy1
     list [expr {$x0 - $ix0}] [expr {$y0 - $iy0}] [expr {$ix1 - $x1}] [expr {$iy1 - $y1}]
 }
 
+# Check the clearance and the label
 test clearance "the ring stands at least space from the box, and less than one contact pitch more" -body {
     set p [balind::guard_ring_plan [list box $box space 0.5]]
     set bad 0
@@ -113,6 +117,7 @@ test label "the ring's net is labelled on its metal1" -body {
     lindex [dict get [balind::guard_ring_plan [list box $box kind n]] labels] 0 0
 } -result vdd
 
+# Check the refusals
 test space-under-rule "a clearance just under M1.b is refused, naming the rule" -body {
     balind::guard_ring_plan [list box $box space 0.175]
 } -returnCodes error -match glob -result {*space = 0.175 is under rule M1.b*}
@@ -146,6 +151,8 @@ test garbled-kind "a kind other than p or n is refused" -body {
     balind::guard_ring_plan [list box $box kind x]
 } -returnCodes error -match glob -result {*kind must be p or n*}
 
+# Exit 1 on any failure
+# Count the failures first, because cleanupTests resets the counts and does not set the exit code.
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

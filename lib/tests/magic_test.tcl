@@ -1,19 +1,20 @@
-# lib/tests/magic_test.tcl: tcltest of the generators inside Magic: the drawn quad and ring are clean in Magic's
-# own rules, and bad parameters stop the generator with nothing painted and nothing written.
-# Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> lib/tests/magic_test.tcl
-# (Magic sources only .tcl files); its last line is MAGIC TESTS PASS or MAGIC TESTS FAIL.
+# Tests of the generators in Magic
 
+# Give tcltest no command-line options
 set argv {}
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. quad_cc.tcl]
 source [file join [file dirname [info script]] .. guard_ring.tcl]
 
+# Work in a fresh build/tcltest
+# Run Magic from the project root, because this folder is taken from the current one.
 set tmp [file join [pwd] build tcltest]
 file delete -force $tmp
 file mkdir $tmp
 cd $tmp
 
+# Count Magic's DRC errors in a cell
 proc drc_count {cell} {
     load $cell
     select top cell
@@ -22,6 +23,7 @@ proc drc_count {cell} {
     return [drc list count total]
 }
 
+# Check that the drawn cells are clean
 test quad-drc "the default quad is clean in Magic's rules" -body {
     drc_count [balind::quad_cc {name t_quad}]
 } -result 0
@@ -36,6 +38,7 @@ test pquad-drc "a p quad with its n ring is clean in Magic's rules" -body {
     drc_count t_ptop
 } -result 0
 
+# Check that bad parameters are refused and paint nothing
 test bad-quad-nothing-painted "a gate under Gat.a: error, no cell, no file" -body {
     set code [catch {balind::quad_cc {name t_bad l 0.12}} msg]
     list $code [string match {*Gat.a*} $msg] [lsearch -exact [cellname list allcells] t_bad] [glob -nocomplain -directory $tmp t_bad*]
@@ -50,6 +53,8 @@ test emit-twice "a cell name used twice is refused" -body {
     balind::quad_cc {name t_quad}
 } -returnCodes error -match glob -result {*exists already*}
 
+# Clean up and print the verdict
+# make tcltest ignores Magic's exit code and looks for MAGIC TESTS PASS instead.
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 cd [file join $tmp .. ..]

@@ -1,18 +1,16 @@
-# lib/tests/quad_cc.test: tcltest of the quad_cc generator's plan, in plain tclsh: parameters in, geometry
-# out (finger pattern, dummies, islands, centroids), refusals of bad parameters. Reads lib/quad_cc.tcl.
-# Run: tclsh lib/tests/quad_cc.test (exit 1 on any failure).
+# Tests of the quad_cc plan
 
 package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. quad_cc.tcl]
 
-# The letters of one row's fingers, left to right (D: dummy).
+# Spell one row's fingers left to right (D for a dummy)
 proc row_letters {plan row} {
     set fs [lsort -real -index 0 [lsearch -all -inline -index 3 [dict get $plan fingers] $row]]
     return [join [lmap f $fs {lindex $f 2}] ""]
 }
 
-# Centroid {x y} of one device's fingers.
+# Average one device's finger centres
 proc centroid {plan dev} {
     set fs [lsearch -all -inline -index 2 [dict get $plan fingers] $dev]
     set sx 0.0; set sy 0.0
@@ -20,10 +18,12 @@ proc centroid {plan dev} {
     return [list [expr {$sx / [llength $fs]}] [expr {$sy / [llength $fs]}]]
 }
 
+# Count the shapes on one layer
 proc count_layer {plan layer} {
     return [llength [lsearch -all -index 0 [dict get $plan shapes] $layer]]
 }
 
+# Check the finger patterns and counts
 test pattern-2row "ABBA over BAAB with two fingers a group and end dummies" -body {
     set p [balind::quad_cc_plan {}]
     list [row_letters $p 0] [row_letters $p 1]
@@ -47,6 +47,7 @@ test fingers-count "nf fingers a device" -body {
     list [llength [lsearch -all -index 2 [dict get $p fingers] A]] [llength [lsearch -all -index 2 [dict get $p fingers] B]]
 } -result {16 16}
 
+# Check the centroids
 test centroid "centroids of A and B coincide within one grid step" -body {
     set p [balind::quad_cc_plan {}]
     lassign [centroid $p A] ax ay
@@ -61,6 +62,7 @@ test centroid-pload "centroids coincide in the one-row p quad" -body {
     expr {abs($ax - $bx) <= 0.005 && abs($ay - $by) <= 0.005}
 } -result 1
 
+# Check the islands, the n-well and the verticals
 test islands-separate "separate sources: diffusion breaks where A meets B (3 islands a row)" -body {
     count_layer [balind::quad_cc_plan {}] ndiff
 } -result 6
@@ -80,6 +82,7 @@ test cross-verticals "cross-coupling adds via2 from each drain to the other gate
     expr {$b - $a}
 } -result 4
 
+# Check the grid
 test on-grid "every shape is on the 0.005 um grid" -body {
     set off 0
     foreach s [dict get [balind::quad_cc_plan {}] shapes] {
@@ -88,6 +91,7 @@ test on-grid "every shape is on the 0.005 um grid" -body {
     set off
 } -result 0
 
+# Check the limits of the parameters
 test gate-length-under-rule "a gate length just under Gat.a is refused, naming the rule" -body {
     balind::quad_cc_plan {l 0.125}
 } -returnCodes error -match glob -result {*l = 0.125 is under rule Gat.a*}
@@ -116,6 +120,7 @@ test unequal-rows "rows with A and B unequally often are refused" -body {
     balind::quad_cc_plan {rows {ABBA BAAA}}
 } -returnCodes error -match glob -result {*must hold A and B equally often*}
 
+# Check the refusals of garbled parameters
 test missing-value "a parameter without a value is refused" -body {
     balind::quad_cc_plan {w}
 } -returnCodes error -match glob -result {*must be a dict*}
@@ -148,6 +153,8 @@ test unknown-rule "an unknown rule name is an error that names it" -body {
     balind::rule Gat.zz
 } -returnCodes error -match glob -result {*no rule named 'Gat.zz'*}
 
+# Exit 1 on any failure
+# Count the failures first, because cleanupTests resets the counts and does not set the exit code.
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

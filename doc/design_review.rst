@@ -1,0 +1,540 @@
+===================
+Design review table
+===================
+
+The plan of the active inductor was read in a design review of four rounds before the core was drawn.
+This table gives you one row per finding, with the case in which the design or its checks fail, how severe
+that is, what the project does about it, and the test or run that shows it handled. Most findings concern the
+core, its testbenches and its analysis, none of which exist yet. Such a row names the row of
+``signoff/pending`` that stays open until the work is done.
+
+The figures in the failing cases come from the review itself, either from small ngspice probes on schematics
+or from hand estimates, and none of them comes from a layout. The tests and runs named in the last column
+are part of ``make test``, and all of them passed in a ``make test`` run on commit 2eb51d4, which ended
+``SIGNOFF OPEN``.
+
+Severity
+========
+
+Every row carries one of three grades.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - severity
+     - meaning
+   * - critical
+     - A broken block could be signed off, or a locked row cannot be met.
+   * - major
+     - A figure or a check is wrong and would mislead a later step.
+   * - minor
+     - Cost, wording or budget.
+
+Ordinary operation
+==================
+
+The first round had three readers. This one looked for faults in ordinary operation (cases O1 to O5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - O1
+     - Q at 2.0 GHz taken at the setting tuned to 2 GHz is close to zero, because Im Z vanishes at f0. At
+       V_L 0.4 V, V_G 1.1 V and V_ctrl 0.9 V the probe read f0 = 1.88 GHz and Q(2 GHz) = −0.08.
+     - critical
+     - The q_vl testbench searches Q at 2.0 GHz over the whole V_G × V_ctrl grid, with V_L in steps of
+       5 mV or less, and prints q_2ghz with the f0 and the Q-peak frequency of the best setting. The core is
+       sized so that this setting has its f0 between 3 and 4.5 GHz.
+     - None yet: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
+   * - O2
+     - The 2C_S of eq. (4) in the RLC paper is the half circuit of one capacitor floating between s1 and s2,
+       while the block has one varactor per side. Taken as written, the hand estimate put L about 1.9 times
+       too high and f0 about 27% too low at the low end, so rlc_f0_error fails at every corner.
+     - major
+     - The RLC mapping puts the per-side varactor C_v in place of 2C_S, and M3's terms in as k3 g_m3 and
+       k3 C_gg3. A test with ideal capacitors in place of the varactors holds the mapping to eq. (4) within a
+       few percent, which catches a factor of 2 in C_v.
+     - None yet: the RLC mapping and its tests (pending rows ``analysis:hand_model`` and
+       ``active_inductor:spec:rlc_f0_error``).
+   * - O3
+     - The probe that showed the block feasible had an ideal C_C and R_G. A MOS C_C near depletion keeps
+       about 10% of its oxide capacitance and moves with V_L, and an off R_G lets the gate drift. At tt the
+       gate sat 14.7 mV below V_G and f0 fell to 2.21 GHz, against 2.37 GHz with ideal parts.
+     - major
+     - C_C and C_B are MOS capacitors sized from their C–V at the real bias. The hand analysis lists their
+       capacitance as values fitted from a small simulation. R_G is a long conducting PMOS, and the gate
+       error is bounded by the gate_bias row.
+     - None yet: the report of fitted values (pending row ``analysis:missing_values``) and the tuning
+       testbench (pending row ``active_inductor:spec:gate_bias``).
+   * - O4
+     - The supply-noise level was taken from a .noise run with VDD as input and the differential output,
+       whose gain from VDD is almost nil. The density read 98 to 114 V/√Hz, which made the trnoise level
+       about 2×10⁷ V. Without ``ac 1`` on VDD the run aborted.
+     - major
+     - The supply-noise study runs .noise with the single-ended output v(inp) and VDD given ``ac 1``, sets
+       the trnoise level from that density, and takes N_rms from the fluctuation of M1's drain current.
+     - None yet: the supply-noise study (pending row ``study:supply_noise``).
+   * - O5
+     - A Verilog-A view that carries the eq. (4) values cannot keep the Z_in error under 10%. An ideal RLC
+       whose f0 was off by only 3% gave a worst Z error of 44%.
+     - critical
+     - The view's L_S, r_S, r_P and C_P at each point are fitted by least squares to the extracted Z_in at
+       tt over 0.5 to 1.5 f0.
+     - None yet: the Verilog-A view and its testbench (pending row ``active_inductor:spec:va_model``).
+
+Limits, errors and mode changes
+===============================
+
+The second reader of the first round looked at limits, error cases and mode changes (cases L1 to L5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - L1
+     - An sg13_lv device used fully off as R_G passes less current than M1's gate leaks, so V_G tunes
+       nothing. At tt the gate sat 249 mV below V_G (244 mV with a PMOS), and the same held at V_G 0.8 V and
+       1.0 V.
+     - critical
+     - R_G is a long PMOS that conducts (gate on vss). The gate_bias row holds the gate within 20 mV of V_G
+       at all five corners, and the docs give the measured error.
+     - None yet: vgate_err_mv of the tuning testbench (pending row ``active_inductor:spec:gate_bias``).
+   * - L2
+     - The AC testbenches took oscillating and latched operating points as valid. At an unstable resonance
+       the wrapped phase jumps from +180° to −180° and reads as f0, and the op stays on the unstable
+       symmetric point. At V_G 1.1 V, V_ctrl 0.6 V and V_L 0.5 V the block oscillated at ±0.19 V, yet the
+       testbench read f0 = 3.59 GHz and Q(2 GHz) = 5.2, the only setting that met q_2ghz.
+     - critical
+     - f0 is where Im Z falls through zero. A setting is valid only with Re Z > 0 at 10 MHz and at f0,
+       Im Z > 0 from 100 MHz up to f0 and one DC state. Every invalid setting counts in bad_settings, and
+       the settings_valid row allows none at any of the five corners. The kick testbench includes the least
+       damped settings and the q_vl best setting.
+     - None yet: the tuning testbench (pending row ``active_inductor:spec:settings_valid``).
+   * - L3
+     - An ``@m`` device probe voids the run on an extracted netlist, because signoff renumbers the devices,
+       and an unlabelled internal net cannot be probed under a layout fault. With such probes zin, tuning,
+       q_vl and kick would all be void on the extracted block, and the faults would read as not caught.
+     - critical
+     - The testbenches print DC figures from node voltages only. The layout labels g1, g2, s1, s2, g3, g4,
+       vb3, vp and cm on metal in the top cell as plain labels, so that they can be probed under layout
+       faults too.
+     - None yet: the assembled layout and the testbenches on its extracted netlist (pending rows
+       ``active_inductor:spec:area`` and ``active_inductor:spec:gate_bias``).
+   * - L4
+     - Several planned faults aimed at checks that cannot fail. An opened guard ring is still one vss net to
+       LVS, since its taps count as wire, and it still meets LU.b. LVS drops a removed dummy. M3 and M4 with
+       their gates on their own drains settle better in the kick.
+     - critical
+     - The own layout check, ``lib/check_layout.py``, reads the built GDS and fails on an open or sparsely
+       contacted ring, a row without a dummy at each end, and matched devices off their common centroid.
+       The command faults ring_opened and dummy_removed in ``signoff/active_inductor.toml`` patch the
+       generators and expect the check to fail. The fault with M3 and M4 on their own drains aims at the
+       q_2ghz row instead of the kick.
+     - Partly. ``tests/test_check_layout.py`` runs the check on synthetic cells with each fault, and
+       ``make check-layout`` runs it on quad_m12, quad_m34 and quad_pload. signoff's faults check planted
+       ring_opened and dummy_removed and both were caught. The other two faults are not planted yet
+       (pending rows ``fault:quad_off_centroid`` and ``fault:m34_gates_on_drains``).
+   * - L5
+     - A planted fault whose target row is still unmet cannot be caught, so signoff's faults check fails,
+       and the open list had no row to hold it. When the kick testbench arrives with its M_S-halved fault
+       while kick_settle is still unmet at ss, the run ends ``SIGNOFF FAIL`` and CI turns red.
+     - major
+     - The open list may hold a row ``active_inductor:faults:*`` or ``ctle:faults:*`` for such a fault, and
+       only while its target row is listed too. A fault that is not planted yet stands as a
+       ``fault:NAME`` row. The stretch rows stay binding on purpose, so the release waits for them.
+     - Partly. The two faults planted so far aim at the own layout check, which passes, so signoff's faults
+       check caught both and the run ended ``SIGNOFF OPEN``. ``signoff/pending`` keeps ``ctle:faults:*``
+       and needs no ``active_inductor:faults:*`` row yet. The fault of this case is not planted yet
+       (pending row ``fault:ms_halved``).
+
+Budgets
+=======
+
+The third reader of the first round counted run time, current, headroom and mismatch (cases B1 to B4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - B1
+     - The run counts left out the cost of a run on the extracted netlist and the re-runs of the faults. On a
+       stand-in netlist of 184 fingers a 45 ns kick took 21 s, so 135 kicks with up to three faults
+       re-running them came to 47 to 70 minutes of transients on 2 cores alone.
+     - minor
+     - The kick testbench runs 10 settings a corner, 25 ns after the pulse with a step of 10 ps or less, and
+       two V_L steps. Faults aim at AC rows where they can, and only the M_S-halved fault re-runs the kick.
+       The CI budget counts fault re-runs (at most 9,000 op+AC settings and 120 transients), and
+       ``docs/budget.md`` keeps the counts and the measured cost per setting.
+     - None yet for the testbenches. ``docs/budget.md`` holds timed runs of ``.ci/run`` on commit c03a56c,
+       which had no testbench, so no cost per setting on an extracted netlist is measured (pending row
+       ``active_inductor:spec:kick_settle``).
+   * - B2
+     - With V_L as an absolute gate voltage, the Q window is about 25 mV wide and moves 260 mV across the
+       corners, so no one range serves ss and ff, and 11 steps over a wide range pass over it. At V_G 1.08 V
+       and V_ctrl 0.6 V the window sat at 0.525 V at tt and 0.65 V at ff. At ss Re Z was negative from
+       0.40 V up, and M1 left saturation above 0.525 V.
+     - critical
+     - V_L sets the loads' V_SD through the common-mode loop, which follows the edge of validity across the
+       corners (T5, T12). Every control has one range, the same at every corner, in
+       ``benches/controls.inc``. q_vl, tuning and kick's scan step V_L by 5 mV or less.
+     - None yet: ``benches/controls.inc`` and the q_vl testbench (pending row
+       ``active_inductor:spec:q_2ghz``).
+   * - B3
+     - f0_high has no headroom at ss, where V_G of at most 1.08 V must cover the V_GS of both M1 and M3, and
+       extraction leaves out n-well capacitance. At ss, V_G 1.08 V and V_ctrl 0 the probe reached 3.02 GHz,
+       and 10 fF more on each drain brought it down to 2.55 GHz.
+     - critical
+     - The core is sized at ss for at least 3.5 GHz on the schematic with the expected wiring capacitance.
+       Signal nodes carry nMOS devices. Any n-well capacitance that extraction leaves out is added in the
+       testbench and listed as a fitted value.
+     - None yet: pending rows ``active_inductor:spec:f0_high`` and ``analysis:missing_values``.
+   * - B4
+     - The DC loop through M3 and M4 runs near unity gain and latches under mismatch. Of 30 seeds at tt and
+       V_G 1.0 V, 3 latched, and σ/mean of f0 came to 26% (2.1% without them) against 1.33%.
+     - critical
+     - The gates of M3 and M4 are AC-coupled to the opposite source through C_B and biased from vb3
+       through R_B, so no DC loop remains. Every op runs from three starts and the testbenches print
+       vs_diff_mv. Every mismatch sample must pass the validity test (S2). M3 and M4 are drawn as one
+       common-centroid quad.
+     - Layout part only. The cross-coupled quad cell quad_m34 is drawn by ``layout/cells.tcl`` at
+       provisional sizes and passes DRC, LVS, PEX and the own layout check in ``make test``. Note that it
+       still ties each gate straight to the opposite source. The rest is none yet: the zin testbench with
+       mismatch samples (pending row ``active_inductor:spec:f0_mismatch``).
+
+Second review
+=============
+
+A second reading of the plan and the specification found five cases (S1 to S5), with nothing simulated. The
+rule for each is also written into the reason of the pending row it guards, so that the testbench is built
+with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - S1
+     - With three V_L points in tuning and in kick's scan, an oscillating V_L window can fall between two of
+       them. On a 60 mV range sampled at 0, 30 and 60 mV, a window near 15 mV is never visited and
+       bad_settings prints 0.
+     - critical
+     - tuning and kick's scan step V_L by 5 mV or less over its whole range, as q_vl does, and bad_settings
+       counts every invalid setting of that grid. The CI budget was recounted for it in
+       ``docs/budget.md``.
+     - None yet: the tuning and kick testbenches (pending rows ``active_inductor:spec:settings_valid`` and
+       ``active_inductor:spec:kick_settle``). The recount in ``docs/budget.md`` is a count, not a run.
+   * - S2
+     - A mismatch sample that oscillates still prints an ordinary f0. With g_m1 one sigma below its mean the
+       net damping is negative, yet Im Z still crosses zero, σ/mean stays small and the row passes.
+     - critical
+     - The zin testbench applies the validity test and a bound on vs_diff_mv to every run, samples
+       included. An invalid sample prints no f0_ghz, so the f0_mismatch row fails.
+     - None yet: the zin testbench with mismatch samples (pending row ``active_inductor:spec:f0_mismatch``).
+   * - S3
+     - The kick testbench simulated the setting with the highest Q peak, not the one that rings longest.
+       Setting A (3.5 GHz, Q 20) settles in 8.4 ns and setting B (1.0 GHz, Q 15) in 22 ns. Only A was
+       kicked, and the testbench printed a figure under 20 ns.
+     - critical
+     - The kick testbench runs the valid setting with the largest phase slope ``|dφ(Z)/dω|`` at f0, along
+       with the eight corners of the control range and the q_vl best setting.
+     - None yet: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+   * - S4
+     - A CTLE that oscillates can still pass its AC rows. The input pair's DC current through M_S lowers
+       G_MS by about 0.4 mS, more than the damping margin, and the gain magnitude is the same for a damping
+       of +0.1 mS and −0.1 mS.
+     - critical
+     - ctle_ac also drives the outputs with a differential AC current and prints its figures only where
+       Re Z > 0 at 10 MHz and at resonance, and otherwise stops with an error. A transient kick of the
+       whole stage at tt is the second means.
+     - None yet: the CTLE is not designed (pending rows ``ctle:spec:peaking`` and
+       ``ctle:spec:peak_frequency``).
+   * - S5
+     - The noise row could be read at another setting than the one specified. Point 2 gives 24 pA/√Hz and
+       the q_vl best setting 17 pA/√Hz, and the row passed on 17.
+     - critical
+     - The noise testbench measures in_2ghz_pa at point 2, the 2 GHz setting. The figure at the q_vl best
+       setting may be printed beside it under another name.
+     - None yet: the noise testbench (pending row ``active_inductor:spec:noise_in``).
+
+Third review: the core against the corners
+==========================================
+
+Schematic probes ran the first topology, an AC-coupled variant and four Q-control laws over a control box at
+all five corners (tt, ss, ff, sf, fs). The Q control was stepped by 5 mV, each port carried 10 fF of wiring,
+and every setting went through the validity test. None of these probes is part of the project, so no row
+here has a run to name yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - T1
+     - With M3 and M4 DC cross-coupled as in the RLC paper, a second DC state appears before Q reaches the
+       row. Over ten sizings, the widest box valid at all five corners gave Q(2 GHz) of 0.25, 0.19 and 0.41
+       at tt, ss and ff and at most 2.61 GHz at ss. At tt, V_G 1.08 V and V_ctrl 0.6 V, Q of 5 to 28 existed
+       only at V_SG 0.67 to 0.70 V, and every one of those settings was latched.
+     - critical
+     - The gates of M3 and M4 are AC-coupled to the opposite source through C_B and biased through R_B from
+       vb3, which a replica (M1r over a diode-connected M3r) makes in the block. No DC loop remains.
+     - None yet: the core schematic and the tuning and q_vl testbenches (pending rows
+       ``active_inductor:spec:settings_valid`` and ``active_inductor:spec:q_2ghz``).
+   * - T2
+     - AC coupling removes the latch, but one box valid at all five corners still leaves Q low. With M3 of
+       24u ng4, C_B of 40u/2u and N = 4 none of 200 settings was bad at any corner, yet Q(2 GHz) was
+       1.19, 2.27 and 0.92 at tt, ss and ff. k3 g_m3/g_m1' reached only 0.74 to 0.81, so r_S of about
+       350 Ω held Q near 1.5 to 3.
+     - critical
+     - Q(2 GHz) is read at a setting whose f0 is 3 to 4.5 GHz, and V_L acts through the common-mode loop
+       (T5, T12). A larger k3 g_m3/g_m1' is not the way (T14).
+     - None yet: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
+   * - T3
+     - A conducting R_B of about 1 MΩ turns the AC coupling of M3 into a capacitive band, and the first
+       crossing of Im Z is false. At tt, V_G 1.0 V and V_ctrl 0.6 V, Im Z was negative from 2 to 200 MHz
+       (Z(10 MHz) = 877 − j328 Ω) and f0 read 1.4 MHz, while the real resonance at 2.8 GHz was the second
+       crossing.
+     - critical
+     - R_B is a nearly-off sg13_lv_nmos (V_GS = 0, of order GΩ). A setting is valid only if Im Z > 0 from
+       100 MHz up to f0.
+     - None yet: the tuning testbench (pending row ``active_inductor:spec:settings_valid``).
+   * - T4
+     - An off or nearly-off R_G cannot carry M1's gate leakage. With M1 of 20u/0.2u ng4 at V_G 1.0 V, an
+       off NMOS (gate on vss) left 414 mV of gate error at tt. A nearly-off NMOS (V_GS = 0) left 111 mV at
+       1u, and 38 mV at tt and 90 mV at ff at 10u. A long conducting PMOS (0.15u/10u, gate on vss) left
+       0.04 mV.
+     - critical
+     - R_G is the long conducting PMOS, and the docs give its measured gate error.
+     - None yet: vgate_err_mv of the tuning testbench (pending row ``active_inductor:spec:gate_bias``).
+   * - T5
+     - With V_L on the PMOS gates, the edge of validity moves with the PMOS against NMOS skew, because
+       G_p = G_MS − k1 g_m1. At V_G 1.08 V the lowest V_SG valid everywhere was 0.80 V at sf, 0.84 V at ff,
+       0.92 V at tt, 1.00 V at ss and 1.06 V at fs, a spread of 260 mV. At one common edge G_p ranged from
+       −532 µS (fs) to +1316 µS (sf), and Q peaks of 4.4 to 10.3 sat at each corner's own edge.
+     - critical
+     - V_L sets the drain-to-source voltage of the loads M_S1 and M_S2 through the common-mode loop, since
+       that is what tracks the edge across the corners.
+     - None yet: the q_vl and tuning testbenches (pending rows ``active_inductor:spec:q_2ghz`` and
+       ``active_inductor:spec:settings_valid``).
+   * - T6
+     - How many settings are found latched depends on the size of the nodeset. On the first topology a
+       nodeset of ±50 mV put the lower edge of the box at V_SG 1.005 V, and ±100 mV found more latched
+       states and moved it to 1.060 V.
+     - critical
+     - Every op runs from the symmetric point and from nodesets of V(s1) − V(s2) = +100 mV and −300 mV. A
+       setting whose states differ by 50 mV or more in ``|V(s1) − V(s2)|`` is invalid, and the testbenches
+       print vs_diff_mv.
+     - None yet: the tuning testbench (pending row ``active_inductor:spec:settings_valid``).
+   * - T7
+     - A slow tail through the gate networks fails the kick row with no ringing at all. On the first
+       topology 9 of 15 kicks, with first peaks of 7.6 to 11.5 mV, still held 0.3 to 0.6 mV at 25 ns, about
+       3 to 8% of the first peak against 1% allowed at 20 ns.
+     - critical
+     - The time constants of R_G with C_C and of R_B with C_B, or the charge they hold, are sized so that
+       less than 1% of the first peak is left at 20 ns. settle_ns counts such a tail like ringing.
+     - None yet: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+   * - T8
+     - The gate coupling k1 is not the divider C_C/(C_C + C_gg1), because the source swing bootstraps C_gs.
+       v(g1)/v(inn) measured 0.81 in one sizing and 1.6 to 2.7 in another.
+     - major
+     - The hand analysis takes k1 and k3 from a small AC run and lists them as fitted values.
+     - None yet: pending rows ``analysis:hand_model`` and ``analysis:missing_values``.
+   * - T9
+     - The probe's devices are too small for the mismatch row. On the AC-coupled variant, 20 samples at tt
+       gave σ/mean of f0 of 2.24% at a 2 GHz setting and 2.01% at the highest-Q setting, against 1.33%.
+     - critical
+     - Each device group's share of σ(f0) is measured first, and only the groups that dominate are widened
+       (R1, T18).
+     - None yet: the zin testbench with mismatch samples (pending row ``active_inductor:spec:f0_mismatch``).
+   * - T10
+     - The plan had put another fault in place of the users' varactor fault. The users asked for the
+       varactor shorted in the layout, which collapses the tuning range. The plan planted half a varactor
+       removed, which still leaves a tuning range and need not fail.
+     - major
+     - The fault shorts the varactor in the layout (s1 to vctrl) and aims at a tuning row, f0_high or
+       settings_valid, whichever the run shows failing.
+     - None yet: the fault comes with the tuning testbench (pending row ``fault:varactor_shorted``).
+   * - T11
+     - Letting V_L set a current into a diode-connected PMOS that drives the loads does not track the
+       corners. The edge spread over the five corners by 210 to 500 mV in V_L, against 260 mV with V_L on
+       the gates, and at ss the sink had to reach V_L of about VDD.
+     - critical
+     - Not used. V_L sets the loads' V_SD through the common-mode loop instead.
+     - None yet: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
+   * - T12
+     - The loads' V_SD does track the edge (near 1/(k1 (g_m/I_D)_1)), but a loop that sets it on a replica
+       carries a replica error that moves with the corner. The replica loop spread by 140 mV, with M3's gate
+       13 to 32 mV below vb3 and most at ff. Sensing the core's own drains left 20 to 30 mV at one V_G and
+       75 mV across V_G. With followers of unequal density the edge held within 20 mV over all corners and
+       the whole box, and Q(2 GHz) was 3.34, 9.41 and 3.41 at tt, ss and ff.
+     - critical
+     - Two long conducting PMOS sense the core's own drains on cm. Two source followers of unequal density,
+       biased in proportion to M1's current, make a level shift that grows with M1's overdrive, and a
+       five-transistor OTA drives the load gate vp. The 20 mV left against a 12 mV window is the first
+       attempt of the core study.
+     - None yet: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
+   * - T13
+     - The common-mode loop needs compensation, and a differential kick does not excite it. Without
+       compensation a 5 mV V_L step rang with a 20 ns period and threw the core into a 364 mV differential
+       burst at ss. With a MOS capacitor on the load gate, 5 mV steps settled in 24 to 129 ns with 0 to 18%
+       overshoot at all five corners.
+     - critical
+     - A MOS capacitor on vp compensates the loop. The kick testbench adds two 5 mV V_L steps a corner and
+       prints cm_overshoot_pct and cm_settle_ns (R4).
+     - None yet: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+   * - T14
+     - Pushing k3 g_m3/g_m1' toward 1 makes Re Z negative at low frequency, though the one-node estimate
+       stays below 1. A 4 times larger C_B (k3 from 0.83 to 0.95, estimate 0.87 to 0.91) gave Re Z(10 MHz)
+       of −187 to −242 Ω at tt, ss and ff, and a wider M3 −450 to −860 Ω. With the tracked edge, Q reached 8
+       to 11 at k3 g_m3/g_m1' of about 0.77, because a slightly negative G_p cancels the series loss.
+     - major
+     - The core is sized by its measured validity and Q, not by the one-node estimate, and Re Z at 10 MHz
+       stays in the validity test.
+     - None yet: the tuning testbench (pending row ``active_inductor:spec:settings_valid``).
+   * - T15
+     - The mismatch of the level-shift followers enters V_SD one to one. Followers of 0.1 µm² gave a V_SD σ
+       of 14.4 mV with 2 of 20 samples invalid, and 2 µm² gave 5.1 mV with none invalid, against a Q ≥ 5
+       window of about 12 mV.
+     - critical
+     - The followers, their sinks and the OTA's input devices are sized for mismatch, and the mismatch run
+       checks every sample's validity (S2).
+     - None yet: the zin testbench with mismatch samples (pending row ``active_inductor:spec:f0_mismatch``).
+   * - T16
+     - A level shift that needs V_L above the supply is no usable control. The probe's box needed V_L of
+       VDD + 85 to 130 mV, and a variant with a shorter follower centred it near VDD but spread by 25 mV.
+     - critical
+     - Every control range in ``benches/controls.inc`` lies inside the supply at every corner, and a V_L
+       referred to vdd stays below it (R2).
+     - None yet: ``benches/controls.inc`` and the q_vl testbench (pending row
+       ``active_inductor:spec:q_2ghz``).
+   * - T17
+     - The kick settles close to the 20 ns row at ss. The tracked design took 9.9, 18.3 and 22.1 ns at its
+       three least damped settings at ss.
+     - critical
+     - The core study reports kicks at every corner and keeps margin. Widening the box toward the edge is
+       checked against the kick, not only against Q.
+     - None yet: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+   * - T18
+     - The f0 spread is a spread of the stack current, set by M3, R_B and the replica, not by the
+       capacitors. One-sigma shifts of one device at a time (tt and ff, two settings) gave M3 0.92%
+       (threshold) and 0.63% (length, since the kit's 2 nm length mismatch is 1.5% of 0.13 µm at any
+       width), R_B 0.69%, the replica M3r 0.52% + 0.52%, M1r 0.39% and M1 0.13% + 0.27%. The varactor, C_C,
+       C_B, M_S and the loop gave 0.15% or less each. The root-sum-square of 1.6% compares with 1.9 to 2.1%
+       from 20 samples. A longer, wider M3 (36u/0.26u) with a larger R_B and a double replica gave 0.9 to
+       1.3% at tt, ss and ff and 3.58 GHz at ss, but its larger gate loaded C_B (k3 from 0.83 to 0.67) and
+       Q(2 GHz) fell to about 1 to 2.
+     - critical
+     - M3 is made longer, and R_B and the replica are sized for the current spread, with C_B scaled with
+       M3's gate so that k3 holds. The replica stays full size. The kit's model wrapper takes no delvto on
+       the instance, so a share study shifts devices through a copy of the wrapper with added shift
+       parameters, in the analysis only.
+     - None yet: the zin testbench with mismatch samples (pending row ``active_inductor:spec:f0_mismatch``).
+   * - T19
+     - The level shift the loop needs is not proportional to the edge. With the edge placed at
+       V_L = VDD − c, ΔV must rise by 79 to 93 mV from V_G 0.80 to 1.08 V at every corner, and a scaled
+       copy of M1 gives at most about 64 mV. A retuned follower pair (slope 1.1 to 1.25) with its offset set
+       by length steps put every edge at VDD − 50 to −80 mV. Its box, V_L from VDD − 50 to VDD − 10 mV, was
+       valid at all five corners with Q(2 GHz) of 5.30, 7.09 and 3.28 at tt, ss and ff, but f0 at ss
+       reached only 2.82 GHz, one kick took 25.8 ns (sf, top of the box), and σ/mean of f0 was 1.39% with 1
+       of 20 samples invalid.
+     - critical
+     - The follower pair keeps its slope against V_G and takes its offset from length steps. ff at high
+       current (20 mV off) and a V_ctrl term are the next attempts, and the OTA's input devices are sized
+       for mismatch.
+     - None yet: pending rows ``active_inductor:spec:q_2ghz``, ``active_inductor:spec:f0_high``,
+       ``active_inductor:spec:kick_settle`` and ``active_inductor:spec:f0_mismatch``.
+
+Review of the changed plan
+==========================
+
+One reader worked cases through the changed plan by hand, with nothing simulated (cases R1 to R6). Every
+case was taken except R6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - R1
+     - Widening every device for the mismatch row cannot fit the current and still reach 3 GHz at ss. At
+       fixed inversion f0 ∝ I/A and σ ∝ 1/√A. Going from 2.2% to 1.33% needs 2.7 times the area and going
+       from 2.83 to 3.5 GHz at ss 1.24 times, so the core current grows about 3.4 times. At ff the two core
+       halves alone would then draw about 2.9 mA (4.2 mA with 4 times the area). Widening at fixed current
+       drops f0 about 2.5 times.
+     - critical
+     - Each device group's share of σ(f0) is measured first, one group shifted by its Pelgrom σ at a time
+       at tt and ff. Only the dominant groups are widened, at their W/L, with the current budgeted by
+       I ∝ f0·A. The replica stays full size, and mismatch is measured at tt, ss and ff.
+     - None yet: pending rows ``active_inductor:spec:f0_mismatch`` and
+       ``active_inductor:spec:supply_current``.
+   * - R2
+     - A level shift that follows V_SD* one to one puts every valid setting above VDD. With
+       V_SD = (VDD − V_L) + ΔV and ΔV = V_SD*, the edge is at V_L = VDD and the valid side needs V_L above
+       it. With ΔV = κ V_SD* the range shrinks to about 37 mV below VDD, with no margin at κ = 0.71.
+     - critical
+     - ΔV = V_SD* − c, with unit slope and c of 40 to 50 mV. The core study passes only with V_L,max at
+       most VDD − 10 mV at ss.
+     - None yet: ``benches/controls.inc`` and the q_vl testbench (pending row
+       ``active_inductor:spec:q_2ghz``).
+   * - R3
+     - A negative G_p makes Re Z negative above f0, and Im/Re of two negatives reads as a large false Q. At
+       a valid setting near the edge with f0 = 1.9 GHz, both Im Z and Re Z are negative at 2 GHz and
+       Q(2 GHz) comes out positive and unbounded. A probe saw such peaks of 4e3 to 4e4.
+     - critical
+     - Q counts only where Im Z > 0 and Re Z > 0 at that frequency. Every sweep prints the lowest frequency
+       above f0 where Re Z < 0, and a pytest case with both parts negative guards the code.
+     - None yet: the Z_in measurement code and its pytest (pending row ``active_inductor:spec:q_2ghz``).
+   * - R4
+     - A short common-mode kick cannot reach the common-mode loop. The drains settle in about 30 ps
+       (2.8 mS against 0.1 pF), the sense node through two PMOS of MΩ in about 20 to 30 ns, and the loop in
+       24 to 129 ns. A 25 ns window passes whether the loop is compensated or not.
+     - critical
+     - The kick testbench adds a 5 mV V_L step, 500 ns long at a step of 0.5 ns or less, at the q_vl best
+       setting and at the lowest V_G of each corner. It prints cm_overshoot_pct and cm_settle_ns, a
+       differential excursion during the step counts in settle_ns, and a growing common-mode envelope stops
+       it with an error.
+     - None yet: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+   * - R5
+     - The users' acceptance asks for R and C extraction, while signoff extracts C only unless a cell sets
+       ``parasitics = "rc"``. No cell set it.
+     - major
+     - Every cell of the sign-off configurations sets ``parasitics = "rc"``.
+     - None yet. No cell of ``signoff/active_inductor.toml`` sets it, signoff's pex check notes that wire
+       resistance is extracted only where it is set, and no pending row stands for it.
+   * - R6
+     - The stretch rows (RLC accuracy, noise, CTLE) are locked as binding, so the first release waits for the
+       CTLE, which the users placed after it. The inductor could meet every binding row while the
+       ``ctle:spec:*`` rows stay pending, and there is no release.
+     - minor
+     - Not taken. The project binds every row that the users named, so the open list is empty only when
+       every row is met, and the first release waits for the stretch rows. The noise limit of 20 pA/√Hz is
+       the project's own, as the users gave none.
+     - Nothing to test. The ``ctle:spec:*`` rows stay in ``signoff/pending`` until they are met.

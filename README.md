@@ -1,40 +1,67 @@
 # balind
 
-balind is a Magic Tcl library of layout primitives for the IHP SG13G2 process and, as its proof, a
-differential source-degenerated active inductor (transistor only, sg13_lv devices, 1.2 V) that receiver teams
-can use instead of redrawing it. The plan is the project's architecture document; the specification is
-`signoff/active_inductor.limits.toml` and `signoff/ctle.limits.toml`; what is not met or not built yet is
-`signoff/pending`.
+balind is a Magic Tcl library of layout primitives for the IHP SG13G2 process. Its proof is a differential
+source-degenerated active inductor, transistor only, built from sg13_lv devices at 1.2 V, which receiver teams
+can place in a design instead of redrawing it. The inductor is specified in `signoff/active_inductor.limits.toml`
+and the CTLE that uses it in `signoff/ctle.limits.toml`. Everything that is not met or not built yet is listed
+in `signoff/pending`. The findings of the design review, with their severity, their fixes and the tests that
+cover them, are listed in `doc/design_review.rst`.
 
-## Commands
-
-    make          the main job: layout, sign-off, and the open list
-    make test     the tests: pytest, tcltest, layout, netlist check, own layout check, sign-off
-
-Both set themselves up on a fresh machine (`make setup` makes `.venv` from `requirements.txt`); CI runs
-`bash .ci/run`, which installs what is missing and calls `make test`. They need, on PATH: magic, netgen,
-xschem, ngspice, klayout, and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. `make test` is green on `SIGNOFF PASS`
-or `SIGNOFF OPEN` (everything that fails is on the open list) and red on `SIGNOFF FAIL` or `SIGNOFF ERROR`.
-
-Other targets: `make layout` (build/gds, build/mag), `make netlist` (cells/*.spice from xschem/*.sch),
-`make check-netlist`, `make check-layout`, `make tcltest`, `make pytest`, `make signoff`, `make pending`.
-
-## What is built
+## What you get
 
 | part | files | state |
 |---|---|---|
-| rules | lib/rules.tcl | each value under its rule name in the kit's "SG13G2 Layout Rules" |
-| shared pieces | lib/draw.tcl | grid, parameter checks, via, emit into Magic |
-| quad_cc | lib/quad_cc.tcl | common-centroid quad: rows ABBA over BAAB (equal wiring for A and B in two rows only), end dummies, optional cross-coupling |
-| guard_ring | lib/guard_ring.tcl | closed p+ substrate ring or n+ n-well ring, contacted all round |
-| own layout check | lib/check_layout.py | rings closed and contacted, dummies at row ends, centroids |
-| cells | layout/cells.tcl, xschem/, cells/ | quad_m12, quad_m34 (cross-coupled), quad_pload: provisional sizes |
-| mirror, varactor_array, the inductor, benches, views | | not built yet (signoff/pending) |
+| rules | `lib/rules.tcl` | every value under its rule name in the kit's "SG13G2 Layout Rules" |
+| shared pieces | `lib/draw.tcl` | grid, parameter checks, via, emit into Magic |
+| quad_cc | `lib/quad_cc.tcl` | common-centroid quad with rows ABBA over BAAB, end dummies and optional cross-coupling (A and B see equal wiring in two rows only) |
+| guard_ring | `lib/guard_ring.tcl` | closed p+ substrate ring or n+ n-well ring, contacted all round |
+| own layout check | `lib/check_layout.py` | closed and contacted rings, dummies at row ends, matched centroids |
+| cells | `layout/cells.tcl`, `xschem/`, `cells/` | quad_m12, quad_m34 (cross-coupled) and quad_pload, at provisional sizes |
+| mirror, varactor_array, the inductor, testbenches, views | | not built yet (`signoff/pending`) |
+
+## Running the flow
+
+| command | what it does |
+|---|---|
+| `make` | the main job: layout, sign-off and the open list |
+| `make test` | the tests: pytest, tcltest, layout, netlist check, own layout check and sign-off |
+
+Both commands set themselves up on a fresh machine (`make setup` makes `.venv` from `requirements.txt`).
+CI runs `bash .ci/run`, which installs what is missing and calls `make test`. You need the following on
+your machine.
+
+| what | where |
+|---|---|
+| magic, netgen, xschem, ngspice, klayout | on PATH |
+| `signoff`, the project's sign-off command | on PATH |
+| the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
+
+The last line of the sign-off run is its verdict. Only a run whose last line is `SIGNOFF PASS` is signed off.
+
+| verdict | meaning | `make test` |
+|---|---|---|
+| `SIGNOFF PASS` | every check passed or had nothing to judge (N/A) | green |
+| `SIGNOFF OPEN` | everything that fails is on the open list `signoff/pending` | green |
+| `SIGNOFF FAIL` | a check failed that is not on the open list | red |
+| `SIGNOFF ERROR` | the configuration cannot be read | red |
+
+The single steps have targets of their own.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws the cells into `build/gds` and `build/mag` |
+| `make netlist` | writes `cells/*.spice` from `xschem/*.sch` |
+| `make check-netlist` | fails if a committed netlist differs from what xschem writes now |
+| `make check-layout` | runs the own layout check on `build/gds` |
+| `make tcltest` | runs the tcltest suites of the primitives and the Magic tests |
+| `make pytest` | runs the pytest suite in `tests/` |
+| `make signoff` | runs `signoff run signoff/active_inductor.toml` and fails unless the verdict is PASS or OPEN |
+| `make pending` | prints `signoff/pending` |
 
 ## Using the primitives
 
-In Magic (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`):
+Start Magic with the kit's setup (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`)
+and source the primitives.
 
     source lib/quad_cc.tcl
     source lib/guard_ring.tcl
@@ -42,15 +69,38 @@ In Magic (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/
     balind::quad_cc {name m12 kind n w 6.0 l 0.13 nf 8 rows {ABBA BAAB}}
     balind::guard_ring [list name m12_ring kind p box [dict get $q bbox]]
 
-Parameters are dicts with defaults (`balind::quad_cc_defaults`, `balind::guard_ring_defaults`); a bad or
-missing one stops the generator with a message that names it, before anything is drawn.
+Parameters are dicts with defaults (`balind::quad_cc_defaults`, `balind::guard_ring_defaults`). A bad or
+missing parameter stops the generator with a message that names it, before anything is drawn.
 
-## Layout of the repository
+## The own layout check
 
-    lib/          primitives (Magic Tcl), rules, own layout check; lib/tests (tcltest)
-    layout/       scripts that draw the signed-off cells and blocks
-    xschem/       schematics; xschem/netlist.sh writes cells/*.spice from them
-    cells/        SPICE netlists from xschem (generated, committed)
-    signoff/      sign-off configuration, the locked limits, the open list
-    tests/        pytest of the project's own checks; tests/faults (deliberate test bugs as patches)
-    docs/         review table, CI budget
+Some layout properties that the users asked for are invisible to signoff's DRC and LVS. LVS treats a ring's
+taps as wire and drops shorted dummies. `lib/check_layout.py` therefore reads the built GDS and checks them
+itself.
+
+| property | what must hold |
+|---|---|
+| closed rings | Every guard ring is a closed loop of tie diffusion and metal1. Every NMOS gate lies inside a closed p+ ring outside the n-well, and every PMOS gate inside a closed n+ ring in the n-well. |
+| ring contacts | Neighbouring ring contacts stand at most Cnt.b1 (0.20 µm) apart, edge to edge and measured in any direction, so a gap across a corner counts. |
+| end dummies | Every device row (its diffusion pieces at one height) is straight and ends in a dummy at both ends. A dummy's gate, source and drain share one net, and that net reaches a rail, a port or another device. |
+| matched centroids | Every pair of interleaved matched devices (equal finger count and finger size) has its centroids within one grid step (5 nm) in x and in y, and the same number of finger sides at a diffusion end. |
+
+The command faults ring_opened and dummy_removed in `signoff/active_inductor.toml` apply a patch from
+`tests/faults/` to the generators, and signoff expects the check to fail on the result.
+
+The users also asked that two of the kit's rules, the latch-up tie distance LU.b and the wide-metal spacing,
+be measured by an own script as well. This is not built, because signoff's DRC runs the kit's whole rule deck
+and the project writes no check that signoff makes.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `lib/` | primitives (Magic Tcl), rules, the own layout check, and `lib/tests` (tcltest) |
+| `layout/` | scripts that draw the signed-off cells and blocks |
+| `xschem/` | schematics, and `xschem/netlist.sh`, which writes `cells/*.spice` from them |
+| `cells/` | SPICE netlists from xschem (generated, committed) |
+| `signoff/` | sign-off configuration, the locked limits and the open list |
+| `tests/` | pytest of the project's own checks, and `tests/faults` (deliberate test bugs as patches) |
+| `doc/` | `design_review.rst`, the design review table with each finding's severity, fix and test |
+| `docs/` | `budget.md`, the CI budget |

@@ -10,8 +10,8 @@ core, its testbenches and its analysis, none of which exist yet. Such a row name
 
 The figures in the failing cases come from the review itself, either from small ngspice probes on schematics
 or from hand estimates, and none of them comes from a layout. The tests and runs named in the last column
-are part of ``make test``, and all of them passed in a ``make test`` run on commit 2eb51d4, which ended
-``SIGNOFF OPEN``.
+are part of ``make test``. All of them passed in the ``.ci/run`` named in ``docs/budget.md``, which ended
+``SIGNOFF OPEN``. The last section lists the known gaps of the own layout check (cases G1 to G6).
 
 Severity
 ========
@@ -137,15 +137,16 @@ The second reader of the first round looked at limits, error cases and mode chan
        LVS, since its taps count as wire, and it still meets LU.b. LVS drops a removed dummy. M3 and M4 with
        their gates on their own drains settle better in the kick.
      - critical
-     - The own layout check, ``lib/check_layout.py``, reads the built GDS and fails on an open or sparsely
-       contacted ring, a row without a dummy at each end, and matched devices off their common centroid.
-       The command faults ring_opened and dummy_removed in ``signoff/active_inductor.toml`` patch the
-       generators and expect the check to fail. The fault with M3 and M4 on their own drains aims at the
-       q_2ghz row instead of the kick.
-     - Partly. ``tests/test_check_layout.py`` runs the check on synthetic cells with each fault, and
-       ``make check-layout`` runs it on quad_m12, quad_m34 and quad_pload. signoff's faults check planted
-       ring_opened and dummy_removed and both were caught. The other two faults are not planted yet
-       (pending rows ``fault:quad_off_centroid`` and ``fault:m34_gates_on_drains``).
+     - The own layout check, ``lib/check_layout.py``, reads the built GDS and fails on an open, sparsely
+       contacted or wrong-type ring, a row without a dummy at each end, a floating dummy, and matched
+       devices off their common centroid. The command faults ring_opened and dummy_removed in
+       ``signoff/active_inductor.toml`` patch the generators and expect the check to fail. The fault with M3
+       and M4 on their own drains aims at the q_2ghz row instead of the kick.
+     - Partly. ``tests/test_check_layout.py`` runs the check on the drawn cases of
+       ``tests/cases/check_layout.toml``, and ``make check-layout`` runs it on quad_m12, quad_m34 and
+       quad_pload. signoff's faults check planted ring_opened and dummy_removed and both were caught. The
+       other two faults are not planted yet (pending rows ``fault:quad_off_centroid`` and
+       ``fault:m34_gates_on_drains``).
    * - L5
      - A planted fault whose target row is still unmet cannot be caught, so signoff's faults check fails,
        and the open list had no row to hold it. When the kick testbench arrives with its M_S-halved fault
@@ -527,8 +528,9 @@ case was taken except R6.
        ``parasitics = "rc"``. No cell set it.
      - major
      - Every cell of the sign-off configurations sets ``parasitics = "rc"``.
-     - None yet. No cell of ``signoff/active_inductor.toml`` sets it, signoff's pex check notes that wire
-       resistance is extracted only where it is set, and no pending row stands for it.
+     - ``signoff/active_inductor.toml`` sets it for every cell of its library, and signoff's pex check
+       extracted wire resistance in quad_m12, quad_m34 and quad_pload in ``make test``. The inductor has no
+       layout yet, and ``signoff/ctle.toml`` does not exist yet.
    * - R6
      - The stretch rows (RLC accuracy, noise, CTLE) are locked as binding, so the first release waits for the
        CTLE, which the users placed after it. The inductor could meet every binding row while the
@@ -538,3 +540,80 @@ case was taken except R6.
        every row is met, and the first release waits for the stretch rows. The noise limit of 20 pA/√Hz is
        the project's own, as the users gave none.
      - Nothing to test. The ``ctle:spec:*`` rows stay in ``signoff/pending`` until they are met.
+
+Known gaps of the own layout check
+==================================
+
+When the own layout check first landed, six cases were known that it did not see. Each is now a set of
+drawn cases in ``tests/cases/check_layout.toml``, and ``tests/test_check_layout.py`` draws every cell with
+KLayout and runs the check on it. The last column compares the check before this change (the version of
+commit 2eb51d4) with the mended one, both run on the same drawn cells. A case that the mended check still
+misses stays in as an expected failure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - G1
+     - An open inner ring inside a closed outer ring. The old check passed a cell when any one closed loop
+       held all gates, and it judged the contacts of all rings together, so an open inner or outer ring,
+       or a contact gap of 0.205 µm in either ring of two, passed.
+     - major
+     - Every piece of tie diffusion whose bounding box holds gates is a ring. Each must be closed in
+       diffusion and in metal1 and have its own contacts closed with no gap over Cnt.b1. The figure is the
+       widest gap of all rings.
+     - Cases ``g1_*``. The old check passed g1_inner_ring_open, g1_outer_ring_open, g1_inner_gap_over and
+       g1_outer_gap_over, and the mended check fails all four. The widest gap is read right with either
+       ring the wider (g1_widest_gap_inner, g1_widest_gap_outer).
+   * - G2
+     - A ring of the wrong type. The old check never read the implant or the well, so a p+ ring around
+       PMOS, an n+ ring around NMOS, an n+ ring outside an n-well, a p+ ring in an n-well and a ring that is
+       half p+ all passed.
+     - major
+     - NMOS gates must lie in a closed p+ ring outside the n-well and PMOS gates in a closed n+ ring inside
+       it. A ring that is partly p+ and partly n+ fails.
+     - Cases ``g2_*``. The old check passed all five faulty cells, and the mended check fails them. The PMOS
+       quad in its n+ ring passes (g2_pmos_in_n_ring).
+   * - G3
+     - A contact gap on a diagonal at a ring corner. The old check took the larger of the x and y gaps, so
+       with the corner contact left out the 0.255 µm diagonal gap read as 0.180 µm and passed.
+     - major
+     - Neighbouring contacts (neighbours in a Delaunay triangulation of their centres) are measured edge to
+       edge in any direction.
+     - Cases ``g3_*``. The old check passed g3_corner_contact_missing and g3_corner_gap_just_over
+       (0.202 µm), and the mended check fails both. g3_corner_gap_just_under (0.198 µm) passes.
+   * - G4
+     - A dummy whose gate, source and drain are one net tied to nothing. The old check asked only that the
+       three terminals share a net.
+     - major
+     - That net must reach a rail (the tie diffusion), a port label or a terminal of a working device.
+       The dummies of quad_m12 sit on the sources s1 and s2 of the devices beside them, which counts.
+     - Cases ``g4_*``. The old check passed g4_dummy_floating, and the mended check fails it.
+   * - G5
+     - A device row whose diffusion is split or offset in y. The old check took a row as an exact Activ
+       y-range. A split inside B's fingers, which leaves B two diffusion ends and A none, passed. A piece
+       offset by 10 nm became a row of its own and failed only as "no dummy at row end". A jog in the
+       diffusion passed.
+     - major
+     - A row is the diffusion pieces of one kind that overlap in y and stand less than 1 µm apart. Every
+       piece must lie at the row's height and be a rectangle, and matched devices must have as many finger
+       sides at a diffusion end. A split that keeps A and B equal, as in quad_m12, passes.
+     - Cases ``g5_*``. The old check passed g5_split_inside_b and g5_piece_jog, and failed g5_piece_offset
+       with the wrong message. The mended check fails all three with their own message.
+   * - G6
+     - A and B not the two largest groups. The old check compared only the two largest groups of fingers.
+       A larger third device made it fail a good quad with "no matched pair", and in a cell with two
+       matched pairs an off-centroid pair that was not among the two largest passed.
+     - major
+     - Every two groups of one kind, finger count and finger size whose fingers interleave are a matched
+       pair, and every pair is checked. The figure is the worst pair.
+     - Cases ``g6_*``. The old check failed g6_third_device and passed g6_two_pairs_first_off, and the
+       mended check gets both right, with the worst pair read right in either order. Listed miss:
+       g6_equal_devices_side_by_side. Two equal devices side by side whose fingers do not interleave are
+       never taken as a pair, so their centroids are not compared. In a cell with no other pair this fails
+       as "no matched pair".

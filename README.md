@@ -101,6 +101,6 @@ and the project writes no check that signoff makes.
 | `xschem/` | schematics, and `xschem/netlist.sh`, which writes `cells/*.spice` from them |
 | `cells/` | SPICE netlists from xschem (generated, committed) |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `tests/` | pytest of the project's own checks, and `tests/faults` (deliberate test bugs as patches) |
+| `tests/` | pytest of the project's own checks, `tests/cases` (the drawn cases of the layout check) and `tests/faults` (deliberate test bugs as patches) |
 | `doc/` | `design_review.rst`, the design review table with each finding's severity, fix and test |
 | `docs/` | `budget.md`, the CI budget |

@@ -12,17 +12,19 @@ adds runs.
 |---|---|---|---|
 | `.ci/run` on a fresh clone of commit c03a56c, empty HOME | 8 cores | 36 s | includes making .venv (pip) |
 | the same, under `taskset -c 0,1` | 2 cores | 44 s | |
+| `.ci/run` on a fresh clone of commit 9ede151, empty HOME, under `taskset -c 0,1` | 2 cores | 64 s | pytest 34 s (58 passed, 1 expected failure), wire resistance extracted |
 
 ## Counts of the signoff run
 
-These counts are from `signoff run signoff/active_inductor.toml` in the 2-core run above.
+These counts are from `signoff run signoff/active_inductor.toml` in the 2-core runs above (c03a56c, then
+9ede151).
 
 | check | items | time (2 cores) |
 |---|---|---|
-| drc | 3 cells (quad_m12, quad_m34, quad_pload) | 10 s |
-| lvs | 3 cells | 1 s |
-| pex | 3 cells | 1 s |
-| faults | 2 command faults (ring_opened, dummy_removed), each a layout rebuild and `make check-layout` | 4 s |
+| drc | 3 cells (quad_m12, quad_m34, quad_pload) | 10 s, then 9 s |
+| lvs | 3 cells | 1 s, then 1 s |
+| pex | 3 cells (C only, then R and C) | 1 s, then 2 s |
+| faults | 2 command faults (ring_opened, dummy_removed), each a layout rebuild and `make check-layout` | 4 s, then 4 s |
 | spec | no testbench yet, so no AC run and no transient | 0 s |
 
 Op+AC settings: 0 of 9,000. Transients: 0 of 120.

@@ -274,57 +274,44 @@ def draw_case(path, params):
     cell = Cell(params.get("cell", "quad_test"))
 
     # Devices and buses
-    content = None
-    x_taps = None
+    source_buses = []
     if params.get("devices", True):
         plans, wires = draw_rows(cell, params, "s")
         draw_wires(cell, wires, params.get("reverse", False))
-        device_box = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*ACT))).bbox().to_dtype(0.001)
-        x_left, source_buses = draw_buses(cell, plans, source_name, device_box.right + 0.3)
-        x_taps = source_buses
+        devices = db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*ACT))).bbox().to_dtype(0.001)
+        x_left, source_buses = draw_buses(cell, plans, source_name, devices.right + 0.3)
         if kind == "p":
-            cell.box(PSD, device_box.left - 0.18, device_box.bottom - 0.18, device_box.right + 0.18,
-                     device_box.top + 0.18)
+            cell.box(PSD, devices.left - 0.18, devices.bottom - 0.18, devices.right + 0.18, devices.top + 0.18)
         content = db.Region()
         for layer in (ACT, POLY, M1, M2, M3):
             content += db.Region(cell.top.begin_shapes_rec(cell.layout.layer(*layer)))
         bbox = content.bbox().to_dtype(0.001)
-        box = (bbox.left - 1.0, bbox.bottom - 1.0, bbox.right + 1.0, bbox.top + 1.0)
-        devices_box = (device_box.left, device_box.bottom, device_box.right, device_box.top)
+        outer = (bbox.left - 1.0, bbox.bottom - 1.0, bbox.right + 1.0, bbox.top + 1.0)
     else:
-        box = (0.0, 0.0, 10.0, 10.0)
-        devices_box = None
+        outer = (0.0, 0.0, 10.0, 10.0)
 
-    # Rings, inside out
+    # Rings from the inside out
+    # An n+ ring gets an n-well 0.31 um wider on both edges, and over all inside it unless it holds NMOS.
     inner_x = None
-    outer = box
-    n_well = []
-    for number, ring in enumerate(rings):
+    for ring in rings:
         ring_box, centre_x = draw_ring(cell, outer, ring)
-        if number == 0:
-            inner_x = centre_x
+        inner_x = centre_x if inner_x is None else inner_x
         if ring.get("kind", "p") == "n" and not ring.get("no_well"):
-            n_well.append((ring_box[0] - 0.31, ring_box[1] - 0.31, ring_box[2] + 0.31, ring_box[3] + 0.31))
+            well = um_region((ring_box[0] - 0.31, ring_box[1] - 0.31, ring_box[2] + 0.31, ring_box[3] + 0.31))
             if kind == "n":
-                n_well[-1] = ("annulus", ring_box)
+                inside = RING_W_UM + 0.31
+                well -= um_region((ring_box[0] + inside, ring_box[1] + inside,
+                                   ring_box[2] - inside, ring_box[3] - inside))
+            cell.region(NWELL, well)
         outer = (ring_box[0] - 1.0, ring_box[1] - 1.0, ring_box[2] + 1.0, ring_box[3] + 1.0)
 
-    # Source buses tied to the innermost ring
-    if x_taps is not None and inner_x is not None:
-        for y in x_taps:
+    # Tie the source buses to the innermost ring
+    if inner_x is not None:
+        for y in source_buses:
             cell.box(M2, inner_x - 0.1, y - 0.1, x_left, y + 0.1)
             cell.square(V1, inner_x, y, 0.19)
 
-    # N-well: over a ring and all inside it, a ring's band only around NMOS, or the PMOS alone
-    for well in n_well:
-        if well[0] == "annulus":
-            band = well[1]
-            shape = um_region((band[0] - 0.31, band[1] - 0.31, band[2] + 0.31, band[3] + 0.31))
-            shape -= um_region((band[0] + 0.31 + RING_W_UM, band[1] + 0.31 + RING_W_UM,
-                                band[2] - 0.31 - RING_W_UM, band[3] - 0.31 - RING_W_UM))
-            cell.region(NWELL, shape)
-        else:
-            cell.box(NWELL, *well)
-    if kind == "p" and not any(r.get("kind", "p") == "n" for r in rings) and devices_box is not None:
-        cell.box(NWELL, devices_box[0] - 0.5, devices_box[1] - 0.5, devices_box[2] + 0.5, devices_box[3] + 0.5)
+    # Put PMOS without an n+ ring in a well of their own
+    if kind == "p" and source_buses and not any(r.get("kind", "p") == "n" for r in rings):
+        cell.box(NWELL, devices.left - 0.5, devices.bottom - 0.5, devices.right + 0.5, devices.top + 0.5)
     return cell.write(path)

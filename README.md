@@ -16,6 +16,7 @@ cover them, are listed in `doc/design_review.rst`.
 | quad_cc | `lib/quad_cc.tcl` | common-centroid quad with rows ABBA over BAAB, end dummies and optional cross-coupling (A and B see equal wiring in two rows only) |
 | guard_ring | `lib/guard_ring.tcl` | closed p+ substrate ring or n+ n-well ring, contacted all round |
 | own layout check | `lib/check_layout.py` | closed and contacted rings, dummies at row ends, matched centroids |
+| Z_in measurement | `analysis/zin.py` | f0, Q, L and the validity test of one setting, read from an AC sweep |
 | cells | `layout/cells.tcl`, `xschem/`, `cells/` | quad_m12, quad_m34 (cross-coupled) and quad_pload, at provisional sizes |
 | mirror, varactor_array, the inductor, testbenches, views | | not built yet (`signoff/pending`) |
 
@@ -92,15 +93,49 @@ The users also asked that two of the kit's rules, the latch-up tie distance LU.b
 be measured by an own script as well. This is not built, because signoff's DRC runs the kit's whole rule deck
 and the project writes no check that signoff makes.
 
+## Measuring Z_in
+
+Every AC testbench drives 1 A AC between inn and inp and writes `z = V(inp) - V(inn)` with
+`wrdata FILE z`, so each line holds the frequency, Re Z and Im Z in ohm. `analysis/zin.py` reads that file
+and prints one `name = value` line per figure.
+
+    python3 analysis/zin.py z.txt --dc 0.0 0.001 -0.0005 --fine fine.txt
+
+The sweep must contain points at exactly 10 MHz, 100 MHz and 2.0 GHz. A decade sweep from 10 MHz to 10 GHz
+at 20 points a decade has the first two, and the 2.0 GHz point can be appended as a second sweep. Sweeps
+appended to one file must be separated by a blank line (`echo >> FILE` between two `wrdata` calls with
+`appendwrite` set), because a frequency that falls inside a sweep is an error. `--dc` takes V(s1) - V(s2) of
+the three op starts, and `--fine` a linear sweep around f0 with a step of at most 0.1% of f0.
+
+| figure | meaning |
+|---|---|
+| `f0_ghz` | first frequency where Im Z falls through zero, refined from `--fine` when given, and `none` when the setting is not valid |
+| `q_2ghz` | Im Z / Re Z at 2.0 GHz, `none` unless both are positive |
+| `l_nh` | Im Z / ω at 100 MHz |
+| `q_peak`, `fq_peak_ghz` | largest Q over the points where Im Z and Re Z are positive, and its frequency |
+| `f_re_neg_ghz` | lowest swept frequency above f0 where Re Z is negative |
+| `zpeak_ohm` | largest \|Z\| of the sweep |
+| `re_10mhz_ohm` | Re Z at 10 MHz |
+| `vs_diff_mv` | spread of \|V(s1) - V(s2)\| over the op starts |
+| `valid`, `reasons` | 1 for a valid setting, else 0 and one keyword per failed condition, each followed by a `reason =` line |
+
+A setting is valid only if Re Z is positive at 10 MHz and at f0, Im Z is positive from 100 MHz up to f0,
+f0 exists and `vs_diff_mv` is below 50 mV. An f0 at or below 100 MHz therefore fails. A file that cannot be
+measured (missing, empty, fewer than 5 points, a garbled line, a falling frequency, a repeated frequency with
+another value) stops the command with exit code 1 and a message that names the file and line. Scripted scans
+import the module and call `measure()` for each setting and `extremes()` over the settings, which skips
+every invalid setting and counts it in `bad_settings`.
+
 ## Repository
 
 | folder | contents |
 |---|---|
 | `lib/` | primitives (Magic Tcl), rules, the own layout check, and `lib/tests` (tcltest) |
+| `analysis/` | `zin.py`, the Z_in measurement of the AC testbenches |
 | `layout/` | scripts that draw the signed-off cells and blocks |
 | `xschem/` | schematics, and `xschem/netlist.sh`, which writes `cells/*.spice` from them |
 | `cells/` | SPICE netlists from xschem (generated, committed) |
 | `signoff/` | sign-off configuration, the locked limits and the open list |
-| `tests/` | pytest of the project's own checks, `tests/cases` (the drawn cases of the layout check) and `tests/faults` (deliberate test bugs as patches) |
+| `tests/` | pytest of the project's own checks, `tests/cases` (the drawn cases of the layout check and the sweep files of `zin.py`) and `tests/faults` (deliberate test bugs as patches) |
 | `doc/` | `design_review.rst`, the design review table with each finding's severity, fix and test |
 | `docs/` | `budget.md`, the CI budget |

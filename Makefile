@@ -14,8 +14,10 @@ PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := quad_m12 quad_m34 quad_pload
+# active_inductor has a schematic but no layout yet
+SCHEMATICS := $(CELLS) active_inductor
 GDS := $(CELLS:%=build/gds/%.gds)
-NETLISTS := $(CELLS:%=cells/%.spice)
+NETLISTS := $(SCHEMATICS:%=cells/%.spice)
 LIBTCL := $(wildcard lib/*.tcl)
 CONFIG := signoff/active_inductor.toml
 
@@ -60,13 +62,13 @@ build/gds/.built: layout/cells.tcl $(LIBTCL)
 
 # Write cells/*.spice from the schematics
 netlist:
-	for c in $(CELLS); do xschem/netlist.sh xschem/$$c.sch cells/$$c.spice; done
+	for c in $(SCHEMATICS); do xschem/netlist.sh xschem/$$c.sch cells/$$c.spice; done
 
 # Fail if a committed netlist is not what xschem writes now
 check-netlist:
 	mkdir -p build/netlist
-	for c in $(CELLS); do xschem/netlist.sh xschem/$$c.sch build/netlist/$$c.spice; done
-	for c in $(CELLS); do diff -u cells/$$c.spice build/netlist/$$c.spice || { echo "check-netlist: cells/$$c.spice is not what xschem writes now: run make netlist"; exit 1; }; done
+	for c in $(SCHEMATICS); do xschem/netlist.sh xschem/$$c.sch build/netlist/$$c.spice; done
+	for c in $(SCHEMATICS); do diff -u cells/$$c.spice build/netlist/$$c.spice || { echo "check-netlist: cells/$$c.spice is not what xschem writes now: run make netlist"; exit 1; }; done
 	echo "check-netlist: the committed netlists are what xschem writes"
 
 # Check the rings, dummies and centroids in the GDS

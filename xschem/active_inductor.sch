@@ -40,14 +40,14 @@ N 340 -100 360 -100 {lab=g4}
 N 300 -130 300 -150 {lab=s2}
 N 300 -70 300 -50 {lab=vss}
 N 300 -100 240 -100 {lab=vss}
-N 680 -500 660 -500 {lab=g1}
-N 720 -470 720 -450 {lab=inn}
-N 720 -530 720 -550 {lab=inn}
-N 720 -500 780 -500 {lab=inn}
-N 1040 -500 1060 -500 {lab=g2}
-N 1000 -470 1000 -450 {lab=inp}
-N 1000 -530 1000 -550 {lab=inp}
-N 1000 -500 940 -500 {lab=inp}
+N 680 -500 660 -500 {lab=inn}
+N 720 -470 720 -450 {lab=g1}
+N 720 -530 720 -550 {lab=g1}
+N 720 -500 780 -500 {lab=g1}
+N 1040 -500 1060 -500 {lab=inp}
+N 1000 -470 1000 -450 {lab=g2}
+N 1000 -530 1000 -550 {lab=g2}
+N 1000 -500 940 -500 {lab=g2}
 N 680 -300 660 -300 {lab=vss}
 N 720 -270 720 -250 {lab=g1}
 N 720 -330 720 -350 {lab=vg}
@@ -161,48 +161,48 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1
 l=0.13u
-w=24u
-ng=6
+w=32u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -300 0 1 {name=M2
 l=0.13u
-w=24u
-ng=6
+w=32u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M3
 l=0.13u
-w=32u
-ng=8
+w=48u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -100 0 1 {name=M4
 l=0.13u
-w=32u
-ng=8
+w=48u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=CC1
-l=2u
-w=40u
-ng=8
+l=4u
+w=24u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -500 0 1 {name=CC2
-l=2u
-w=40u
-ng=8
+l=4u
+w=24u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -224,17 +224,17 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=CB1
-l=2u
-w=90u
-ng=18
+l=3u
+w=24u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -500 0 1 {name=CB2
-l=2u
-w=90u
-ng=18
+l=3u
+w=24u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -257,32 +257,32 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=CV1
 l=1u
-w=20u
-ng=4
+w=10u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -100 0 1 {name=CV2
 l=1u
-w=20u
-ng=4
+w=10u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1R
 l=0.13u
-w=6.0u
-ng=1
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M3R
 l=0.13u
-w=8.0u
-ng=2
+w=12u
+ng=3
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -407,14 +407,14 @@ C {lab_pin.sym} 360 -100 2 0 {name=l21 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 300 -150 0 0 {name=l22 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 300 -50 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 240 -100 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 -500 0 0 {name=l25 sig_type=std_logic lab=g1}
-C {lab_pin.sym} 720 -450 2 0 {name=l26 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 720 -550 2 0 {name=l27 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 780 -500 2 0 {name=l28 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1060 -500 2 0 {name=l29 sig_type=std_logic lab=g2}
-C {lab_pin.sym} 1000 -450 0 0 {name=l30 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1000 -550 0 0 {name=l31 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 940 -500 0 0 {name=l32 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 660 -500 0 0 {name=l25 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 720 -450 2 0 {name=l26 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 720 -550 2 0 {name=l27 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 780 -500 2 0 {name=l28 sig_type=std_logic lab=g1}
+C {lab_pin.sym} 1060 -500 2 0 {name=l29 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1000 -450 0 0 {name=l30 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 1000 -550 0 0 {name=l31 sig_type=std_logic lab=g2}
+C {lab_pin.sym} 940 -500 0 0 {name=l32 sig_type=std_logic lab=g2}
 C {lab_pin.sym} 660 -300 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 -250 2 0 {name=l34 sig_type=std_logic lab=g1}
 C {lab_pin.sym} 720 -350 2 0 {name=l35 sig_type=std_logic lab=vg}

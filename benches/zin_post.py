@@ -1,0 +1,106 @@
+# Z_in figures of one zin run
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "analysis"))
+
+import zin  # noqa: E402
+from zin import ZinError  # noqa: E402
+
+SWEEP = "zin_z.txt"
+FINE = "zin_fine.txt"
+DC_STATES = "zin_dc.txt"
+
+
+def read_states(path):
+    """V(s1) - V(s2) of each op start, in V, one a line."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise ZinError(f"{path}: no such file") from None
+    except (OSError, UnicodeDecodeError) as err:
+        raise ZinError(f"{path}: cannot read ({err})") from None
+    states = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 1:
+            raise ZinError(f"{path}: line {number}: {len(words)} columns, expected one V(s1) - V(s2)")
+        states.append(zin.parse_number(words[0], f"{path}: line {number}"))
+    if len(states) != zin.DC_STARTS:
+        raise ZinError(f"{path}: {len(states)} DC states, the op runs from {zin.DC_STARTS} starts")
+    return states
+
+
+def refined_f0(f, z, fine_path):
+    """f0 in Hz from the fine sweep, which must hold the coarse crossing."""
+    fine_f, fine_z = zin.read_sweep(fine_path)
+    f0 = zin.refine_f0(fine_f, fine_z, str(fine_path))
+    i = zin.crossing(z)
+    if not f[i] <= f0 <= f[i + 1]:
+        raise ZinError(f"{fine_path}: the fine crossing at {f0 / 1e9:.6g} GHz lies outside the coarse bracket "
+                       f"{f[i] / 1e9:.6g} to {f[i + 1] / 1e9:.6g} GHz")
+    return f0
+
+
+def figures(folder):
+    """The measured figures of the run in folder, with f0 refined where the coarse sweep has one."""
+    folder = Path(folder)
+    f, z = zin.read_sweep(folder / SWEEP)
+    states = read_states(folder / DC_STATES)
+    try:
+        result = zin.measure(f, z, states)
+    except ZinError as err:
+        raise ZinError(f"{folder / SWEEP}: {err}") from None
+    if result["f0_hz"] is not None:
+        result["f0_hz"] = refined_f0(f, z, folder / FINE)
+    return result
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) > 1:
+        print("usage: zin_post.py [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("zin_post.py: give the run folder, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+
+    # Measure the run
+    try:
+        result = figures(folder)
+    except ZinError as err:
+        print(f"zin_post.py: {err}", file=sys.stderr)
+        return 1
+
+    # Print the figures
+    # An invalid setting prints no f0_ghz, so that any row on f0 fails at it.
+    shown = [
+        ("f0_ghz", result["f0_hz"] if result["valid"] else None, 1e9),
+        ("zpeak_ohm", result["zpeak_ohm"], 1),
+        ("l_nh", result["l_nh"], 1),
+        ("re_10mhz_ohm", result["re_10mhz_ohm"], 1),
+        ("q_peak", result["q_peak"], 1),
+        ("fq_peak_ghz", result["fq_peak_hz"], 1e9),
+        ("q_2ghz", result["q_2ghz"], 1),
+        ("f_re_neg_ghz", result["f_re_neg_hz"], 1e9),
+    ]
+    for name, value, scale in shown:
+        if value is not None:
+            print(f"{name} = {zin.show(value, scale)}")
+    print(f"valid = {int(result['valid'])}")
+
+    # Report an invalid setting
+    for reason in result["reasons"]:
+        print(f"invalid setting: {reason}")
+    if not result["valid"]:
+        print(f"zin_post.py: {folder}: the setting is no working inductor, so f0_ghz is not printed", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,8 +17,9 @@ cover them, are listed in `doc/design_review.rst`.
 | guard_ring | `lib/guard_ring.tcl` | closed p+ substrate ring or n+ n-well ring, contacted all round |
 | own layout check | `lib/check_layout.py` | closed and contacted rings, dummies at row ends, matched centroids |
 | Z_in measurement | `analysis/zin.py` | f0, Q, L and the validity test of one setting, read from an AC sweep |
+| zin testbench | `benches/zin.sp`, `benches/zin_post.py`, `benches/controls.inc` | Z_in at the three tuning points, for the f0_mismatch row |
 | cells | `layout/cells.tcl`, `xschem/`, `cells/` | quad_m12, quad_m34 (cross-coupled) and quad_pload, at provisional sizes |
-| mirror, varactor_array, the inductor, testbenches, views | | not built yet (`signoff/pending`) |
+| mirror, varactor_array, the inductor, the other testbenches, views | | not built yet (`signoff/pending`) |
 
 ## Running the flow
 
@@ -126,12 +127,54 @@ another value) stops the command with exit code 1 and a message that names the f
 import the module and call `measure()` for each setting and `extremes()` over the settings, which skips
 every invalid setting and counts it in `bad_settings`.
 
+## The zin testbench
+
+`benches/zin.sp` drives the inductor with 1 A AC between inn and inp, with 10 fF of wiring from each port to
+vss, and measures Z_in at one tuning point. The parameter `point` (1, 2 or 3, default 2) selects V_G, V_ctrl
+and V_L from `benches/controls.inc`, which also holds the control ranges. V_L is given there as its drop
+below vdd.
+
+The operating point is solved three times, from the symmetric point and from nodesets with V(s1) − V(s2) of
++100 mV and −300 mV. The AC sweeps start from the symmetric solution. The deck writes its files into the run
+folder, and `benches/zin_post.py` measures them with `analysis/zin.py`.
+
+| file | contents |
+|---|---|
+| `zin_z.txt` | decade sweep from 10 MHz to 10 GHz, then the 2.0 GHz point |
+| `zin_fine.txt` | 301 points from f0/1.13 to 1.13 f0 around the coarse f0, only where the decade sweep has one |
+| `zin_dc.txt` | V(s1) − V(s2) of each op start, in V |
+
+| figure | printed by | meaning |
+|---|---|---|
+| `idd_ma` | deck | VDD current at the symmetric start |
+| `vgate_err_mv` | deck | larger of \|V(g1) − V_G\| and \|V(g2) − V_G\| at the symmetric start |
+| `vs_diff_mv` | deck | spread of \|V(s1) − V(s2)\| over the op starts |
+| `f0_coarse_hz` | deck | first falling crossing of Im Z in the decade sweep |
+| `f0_ghz` | post | f0 refined from `zin_fine.txt`, printed only for a valid setting |
+| `zpeak_ohm`, `l_nh`, `re_10mhz_ohm` | post | as in `analysis/zin.py` |
+| `q_peak`, `fq_peak_ghz`, `q_2ghz`, `f_re_neg_ghz` | post | as in `analysis/zin.py`, printed only where they exist |
+| `valid` | post | 1 for a valid setting, else 0 |
+
+An invalid setting prints no `f0_ghz`, so the f0_mismatch row fails on it, and the post script prints one
+`invalid setting:` line for each failed condition into `post.log`. A missing or unreadable file, or a fine
+sweep that does not bracket f0, stops the post script with exit code 1 and voids the run. The measure of
+`f0_coarse_hz` fails where Im Z does not fall through zero, and the bench lists it in `may_fail`, so that
+such a run still reaches the post script.
+
+Run the bench at one corner and point with the following command.
+
+    signoff sim signoff/active_inductor.toml zin --schematic --corner tt --samples 0 --at point=1 -j 2
+
+Note that `--samples 0` is needed for a plain run. Without it, signoff runs the f0_mismatch row's 40 mismatch
+samples at each of the three points. `--samples 3` gives a short mismatch run.
+
 ## Repository
 
 | folder | contents |
 |---|---|
 | `lib/` | primitives (Magic Tcl), rules, the own layout check, and `lib/tests` (tcltest) |
 | `analysis/` | `zin.py`, the Z_in measurement of the AC testbenches |
+| `benches/` | ngspice testbenches for signoff, their control settings and post scripts |
 | `layout/` | scripts that draw the signed-off cells and blocks |
 | `xschem/` | schematics, and `xschem/netlist.sh`, which writes `cells/*.spice` from them |
 | `cells/` | SPICE netlists from xschem (generated, committed) |

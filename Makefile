@@ -21,7 +21,7 @@ NETLISTS := $(SCHEMATICS:%=cells/%.spice)
 LIBTCL := $(wildcard lib/*.tcl)
 CONFIG := signoff/active_inductor.toml
 
-.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean
+.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin
 
 # Build the layout, sign off and list what is pending
 all: setup
@@ -61,8 +61,9 @@ build/gds/.built: layout/cells.tcl $(LIBTCL)
 	touch $@
 
 # Write cells/*.spice from the schematics
-netlist:
+netlist: setup
 	for c in $(SCHEMATICS); do xschem/netlist.sh xschem/$$c.sch cells/$$c.spice; done
+	$(PY) analysis/wells.py cells/active_inductor.spice benches/wells.inc
 
 # Fail if a committed netlist is not what xschem writes now
 check-netlist:
@@ -98,6 +99,28 @@ signoff: layout
 pending:
 	echo "signoff/pending (what is not met or not built yet):"
 	cat signoff/pending
+
+# Scan the control box of the schematic at every corner
+# Each corner runs in its own folder and ngspice process, so make -j5 scan runs them side by side.
+SCAN_CORNERS := tt ss ff sf fs
+scan: $(SCAN_CORNERS:%=build/scan/%/summary.json)
+
+build/scan/%/summary.json: cells/active_inductor.spice benches/controls.inc benches/wells.inc analysis/scan.py analysis/zin.py | setup
+	mkdir -p build/scan
+	$(PY) analysis/scan.py --corner $* --out build/scan/$* > build/scan.$*.out
+	cat build/scan.$*.out
+
+# Plot f0 and Q(2 GHz) from the scans into docs
+plots: scan
+	$(PY) analysis/plot_scan.py $(SCAN_CORNERS:%=build/scan/%) --out docs
+
+# Run the zin testbench on the schematic at every corner and point, without mismatch
+zin:
+	mkdir -p build
+	for c in $(SCAN_CORNERS); do for p in 1 2 3; do \
+	  echo "zin $$c point $$p"; \
+	  signoff sim $(CONFIG) zin --schematic --samples 0 --corner $$c --at point=$$p -j 1 | tee build/zin.$$c.$$p.out; \
+	done; done
 
 # Remove the build
 clean:

@@ -179,6 +179,19 @@ def refine_f0(f, z, name="fine sweep"):
     return f0
 
 
+def refine_in_bracket(f, z, fine_f, fine_z, name="fine sweep"):
+    """Refined f0 (Hz), which must lie between the two coarse points around the coarse crossing."""
+    f, z = check_sweep(f, z)
+    f0 = refine_f0(fine_f, fine_z, name)
+    i = crossing(z)
+    if i is None:
+        raise ZinError(f"{name}: the coarse sweep has no crossing to refine")
+    if not f[i] <= f0 <= f[i + 1]:
+        raise ZinError(f"{name}: the fine crossing at {f0 / 1e9:.6g} GHz lies outside the coarse "
+                       f"bracket {f[i] / 1e9:.6g} to {f[i + 1] / 1e9:.6g} GHz")
+    return f0
+
+
 def q_of(point):
     if point.imag > 0 and point.real > 0:
         return float(point.imag / point.real)
@@ -406,11 +419,7 @@ def main(argv=None):
         if args.fine:
             fine_f, fine_z = read_sweep(args.fine)
             if f0 is not None:
-                f0 = refine_f0(fine_f, fine_z, args.fine)
-                i = crossing(z)
-                if not f[i] <= f0 <= f[i + 1]:
-                    raise ZinError(f"{args.fine}: the fine crossing at {f0 / 1e9:.6g} GHz lies outside the coarse "
-                                   f"bracket {f[i] / 1e9:.6g} to {f[i + 1] / 1e9:.6g} GHz")
+                f0 = refine_in_bracket(f, z, fine_f, fine_z, args.fine)
     except ZinError as err:
         print(f"zin.py: {err}", file=sys.stderr)
         return 1

@@ -15,8 +15,9 @@ Vg vg vss {vg}
 Vctrl vctrl vss {vctrl}
 Vl vl vss {vdd - vl_drop}
 
-* Place the block and its port wiring
+* Place the block, its port wiring and its n-well junctions
 xdut inp inn vg vctrl vl vdd vss active_inductor
+.include wells.inc
 Cwire_p inp vss 10f
 Cwire_n inn vss 10f
 

@@ -38,12 +38,7 @@ def read_states(path):
 def refined_f0(f, z, fine_path):
     """f0 in Hz from the fine sweep, which must hold the coarse crossing."""
     fine_f, fine_z = zin.read_sweep(fine_path)
-    f0 = zin.refine_f0(fine_f, fine_z, str(fine_path))
-    i = zin.crossing(z)
-    if not f[i] <= f0 <= f[i + 1]:
-        raise ZinError(f"{fine_path}: the fine crossing at {f0 / 1e9:.6g} GHz lies outside the coarse bracket "
-                       f"{f[i] / 1e9:.6g} to {f[i + 1] / 1e9:.6g} GHz")
-    return f0
+    return zin.refine_in_bracket(f, z, fine_f, fine_z, str(fine_path))
 
 
 def figures(folder):

@@ -1,0 +1,156 @@
+# Control-box scan tests
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "scan"
+sys.path.insert(0, str(ROOT / "analysis"))
+
+import scan  # noqa: E402
+from scan import ScanError  # noqa: E402
+
+
+def item(setting, valid=True, f0=2e9, q=None, idd=1.0, gate=0.1, vs_diff=0.0, vds1=0.5):
+    return {"setting": list(setting), "valid": valid, "f0_hz": f0, "q_2ghz": q, "idd_ma": idd,
+            "vgate_err_mv": gate, "vs_diff_mv": vs_diff, "vds1_v": vds1, "reasons": []}
+
+
+# Control ranges
+
+def test_controls_of_the_project():
+    print("case: benches/controls.inc reads and every range rises")
+    controls = scan.read_controls()
+    assert controls["vg_min"] < controls["vg_max"]
+    assert controls["vl_drop_min"] >= 0
+
+
+@pytest.mark.parametrize("name, says", [
+    ("missing_vg_max.inc", "missing vg_max"),
+    ("falling_range.inc", "vctrl_min = 1.0 is not below vctrl_max = 0.5"),
+    ("garbled_value.inc", "vg_min = 0.8x is not a number"),
+    ("garbled_line.inc", "cannot read"),
+    ("vl_above_vdd.inc", "puts V_L above vdd"),
+])
+def test_bad_controls_fail(name, says):
+    print(f"case: {name} must fail with '{says}'")
+    with pytest.raises(ScanError, match=says):
+        scan.read_controls(CASES / name)
+
+
+def test_missing_controls_file_fails():
+    print("case: a missing controls file fails")
+    with pytest.raises(ScanError, match="cannot read"):
+        scan.read_controls(CASES / "no_such_file.inc")
+
+
+def test_unknown_corner_fails():
+    print("case: a corner that the specification does not name fails")
+    with pytest.raises(ScanError, match="corner nokit is not in"):
+        scan.read_corner("nokit")
+
+
+def test_corner_from_the_specification():
+    print("case: ss reads as the kit's ss models at 1.08 V and 125 C")
+    assert scan.read_corner("ss") == ("ss", 1.08, 125.0)
+
+
+# Grid
+
+def test_vl_axis_steps_at_most_5_mv_with_both_ends():
+    print("case: a 30 mV range gives 7 points, a 32 mV range 8, both ends included")
+    assert scan.vl_axis(0.010, 0.040) == [0.01, 0.015, 0.02, 0.025, 0.03, 0.035, 0.04]
+    drops = scan.vl_axis(0.010, 0.042)
+    assert drops[0] == 0.01 and drops[-1] == 0.042 and len(drops) == 8
+    assert max(b - a for a, b in zip(drops, drops[1:])) <= 0.005 + 1e-12
+
+
+def test_grid_holds_the_range_ends():
+    print("case: the 5 x 5 grid holds the four range corners")
+    controls = {"vg_min": 0.8, "vg_max": 1.08, "vctrl_min": 0.0, "vctrl_max": 1.08,
+                "vl_drop_min": 0.01, "vl_drop_max": 0.03}
+    settings = scan.grid(controls)
+    assert len(settings) == 5 * 5 * 5
+    for vg in (0.8, 1.08):
+        for vctrl in (0.0, 1.08):
+            assert (vg, vctrl, 0.01) in settings and (vg, vctrl, 0.03) in settings
+
+
+def test_grid_of_four_points_fails():
+    print("case: an axis of 4 points, one short of 5, fails")
+    with pytest.raises(ScanError, match="at least 5 points"):
+        scan.axis(0.8, 1.08, 4)
+
+
+# Edges and extremes
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_edge_is_the_last_valid_drop_before_the_first_invalid(order):
+    print(f"case: edge along V_L, records in {'rising' if order > 0 else 'falling'} order")
+    records = [item((1.0, 0.5, 0.00)), item((1.0, 0.5, 0.05)), item((1.0, 0.5, 0.10), valid=False),
+               item((1.0, 0.5, 0.15))]
+    assert scan.edges(records[::order]) == {(1.0, 0.5): 0.05}
+
+
+def test_edge_none_when_the_first_drop_is_invalid():
+    print("case: no valid setting at the top of V_L gives no edge")
+    assert scan.edges([item((1.0, 0.5, 0.0), valid=False), item((1.0, 0.5, 0.05))]) == {(1.0, 0.5): None}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_extremes_over_valid_settings_only(order):
+    print(f"case: extremes skip an invalid setting, records in order {order}")
+    records = [item((0.8, 0.0, 0.01), f0=1.0e9, q=2.0, idd=0.2),
+               item((1.08, 0.0, 0.01), f0=3.0e9, q=4.0, idd=1.3, gate=0.4, vs_diff=1.0),
+               item((1.08, 1.08, 0.01), valid=False, f0=5.0e9, q=9.0, idd=1.2, vds1=0.3)]
+    total = scan.summary(records[::order])
+    assert total["bad_settings"] == 1
+    assert total["f0_min_hz"] == 1.0e9 and total["f0_max_hz"] == 3.0e9
+    assert total["q_2ghz_best"] == 4.0 and total["q_2ghz_best_setting"] == [1.08, 0.0, 0.01]
+    assert total["idd_max_ma"] == 1.3 and total["vgate_err_max_mv"] == 0.4 and total["vs_diff_max_mv"] == 1.0
+    assert total["vds1_min_v"] == 0.3
+
+
+# ngspice output
+
+def dc_line(index, start):
+    return f"dc {index} {start} " + " ".join(["0.001"] * len(scan.DC_FIELDS))
+
+
+def test_dc_lines_read():
+    print("case: three op starts and a done line per setting")
+    text = "\n".join([dc_line(0, 0), dc_line(0, 1), dc_line(0, 2), "done 0"])
+    states = scan.parse_dc(text, 1)
+    assert sorted(states[0]) == [0, 1, 2] and states[0][1]["idd_a"] == 0.001
+
+
+def test_dc_line_garbled_fails():
+    print("case: a DC line with a word for a number fails")
+    text = "\n".join([dc_line(0, 0), dc_line(0, 1).replace("0.001", "nope", 1), dc_line(0, 2), "done 0"])
+    with pytest.raises(ScanError, match="cannot read DC line"):
+        scan.parse_dc(text, 1)
+
+
+def test_dc_start_missing_fails():
+    print("case: a setting with two of three op starts fails")
+    with pytest.raises(ScanError, match="not every op start"):
+        scan.parse_dc("\n".join([dc_line(0, 0), dc_line(0, 2), "done 0"]), 1)
+
+
+def test_run_cut_short_fails():
+    print("case: ngspice output that stops before the last setting fails")
+    text = "\n".join([dc_line(0, 0), dc_line(0, 1), dc_line(0, 2), "done 0"])
+    with pytest.raises(ScanError, match="before setting 1 of 2"):
+        scan.parse_dc(text, 2)
+
+
+def test_deck_loops_in_one_run_with_one_thread():
+    print("case: the deck holds every setting, three op starts each, and one thread")
+    settings = [(0.8, 0.0, 0.01), (1.08, 1.08, 0.04)]
+    text = scan.deck(ROOT / "cells" / "active_inductor.spice", ("tt", 1.2, 25.0), settings)
+    assert "set num_threads=1" in text
+    assert text.count("\nop\n") == 3 * len(settings)
+    assert "alterparam dn=0.1" in text and "alterparam dn=-0.3" in text
+    assert text.count("ac lin 1 2e9 2e9") == len(settings)

@@ -1,0 +1,69 @@
+# Z_in figures against a second ngspice run
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "analysis"))
+
+import scan  # noqa: E402
+
+NETLIST = ROOT / "cells" / "active_inductor.spice"
+
+
+
+def point_3():
+    controls = scan.read_params(scan.CONTROLS)
+    return controls["vg_p3"], controls["vctrl_p3"], controls["vl_drop_p3"]
+
+
+def direct_deck(corner, setting):
+    """One single-frequency AC run at 2.0 GHz that prints Q itself, and a meas of f0."""
+    text = scan.deck(NETLIST, corner, [setting])
+    body = text.split(".control", 1)[0]
+    vg, vctrl, drop = setting
+    return body + "\n".join([
+        ".control", "set num_threads=1",
+        f"alterparam vg={vg}", f"alterparam vctrl={vctrl}", f"alterparam vl_drop={drop}", "reset",
+        "ac lin 1 2e9 2e9",
+        "let z = v(inp)-v(inn)",
+        "let q_direct = imag(z)/real(z)",
+        "let re_direct = real(z)",
+        "echo q_2ghz_direct = $&q_direct",
+        "echo re_2ghz_direct = $&re_direct",
+        "ac lin 2001 1e9 6e9",
+        "let im_z = imag(v(inp)-v(inn))",
+        "meas ac f0_direct when im_z=0 fall=1",
+        "echo f0_direct_hz = $&f0_direct",
+        ".endc", ".end"]) + "\n"
+
+
+def test_q_and_f0_against_a_second_run(tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so ngspice has no models"
+    setting = point_3()
+    corner = scan.read_corner("tt")
+    print(f"case: setting {setting} at tt, the scan's figures against a direct 2.0 GHz run")
+
+    # Measure the setting as the scan does
+    stdout = scan.run_ngspice(tmp_path / "scan", scan.deck(NETLIST, corner, [setting]))
+    records = scan.measure_run(tmp_path / "scan", [setting], stdout)
+    figures = records[0]
+    assert figures["valid"], figures["reasons"]
+
+    # Run the direct deck
+    direct = scan.run_ngspice(tmp_path / "direct", direct_deck(corner, setting), "direct.sp")
+    values = dict(re.findall(r"^(\w+) = (\S+)", direct, re.MULTILINE))
+    q_direct = float(values["q_2ghz_direct"])
+    f0_direct = float(values["f0_direct_hz"])
+    print(f"q_2ghz: scan {figures['q_2ghz']}, direct {q_direct}; f0: scan {figures['f0_hz']}, direct {f0_direct}")
+
+    # Compare Q exactly and f0 within the coarse grid's interpolation error
+    if float(values["re_2ghz_direct"]) > 0 and q_direct > 0:
+        assert figures["q_2ghz"] == pytest.approx(q_direct, rel=1e-4)
+    else:
+        assert figures["q_2ghz"] is None
+    assert figures["f0_hz"] == pytest.approx(f0_direct, rel=0.03)

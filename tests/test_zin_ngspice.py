@@ -61,9 +61,11 @@ def test_q_and_f0_against_a_second_run(tmp_path):
     f0_direct = float(values["f0_direct_hz"])
     print(f"q_2ghz: scan {figures['q_2ghz']}, direct {q_direct}; f0: scan {figures['f0_hz']}, direct {f0_direct}")
 
-    # Compare Q exactly and f0 within the coarse grid's interpolation error
+    # Compare Q closely and f0 within the coarse grid's interpolation error
+    # Each run solves its own operating point, and the two solutions differ within ngspice's tolerances
+    # (1.2e-4 of Q at point 3), so Q is held to 1e-3.
     if float(values["re_2ghz_direct"]) > 0 and q_direct > 0:
-        assert figures["q_2ghz"] == pytest.approx(q_direct, rel=1e-4)
+        assert figures["q_2ghz"] == pytest.approx(q_direct, rel=1e-3)
     else:
         assert figures["q_2ghz"] is None
     assert figures["f0_hz"] == pytest.approx(f0_direct, rel=0.03)

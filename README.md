@@ -18,8 +18,11 @@ cover them, are listed in `doc/design_review.rst`.
 | own layout check | `lib/check_layout.py` | closed and contacted rings, dummies at row ends, matched centroids |
 | Z_in measurement | `analysis/zin.py` | f0, Q, L and the validity test of one setting, read from an AC sweep |
 | zin testbench | `benches/zin.sp`, `benches/zin_post.py`, `benches/controls.inc` | Z_in at the three tuning points, for the f0_mismatch row |
+| the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | first-attempt sizes, recorded in `docs/sizing.md` |
+| n-well estimate | `analysis/wells.py`, `benches/wells.inc` | the well capacitance of the PMOS capacitors, which extraction leaves out |
+| box scan and plots | `analysis/scan.py`, `analysis/plot_scan.py` | Z_in over the control box at the five corners, and the plots of f0 and Q(2 GHz) |
 | cells | `layout/cells.tcl`, `xschem/`, `cells/` | quad_m12, quad_m34 (cross-coupled) and quad_pload, at provisional sizes |
-| mirror, varactor_array, the inductor, the other testbenches, views | | not built yet (`signoff/pending`) |
+| mirror, varactor_array, the inductor's layout, the other testbenches, views | | not built yet (`signoff/pending`) |
 
 ## Running the flow
 
@@ -59,6 +62,9 @@ The single steps have targets of their own.
 | `make pytest` | runs the pytest suite in `tests/` |
 | `make signoff` | runs `signoff run signoff/active_inductor.toml` and fails unless the verdict is PASS or OPEN |
 | `make pending` | prints `signoff/pending` |
+| `make scan` | scans the control box of the schematic at the five corners into `build/scan` (`make -j5 scan` runs the corners side by side) |
+| `make plots` | draws `docs/scan_f0.png` and `docs/scan_q_vl.png` from the scan |
+| `make zin` | runs the zin testbench on the schematic at every corner and point, without mismatch |
 
 ## Using the primitives
 
@@ -130,7 +136,8 @@ every invalid setting and counts it in `bad_settings`.
 ## The zin testbench
 
 `benches/zin.sp` drives the inductor with 1 A AC between inn and inp, with 10 fF of wiring from each port to
-vss, and measures Z_in at one tuning point. The parameter `point` (1, 2 or 3, default 2) selects V_G, V_ctrl
+vss, and measures Z_in at one tuning point. It includes `benches/wells.inc`, the estimated n-well capacitance
+of the PMOS capacitors (see `docs/sizing.md`). The parameter `point` (1, 2 or 3, default 2) selects V_G, V_ctrl
 and V_L from `benches/controls.inc`, which also holds the control ranges. V_L is given there as its drop
 below vdd.
 
@@ -173,7 +180,7 @@ samples at each of the three points. `--samples 3` gives a short mismatch run.
 | folder | contents |
 |---|---|
 | `lib/` | primitives (Magic Tcl), rules, the own layout check, and `lib/tests` (tcltest) |
-| `analysis/` | `zin.py`, the Z_in measurement of the AC testbenches |
+| `analysis/` | `zin.py`, the Z_in measurement of the AC testbenches, the box scan, its plots and the n-well estimate |
 | `benches/` | ngspice testbenches for signoff, their control settings and post scripts |
 | `layout/` | scripts that draw the signed-off cells and blocks |
 | `xschem/` | schematics, and `xschem/netlist.sh`, which writes `cells/*.spice` from them |
@@ -181,4 +188,4 @@ samples at each of the three points. `--samples 3` gives a short mismatch run.
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `tests/` | pytest of the project's own checks, `tests/cases` (the drawn cases of the layout check and the sweep files of `zin.py`) and `tests/faults` (deliberate test bugs as patches) |
 | `doc/` | `design_review.rst`, the design review table with each finding's severity, fix and test |
-| `docs/` | `budget.md`, the CI budget |
+| `docs/` | `budget.md`, the CI budget, and `sizing.md`, the sizing attempts of the inductor with their scans |

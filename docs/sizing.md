@@ -116,19 +116,29 @@ At tt, ss and ff the box meets f0_low (at most 1.0 GHz), f0_high (at least 3.0 G
 point with the points of the table above. Every run was valid, with a gate error of at most 0.034 mV and a
 vs_diff of at most 0.20 mV.
 
-| corner | f0 point 1 (GHz) | f0 point 2 (GHz) | f0 point 3 (GHz) | idd at points 1, 2, 3 (mA) | Q(2 GHz) at point 3 |
-|---|---|---|---|---|---|
-| tt | 1.0179 | 1.974 | 3.1834 | 0.271, 0.757, 1.127 | 0.264 |
-| ss | 1.1507 | 2.1798 | 3.4587 | 0.334, 0.882, 1.309 | 0.404 |
-| ff | 1.0695 | 1.971 | 3.2029 | | 0.223 |
-| sf | 0.559 | 1.359 | 2.2555 | | |
-| fs | 1.519 | 2.780 | 4.382 | | |
+| corner | point | f0 (GHz) | idd (mA) | L at 100 MHz (nH) | peak \|Z\| (Ω) | peak Q | Q(2 GHz) |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 1.018 | 0.271 | 101 | 1162 | 0.355 | none |
+| tt | 2 | 1.974 | 0.757 | 25.1 | 451 | 0.367 | none |
+| tt | 3 | 3.183 | 1.127 | 8.22 | 327 | 0.318 | 0.264 |
+| ss | 1 | 1.151 | 0.334 | 82.7 | 1055 | 0.368 | none |
+| ss | 2 | 2.18 | 0.882 | 27.1 | 591 | 0.449 | 0.089 |
+| ss | 3 | 3.459 | 1.309 | 10.6 | 501 | 0.425 | 0.404 |
+| ff | 1 | 1.069 | 0.315 | 88.2 | 1026 | 0.358 | none |
+| ff | 2 | 1.971 | 0.830 | 22 | 373 | 0.343 | none |
+| ff | 3 | 3.203 | 1.221 | 6.36 | 249 | 0.279 | 0.223 |
+| sf | 1 | 0.5591 | 0.138 | 359 | 2427 | 0.370 | none |
+| sf | 2 | 1.359 | 0.444 | 56.3 | 725 | 0.375 | none |
+| sf | 3 | 2.256 | 0.703 | 17 | 459 | 0.318 | 0.091 |
+| fs | 1 | 1.519 | 0.472 | 43.5 | 675 | 0.360 | none |
+| fs | 2 | 2.78 | 1.194 | 14.6 | 384 | 0.421 | 0.253 |
+| fs | 3 | 4.382 | 1.712 | 5.59 | 338 | 0.397 | 0.397 |
 
-At tt point 2 the bench gives L 25.1 nH at 100 MHz, a peak |Z| of 451 Ω and a peak Q of 0.367. The empty
-cells were not recorded from that run.
+Q(2 GHz) is `none` where Im Z or Re Z at 2.0 GHz is not positive. Every point with f0 below 2 GHz is such a
+case, because Im Z is negative above f0.
 
 The scan and the bench are two separate simulations of one setting. At tt, V_G 1.08, V_ctrl 0.54 and a
-30 mV drop the scan gave f0 3.18192 GHz and Q(2 GHz) 0.2641, and the zin bench at point 3 gave 3.1834 GHz and
+30 mV drop the scan at commit 542ebca gave f0 3.18192 GHz and Q(2 GHz) 0.2641, and the zin bench at point 3 gave 3.1834 GHz and
 0.26414.
 
 ### Mismatch

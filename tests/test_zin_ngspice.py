@@ -22,13 +22,17 @@ def point_3():
 
 
 def direct_deck(corner, setting):
-    """One single-frequency AC run at 2.0 GHz that prints Q itself, and a meas of f0."""
+    """One single-frequency AC run at 2.0 GHz that prints Q itself, and a meas of f0.
+
+    The AC starts, as in the scan, from a nodeset at the first op's V(s1), so both runs use one solution.
+    """
     text = scan.deck(NETLIST, corner, [setting])
     body = text.split(".control", 1)[0]
     vg, vctrl, drop = setting
     return body + "\n".join([
         ".control", "set num_threads=1",
         f"alterparam vg={vg}", f"alterparam vctrl={vctrl}", f"alterparam vl_drop={drop}", "reset",
+        "op", "let vs1 = v(xdut.s1)", "alterparam scm=$&vs1", "reset",
         "ac lin 1 2e9 2e9",
         "let z = v(inp)-v(inn)",
         "let q_direct = imag(z)/real(z)",
@@ -61,11 +65,9 @@ def test_q_and_f0_against_a_second_run(tmp_path):
     f0_direct = float(values["f0_direct_hz"])
     print(f"q_2ghz: scan {figures['q_2ghz']}, direct {q_direct}; f0: scan {figures['f0_hz']}, direct {f0_direct}")
 
-    # Compare Q closely and f0 within the coarse grid's interpolation error
-    # Each run solves its own operating point, and the two solutions differ within ngspice's tolerances
-    # (1.2e-4 of Q at point 3), so Q is held to 1e-3.
+    # Compare Q exactly and f0 within the coarse grid's interpolation error
     if float(values["re_2ghz_direct"]) > 0 and q_direct > 0:
-        assert figures["q_2ghz"] == pytest.approx(q_direct, rel=1e-3)
+        assert figures["q_2ghz"] == pytest.approx(q_direct, rel=1e-4)
     else:
         assert figures["q_2ghz"] is None
     assert figures["f0_hz"] == pytest.approx(f0_direct, rel=0.03)

@@ -186,6 +186,17 @@ def test_vs_diff_limit():
         assert any(r.startswith("second_dc_state:") for r in reasons) is not valid
 
 
+@pytest.mark.xfail(strict=True, reason="vs_diff_mv is the spread of |V(s1) - V(s2)|, so two latched states of "
+                                       "equal size and opposite sign, with the symmetric start on one of them, "
+                                       "give a spread of 0 and read as one DC state")
+def test_opposite_latched_states():
+    f, z = sweep()
+    states = [0.08, 0.08, -0.08]
+    ok, reasons = zin.validity(f, z, states)
+    print(f"case DC states {states}: {zin.vs_diff_mv(states)} mV, {ok}")
+    assert not ok
+
+
 def test_vs_diff_any_order():
     for states, spread in (([0.0, 1e-4, -2e-4], 0.2), ([0.03, -0.03, 0.0], 30.0), ([0.02, 0.07, -0.001], 69.0)):
         for order in itertools.permutations(states):

@@ -127,7 +127,9 @@ the three op starts, and `--fine` a linear sweep around f0 with a step of at mos
 | `valid`, `reasons` | 1 for a valid setting, else 0 and one keyword per failed condition, each followed by a `reason =` line |
 
 A setting is valid only if Re Z is positive at 10 MHz and at f0, Im Z is positive from 100 MHz up to f0,
-f0 exists and `vs_diff_mv` is below 50 mV. An f0 at or below 100 MHz therefore fails. A file that cannot be
+f0 exists and `vs_diff_mv` is below 50 mV. An f0 at or below 100 MHz therefore fails. Note that two latched
+states of equal size and opposite sign, with the symmetric start on one of them, give a `vs_diff_mv` of 0 and
+pass this test. The pytest case `test_opposite_latched_states` holds this as a known miss. A file that cannot be
 measured (missing, empty, fewer than 5 points, a garbled line, a falling frequency, a repeated frequency with
 another value) stops the command with exit code 1 and a message that names the file and line. Scripted scans
 import the module and call `measure()` for each setting and `extremes()` over the settings, which skips

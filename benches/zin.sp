@@ -4,6 +4,7 @@
 .include controls.inc
 
 * Select the tuning point
+.csparam point_checked={point}
 .param vg={point == 1 ? vg_p1 : point == 2 ? vg_p2 : vg_p3}
 .param vctrl={point == 1 ? vctrl_p1 : point == 2 ? vctrl_p2 : vctrl_p3}
 .param vl_drop={point == 1 ? vl_drop_p1 : point == 2 ? vl_drop_p2 : vl_drop_p3}
@@ -31,6 +32,12 @@ Iin inn inp dc 0 ac 1
 
 .control
 set num_threads=1
+
+* Stop on a point other than 1, 2 or 3, which would otherwise run point 3
+if point_checked <> 1 & point_checked <> 2 & point_checked <> 3
+  echo "zin.sp: point must be 1, 2 or 3"
+  quit 1
+end
 
 * Run the symmetric start
 op

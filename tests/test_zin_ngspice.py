@@ -2,6 +2,8 @@
 
 import os
 import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -71,3 +73,30 @@ def test_q_and_f0_against_a_second_run(tmp_path):
     else:
         assert figures["q_2ghz"] is None
     assert figures["f0_hz"] == pytest.approx(f0_direct, rel=0.03)
+
+
+def zin_deck(folder, point):
+    """benches/zin.sp as signoff runs it at tt: models and the block first, the point appended last."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in ("controls.inc", "wells.inc"):
+        shutil.copy(ROOT / "benches" / name, folder / name)
+    body = (ROOT / "benches" / "zin.sp").read_text().replace(".end\n", "")
+    header = ["* zin deck test", ".lib cornerMOSlv.lib mos_tt", ".temp 25", ".param vdd=1.2",
+              f".include {NETLIST}"]
+    text = "\n".join(header) + "\n" + "\n".join(body.splitlines()[1:]) + f"\n.param point={point}\n.end\n"
+    (folder / "run.sp").write_text(text)
+    shutil.copy(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit",
+                folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    return subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, env=env)
+
+
+@pytest.mark.parametrize("point, runs", [(3.0, True), (4, False), (0, False), (2.5, False)])
+def test_zin_deck_point(tmp_path, point, runs):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so ngspice has no models"
+    result = zin_deck(tmp_path, point)
+    print(f"case zin.sp at point={point}: exit {result.returncode}")
+    if runs:
+        assert result.returncode == 0 and "idd_ma" in result.stdout
+    else:
+        assert result.returncode != 0 and "point must be 1, 2 or 3" in result.stdout

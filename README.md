@@ -126,22 +126,22 @@ the three op starts, and `--fine` a linear sweep around f0 with a step of at mos
 | `vs_diff_mv` | spread of \|V(s1) - V(s2)\| over the op starts |
 | `valid`, `reasons` | 1 for a valid setting, else 0 and one keyword per failed condition, each followed by a `reason =` line |
 
-A setting is valid only if Re Z is positive at 10 MHz and at f0, Im Z is positive from 100 MHz up to f0,
-f0 exists and `vs_diff_mv` is below 50 mV. An f0 at or below 100 MHz therefore fails. Note that two latched
+A setting is valid only if Re Z is positive at 10 MHz and at f0, Im Z is positive from 100 MHz up to f0, f0
+exists and `vs_diff_mv` is below 50 mV. An f0 at or below 100 MHz therefore fails. Note that two latched
 states of equal size and opposite sign, with the symmetric start on one of them, give a `vs_diff_mv` of 0 and
-pass this test. The pytest case `test_opposite_latched_states` holds this as a known miss. A file that cannot be
-measured (missing, empty, fewer than 5 points, a garbled line, a falling frequency, a repeated frequency with
-another value) stops the command with exit code 1 and a message that names the file and line. Scripted scans
-import the module and call `measure()` for each setting and `extremes()` over the settings, which skips
+pass this test. The pytest case `test_opposite_latched_states` holds this as a known miss. A file that cannot
+be measured (missing, empty, fewer than 5 points, a garbled line, a falling frequency, a repeated frequency
+with another value) stops the command with exit code 1 and a message that names the file and line. Scripted
+scans import the module and call `measure()` for each setting and `extremes()` over the settings, which skips
 every invalid setting and counts it in `bad_settings`.
 
 ## The zin testbench
 
 `benches/zin.sp` drives the inductor with 1 A AC between inn and inp, with 10 fF of wiring from each port to
 vss, and measures Z_in at one tuning point. It includes `benches/wells.inc`, the estimated n-well capacitance
-of the PMOS capacitors (see `docs/sizing.md`). The parameter `point` (1, 2 or 3, default 2) selects V_G, V_ctrl
-and V_L from `benches/controls.inc`, which also holds the control ranges. V_L is given there as its drop
-below vdd.
+of the PMOS capacitors (see `docs/sizing.md`). The parameter `point` (1, 2 or 3, default 2, and any other
+value stops the deck) selects V_G, V_ctrl and V_L from `benches/controls.inc`, which also holds the control
+ranges. V_L is given there as its drop below vdd.
 
 The operating point is solved three times, from the symmetric point and from nodesets with V(s1) − V(s2) of
 +100 mV and −300 mV. The AC sweeps start from the symmetric solution. The deck writes its files into the run

@@ -65,12 +65,14 @@ netlist: setup
 	for c in $(SCHEMATICS); do xschem/netlist.sh xschem/$$c.sch cells/$$c.spice; done
 	$(PY) analysis/wells.py cells/active_inductor.spice benches/wells.inc
 
-# Fail if a committed netlist is not what xschem writes now
-check-netlist:
+# Fail if a committed netlist or benches/wells.inc is not what the generators write now
+check-netlist: setup
 	mkdir -p build/netlist
 	for c in $(SCHEMATICS); do xschem/netlist.sh xschem/$$c.sch build/netlist/$$c.spice; done
 	for c in $(SCHEMATICS); do diff -u cells/$$c.spice build/netlist/$$c.spice || { echo "check-netlist: cells/$$c.spice is not what xschem writes now: run make netlist"; exit 1; }; done
-	echo "check-netlist: the committed netlists are what xschem writes"
+	$(PY) analysis/wells.py build/netlist/active_inductor.spice build/netlist/wells.inc
+	diff -u benches/wells.inc build/netlist/wells.inc || { echo "check-netlist: benches/wells.inc is not what analysis/wells.py writes now: run make netlist"; exit 1; }
+	echo "check-netlist: the committed netlists and benches/wells.inc are what the generators write"
 
 # Check the rings, dummies and centroids in the GDS
 check-layout: layout setup

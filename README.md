@@ -56,7 +56,7 @@ The single steps have targets of their own.
 |---|---|
 | `make layout` | draws the cells into `build/gds` and `build/mag` |
 | `make netlist` | writes `cells/*.spice` from `xschem/*.sch` |
-| `make check-netlist` | fails if a committed netlist differs from what xschem writes now |
+| `make check-netlist` | fails if a committed netlist differs from what xschem writes now, or `benches/wells.inc` from what `analysis/wells.py` writes |
 | `make check-layout` | runs the own layout check on `build/gds` |
 | `make tcltest` | runs the tcltest suites of the primitives and the Magic tests |
 | `make pytest` | runs the pytest suite in `tests/` |

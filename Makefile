@@ -21,7 +21,7 @@ NETLISTS := $(SCHEMATICS:%=cells/%.spice)
 LIBTCL := $(wildcard lib/*.tcl)
 CONFIG := signoff/active_inductor.toml
 
-.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin
+.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin hand
 
 # Build the layout, sign off and list what is pending
 all: setup
@@ -123,6 +123,12 @@ zin:
 	  echo "zin $$c point $$p"; \
 	  signoff sim $(CONFIG) zin --schematic --samples 0 --corner $$c --at point=$$p -j 1 | tee build/zin.$$c.$$p.out; \
 	done; done
+
+# Run the hand model at the three tuning points
+# Each point runs in its own folder under build/hand, one ngspice process at a time.
+hand: setup
+	mkdir -p build/hand
+	$(PY) analysis/rlc_model.py --corner tt --points 1 2 3 --out build/hand | tee build/hand/tt.out
 
 # Remove the build
 clean:

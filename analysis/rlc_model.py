@@ -427,7 +427,8 @@ def analyse(netlist, corner_name, point, folder, wells=scan.WELLS):
     gate1 = cap_gate(m1)
     return {
         "corner": corner_name, "point": point, "setting": setting,
-        "model": model, "roles": roles, "fits": fits, "op_lumped": op_lumped(roles),
+        "model": model, "roles": roles, "quantities": quantities(roles), "fits": fits,
+        "op_lumped": op_lumped(roles),
         "rlc": {"l_s_nh": l_s * 1e9, "r_s_ohm": r_s, "r_p_ohm": r_p, "c_p_ff": c_p * 1e15},
         "f0_model_ghz": model["f_hz"] / 1e9, "f0_sim_ghz": f0_sim / 1e9,
         "f0_err_pct": 100 * (model["f_hz"] - f0_sim) / f0_sim,
@@ -436,6 +437,34 @@ def analyse(netlist, corner_name, point, folder, wells=scan.WELLS):
         "z_sim_at_f0": at(freq, zs, model["f_hz"]),
         "z_model_at_f0": complex(z_of(model["abcd"], model["f_hz"])),
     }
+
+
+def quantities(roles):
+    """The op-value quantities of equation (4), each summed over the role's fingers, in mS and fF."""
+    m1, m3, ms, rs = roles["M1"], roles["M3"], roles["MS"], roles["RS"]
+    values = {
+        "g_m1_ms": m1["gm"] * 1e3, "g_mb1_ms": m1["gmb"] * 1e3, "g_ds1_ms": m1["gds"] * 1e3,
+        "g_m3_ms": m3["gm"] * 1e3, "g_ds3_ms": m3["gds"] * 1e3, "g_ms_ms": ms["gds"] * 1e3,
+        "g_rs_ms": rs["gds"] * 1e3,
+        "c_gg1_ff": cap_gate(m1), "c_d1_ff": m1["cdd"] + m1["cjd"] + m1["cgdol"],
+        "c_dg1_ff": m1["cdg"] + m1["cgdol"], "c_s1_ff": m1["css"] + m1["cjs"] + m1["cgsol"],
+        "c_sg1_ff": m1["csg"] + m1["cgsol"], "c_gs1_ff": m1["cgs"] + m1["cgsol"], "c_ds1_ff": m1["cds"],
+        "c_sd1_ff": m1["csd"], "c_d3_ff": m3["cdd"] + m3["cjd"] + m3["cgdol"], "c_dg3_ff": m3["cdg"] + m3["cgdol"],
+        "c_gg3_ff": cap_gate(m3), "c_dms_ff": ms["cdd"] + ms["cjd"] + ms["cgdol"],
+        "c_rs_ff": rs["cdd"] + rs["cjd"] + rs["cgdol"], "c_c_ff": cap_gate(roles["CC"]),
+        "c_b_ff": cap_gate(roles["CB"]),
+    }
+    if "CV" in roles:
+        values["c_v_ff"] = cap_varactor(roles["CV"])
+    return {name: value * 1e15 if name.startswith("c_") else value for name, value in values.items()}
+
+
+def cross_shares(result):
+    """Share of C_D C_S taken by the cross term here and by the paper's printed one, in %."""
+    totals, named = result["model"]["totals"], result["quantities"]
+    product = totals["C_D"] * totals["C_S"] * 1e30
+    paper = named["c_gs1_ff"] + named["c_sg1_ff"] - named["c_ds1_ff"] - named["c_sd1_ff"]
+    return 100 * totals["C_DS"] * totals["C_SD"] * 1e30 / product, 100 * paper ** 2 / product
 
 
 def worst(results, key):
@@ -454,6 +483,8 @@ def report(result):
     lines += [f"f_model_ghz = {model['f_hz'] / 1e9:.4f}",
               f"k1 = {k1.real:.4f} {k1.imag:+.4f}j", f"k3 = {k3.real:.4f} {k3.imag:+.4f}j",
               f"k1_divider = {result['k1_divider']:.4f}"]
+    for name, value in result["quantities"].items():
+        lines.append(f"{name} = {value:.4f}")
     omega = 2 * math.pi * model["f_hz"]
     for term in model["terms"]:
         lines.append(f"term '{term.name}' on {term.node}: g_own_ms = {term.own.real * 1e3:.4f}, "
@@ -463,6 +494,8 @@ def report(result):
     for key in ("D", "DS", "S", "SD"):
         lines.append(f"g_{key.lower()}_ms = {totals['G_' + key] * 1e3:.4f}")
         lines.append(f"c_{key.lower()}_ff = {totals['C_' + key] * 1e15:.3f}")
+    here, paper = cross_shares(result)
+    lines += [f"cross_share_pct = {here:.3f}", f"paper_cross_share_pct = {paper:.3f}"]
     for name, value in zip("abcd", model["abcd"]):
         lines.append(f"{name} = {value:.6g}")
     rlc = result["rlc"]

@@ -21,6 +21,7 @@ cover them, are listed in `doc/design_review.rst`.
 | the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | first-attempt sizes, recorded in `docs/sizing.md` |
 | n-well estimate | `analysis/wells.py`, `benches/wells.inc` | the well capacitance of the PMOS capacitors, which extraction leaves out |
 | box scan and plots | `analysis/scan.py`, `analysis/plot_scan.py` | Z_in over the control box at the five corners, and the plots of f0 and Q(2 GHz) |
+| hand analysis | `analysis/op_values.py`, `analysis/rlc_model.py`, `docs/hand-analysis.md` | op values of every device, a, b, c, d of the RLC paper's eq. (4) and the RLC model at the tuning points |
 | cells | `layout/cells.tcl`, `xschem/`, `cells/` | quad_m12, quad_m34 (cross-coupled) and quad_pload, at provisional sizes |
 | mirror, varactor_array, the inductor's layout, the other testbenches, views | | not built yet (`signoff/pending`) |
 
@@ -65,6 +66,7 @@ The single steps have targets of their own.
 | `make scan` | scans the control box of the schematic at the five corners into `build/scan` (`make -j5 scan` runs the corners side by side) |
 | `make plots` | draws `docs/scan_f0.png` and `docs/scan_q_vl.png` from the scan |
 | `make zin` | runs the zin testbench on the schematic at every corner and point, without mismatch |
+| `make hand` | runs the hand model at tt at the three tuning points into `build/hand` (`docs/hand-analysis.md`) |
 
 ## Using the primitives
 
@@ -182,7 +184,7 @@ samples at each of the three points. `--samples 3` gives a short mismatch run.
 | folder | contents |
 |---|---|
 | `lib/` | primitives (Magic Tcl), rules, the own layout check, and `lib/tests` (tcltest) |
-| `analysis/` | `zin.py`, the Z_in measurement of the AC testbenches, the box scan, its plots and the n-well estimate |
+| `analysis/` | `zin.py`, the Z_in measurement of the AC testbenches, the box scan, its plots, the n-well estimate and the hand model |
 | `benches/` | ngspice testbenches for signoff, their control settings and post scripts |
 | `layout/` | scripts that draw the signed-off cells and blocks |
 | `xschem/` | schematics, and `xschem/netlist.sh`, which writes `cells/*.spice` from them |
@@ -190,4 +192,4 @@ samples at each of the three points. `--samples 3` gives a short mismatch run.
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `tests/` | pytest of the project's own checks, `tests/cases` (the drawn cases of the layout check and the sweep files of `zin.py`) and `tests/faults` (deliberate test bugs as patches) |
 | `doc/` | `design_review.rst`, the design review table with each finding's severity, fix and test |
-| `docs/` | `budget.md`, the CI budget, and `sizing.md`, the sizing attempts of the inductor with their scans |
+| `docs/` | `budget.md`, the CI budget, `sizing.md`, the sizing attempts of the inductor with their scans, and `hand-analysis.md`, the RLC model |

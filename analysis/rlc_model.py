@@ -420,6 +420,9 @@ def analyse(netlist, corner_name, point, folder, wells=scan.WELLS):
     if f0_sim is None:
         raise ModelError(f"{folder}: the simulated Im Z_in does not fall through zero")
 
+    # Try the real parts of k1 and k3 alone
+    real_k = model_at(roles, capacitors, model["k1"].real, model["k3"].real, model["f_hz"])[2]
+
     # Fit the lumped devices alone
     fit_text, probes = fit_deck(corner, found, nodes, model["f_hz"])
     fits = parse_fits(scan.run_ngspice(folder, fit_text, "fits.sp"), probes, model["f_hz"])
@@ -432,6 +435,7 @@ def analyse(netlist, corner_name, point, folder, wells=scan.WELLS):
         "rlc": {"l_s_nh": l_s * 1e9, "r_s_ohm": r_s, "r_p_ohm": r_p, "c_p_ff": c_p * 1e15},
         "f0_model_ghz": model["f_hz"] / 1e9, "f0_sim_ghz": f0_sim / 1e9,
         "f0_err_pct": 100 * (model["f_hz"] - f0_sim) / f0_sim,
+        "f0_real_k_ghz": f0_hz(*real_k) / 1e9,
         "k1_divider": cap_gate(roles["CC"]) / (cap_gate(roles["CC"]) + gate1),
         "l_first_order_nh": 1e9 * 2 * model["totals"]["C_S"] / (model["k1"].real * m1["gm"] ** 2),
         "z_sim_at_f0": at(freq, zs, model["f_hz"]),
@@ -510,7 +514,8 @@ def report(result):
     z_sim, z_model = result["z_sim_at_f0"], result["z_model_at_f0"]
     lines += [f"re_z_sim_at_f0_ohm = {z_sim.real:.2f}", f"re_z_model_at_f0_ohm = {z_model.real:.2f}",
               f"f0_model_ghz = {result['f0_model_ghz']:.4f}", f"f0_sim_ghz = {result['f0_sim_ghz']:.4f}",
-              f"f0_err_pct = {result['f0_err_pct']:.2f}"]
+              f"f0_err_pct = {result['f0_err_pct']:.2f}",
+              f"f0_real_k_ghz = {result['f0_real_k_ghz']:.4f}"]
     return lines
 
 

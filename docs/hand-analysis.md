@@ -1,0 +1,204 @@
+# Hand analysis of the active inductor
+
+The hand model describes the core as the RLC network of the RLC paper ("RLC model of CMOS transistor-only
+simulated inductor", section 3). Its input impedance has the form of eq. (3),
+
+    Z_in(s) = (a s + b) / (s^2 + c s + d)
+
+and eq. (6) maps it onto an inductor L_S with its series loss r_S, in parallel with C_P and r_P:
+
+    C_P = 1/a,  r_P = a / (c - b/a),  L_S = r_P / (C_P r_P d - b/a),  r_S = L_S b/a
+
+`analysis/rlc_model.py` computes a, b, c and d from the operating point of the schematic, maps them and
+compares the model's f0 with the simulated Z_in of the same circuit. `analysis/op_values.py` supplies the
+operating point.
+
+## Running it
+
+    make hand
+
+The target runs the model at tt at the three tuning points of `benches/controls.inc`, each in its own folder
+under `build/hand`, and writes `build/hand/tt.out`. You can run one corner or point yourself.
+
+    .venv/bin/python analysis/rlc_model.py --corner ss --points 2 --out build/hand
+    .venv/bin/python analysis/op_values.py --corner tt --point 2 --out build/op
+
+The testbench around the block is the one of `benches/zin.sp`: the corner's supply and temperature, 10 fF
+of wiring on each port, the n-well estimate of `benches/wells.inc` and the symmetric op start. Each point
+runs ngspice twice, in one thread. The first run solves the op, prints every device's op values and sweeps
+Z_in, v(g1)/v(inn) and v(g3)/v(s2) from 100 MHz to 10 GHz at 100 points a decade. The second run places
+each lumped device alone at its op bias for the fits below. A point takes about one second.
+
+## The half circuit
+
+A differential drive keeps `cm`, `vp` and `vb3` at AC ground. The model therefore has two nodes, the drain
+d (`inp`) and the source s (`s1`), with v(inn) = −v_d and v(s2) = −v_s. The gates of M1/M2 and M3/M4 are
+AC-coupled, so their voltages are written through the measured couplings
+
+    v(g1) = −k1 v_d,  k1 = v(g1)/v(inn)
+    v(g3) = −k3 v_s,  k3 = v(g3)/v(s2)
+
+Every device on `inp` or `s1` contributes a term to the admittances Y_D and Y_DS (current into d per volt
+of v_d and of v_s) or Y_S and Y_SD (current into s). With Y = G + sC for each of the four,
+
+    Δ = C_D C_S − C_DS C_SD
+    a = 2 C_S / Δ
+    b = 2 G_S / Δ
+    c = (C_D G_S + C_S G_D − C_DS G_SD − C_SD G_DS) / Δ
+    d = (G_D G_S − G_DS G_SD) / Δ
+
+The factor 2 makes Z_in the differential impedance. The model's f0 is where Im Z_in falls through zero,
+ω0² = d − bc/a. The terms are listed below with the names of eq. (4).
+
+| node | term | eq. (4) name |
+|---|---|---|
+| d | g_ds1 − k1 g_m1 | g_ds1 − g_m1 |
+| d | C_d1 = C_dd1 + C_jd1 + C_gdol1, and k1 C_dg1 | C_d1 |
+| d | G_MS and C_dMS of the M_S load | G_MS, C_dMS |
+| d | G_RS and C_RS of the common-mode sense device | none |
+| d | C_C (1 − k1) | C_gg1 |
+| d | 10 fF of port wiring | none |
+| d, cross | −(g_m1 + g_ds1 + g_mb1) and −C_ds1 | g_m1 + g_ds1 + g_mb1 |
+| s | g_m1 + g_ds1 + g_mb1 | g_m1 + g_ds1 + g_mb1 |
+| s | C_s1 = C_ss1 + C_js1 + C_gsol1 | C_s1 |
+| s | g_ds3 − k3 g_m3 | g_ds3 − g_m3 |
+| s | C_d3 + k3 C_dg3 | C_d3 |
+| s | C_B (1 − k3) | C_gg3 |
+| s | C_v of the varactor | 2C_S |
+| s | n-well of C_B, 46.56 fF | none |
+| s, cross | k1 g_m1 − g_ds1 and k1 C_sg1 − C_sd1 | g_m1 − g_ds1 |
+
+The block differs from the paper's Fig. 3 in four places, and the model follows the block.
+
+- The paper's 2C_S is the half circuit of one varactor floating between s1 and s2. The block has one
+  varactor per side from s1 and s2 to `vctrl`, so C_v takes its place, not 2 C_v (design review O2).
+- M1's gate is driven from the opposite drain through C_C. The current that C_C draws from d is
+  C_C (1 − k1) v_d. This takes the place of the paper's C_gg1 and equals C_C C_gg1/(C_C + C_gg1) only where
+  g1 is a plain capacitive divider. It is not (design review T8). The source swing reaches g1 through C_gs1,
+  so the measured k1 of 0.70 to 0.73 lies well below the divider's 0.86 to 0.90.
+- M3's gate is AC-coupled to s2 through C_B. g_m3 enters as k3 g_m3, and the current through C_B is
+  C_B (1 − k3) v_s, which equals k3 C_gg3 where g3 carries only M3's gate.
+- The sense devices of the common-mode loop load the drains with G_RS and C_RS.
+
+The paper prints the cross term of Δ as the square of (C_gs1 + C_sg1 − C_ds1 − C_sd1). Solving the two
+nodes gives the product C_DS C_SD instead, with C_DS = −C_ds1 and C_SD = k1 C_sg1 − C_sd1. At the three points
+the product is 0.01 to 0.05% of C_D C_S, while the printed square would be 2.8 to 7.0%, so the model uses the
+product.
+
+PSP reports its intrinsic charges apart from the overlap (`cgsol`, `cgdol`) and junction (`cjs`, `cjd`)
+capacitances. The model adds them, so C_s of eq. (5) is C_ss + C_js + C_gsol here. The charges follow PSP's
+signs (C_XY = −∂Q_X/∂V_Y), which makes C_ds1 negative.
+
+k1 and k3 are complex at GHz (k1 has −0.025j to −0.041j). The model keeps them complex, and each term's
+admittance at the frequency of interest is split into G = Re Y and C = Im Y/ω. The frequency of interest is
+the model's own f0, found by iteration from 1, 2 or 3 GHz. With the real parts of k1 and k3 alone, the
+model's f0 would lie 1.4 to 1.9% higher (`f0_real_k_ghz` in the report).
+
+## Where each value comes from
+
+ngspice's op gives every device's g_m, g_mb, g_ds and PSP charges, summed over fingers. On an extracted
+netlist the devices are found by their terminal nets, with drain and source swapped where a finger lies the
+other way round. The values of point 2 at tt are shown.
+
+| quantity | from | point 2 |
+|---|---|---|
+| g_m1, g_mb1, g_ds1 | op of XM1 | 3.482, 0.297, 0.228 mS |
+| g_m3, g_ds3 | op of XM3 | 4.094, 0.283 mS |
+| C_gg1 | op of XM1, cgg + cgsol + cgdol | 36.6 fF |
+| C_d1, C_dg1 | op of XM1 | 18.7, 16.0 fF |
+| C_s1, C_sg1, C_ds1, C_sd1 | op of XM1 | 26.8, 19.1, −2.80, 0.006 fF |
+| C_d3, C_dg3, C_gg3 | op of XM3 | 29.5, 24.0, 54.3 fF |
+| k1, k3 | AC run of the block, at the model's f0 | 0.703 − 0.031j, 0.687 + 0.000j |
+| G_MS, C_dMS | op of XMS1 (triode, V_SD 40 mV), and a fit | 6.060 mS, 26.4 fF |
+| G_RS, C_RS | op of XRS1, and a fit | 0.72 µS, 12.3 fF |
+| C_C | op of XCC2 at its bias, and a fit | 253.7 fF |
+| C_B | op of XCB2 at its bias, and a fit | 184.1 fF |
+| C_v | op of XCV1 at its bias, and a fit | 129.5 fF |
+| n-well of C_B on s1 | estimate of `analysis/wells.py` in `benches/wells.inc` | 46.56 fF |
+| port wiring | testbench | 10 fF |
+
+### Values that ngspice does not give
+
+Some values of eq. (4) are not an op value of one device. Each one is fitted or estimated as follows.
+
+| value | why the op does not give it | how it is found |
+|---|---|---|
+| k1, k3 | ratios of node voltages | read from the AC run of the whole block, interpolated in log f to the model's f0 |
+| G_MS, C_dMS | the load sits in triode with its gate on the loop's `vp`, and the op lists the drain's terms apart | the op sum gds and cdd + cjd + cgdol, checked by a fit |
+| G_RS, C_RS | as for M_S, on a 20 µm long device | as for M_S |
+| C_C, C_B | a PMOS capacitor near depletion, whose capacitance is the sum of several op terms at its real bias | cgg + cgsol + cgdol, checked by a fit |
+| C_v | a varactor with drain and source tied | cdd + css − cds − csd + cjd + cjs + cgdol + cgsol, checked by a fit |
+| n-well capacitance | PSP has no well junction and Magic's extraction leaves it out | 0.07 fF/µm² and 0.82 fF/µm, `analysis/wells.py` (`docs/sizing.md`) |
+
+Each fit places the device alone with its terminals on DC sources at the op's node voltages, drives its node
+with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run at 7c992ce
+are listed against the op sums.
+
+| value | point 1, op / fit | point 2, op / fit | point 3, op / fit |
+|---|---|---|---|
+| C_dMS (fF) | 25.371 / 25.373 | 26.425 / 26.428 | 26.610 / 26.613 |
+| G_MS (mS) | 2.4978 / 2.4978 | 6.0597 / 6.0597 | 7.8571 / 7.8571 |
+| C_RS (fF) | 12.357 / 12.358 | 12.349 / 12.350 | 12.342 / 12.343 |
+| C_C (fF) | 278.41 / 278.58 | 253.71 / 253.89 | 244.25 / 244.43 |
+| C_B (fF) | 184.16 / 184.29 | 184.11 / 184.24 | 183.89 / 184.02 |
+| C_v (fF) | 107.94 / 107.94 | 129.54 / 129.54 | 15.43 / 15.43 |
+
+The fits agree with the op sums within 0.1%. The fits also see a conductance of 0.02 to 2.7 µS through the
+capacitors, which the op sums leave out. It is below 0.2% of G_D and G_S. The n-well capacitance is the one
+value that is estimated rather than fitted, because the kit gives no figure for it.
+
+## Results at tt
+
+These figures come from `make hand` at commit 7c992ce. The simulated f0 is the first falling crossing of
+Im Z_in in the same run's sweep. `docs/sizing.md` has 1.018, 1.974 and 3.183 GHz from the zin testbench.
+
+| | point 1 | point 2 | point 3 |
+|---|---|---|---|
+| V_G, V_ctrl, V_L below vdd (V) | 0.87, 0.81, 0.030 | 1.01, 1.08, 0.030 | 1.08, 0.54, 0.030 |
+| k1 | 0.732 − 0.025j | 0.703 − 0.031j | 0.700 − 0.041j |
+| k1 as the divider C_C/(C_C + C_gg1) | 0.896 | 0.874 | 0.864 |
+| k3 | 0.700 | 0.687 | 0.681 |
+| C_D, C_S (fF) | 157.6, 278.9 | 162.8, 306.5 | 162.6, 194.6 |
+| G_D, G_S (mS) | 1.312, 0.814 | 3.748, 1.480 | 4.699, 1.988 |
+| L_S (nH) | 256.3 | 69.14 | 24.34 |
+| first-order L = 2 C_S/(k1 g_m1²) (nH) | 267.8 | 71.90 | 25.36 |
+| r_S (Ω) | 748.2 | 333.9 | 248.6 |
+| r_P (Ω) | 1486 | 527.7 | 419.3 |
+| C_P (fF) | 78.81 | 81.40 | 81.26 |
+| f0 of the model (GHz) | 1.0188 | 1.9774 | 3.1884 |
+| f0 simulated (GHz) | 1.0178 | 1.9739 | 3.1829 |
+| error of the model's f0 | +0.10% | +0.18% | +0.17% |
+| Re Z_in at f0, model / simulated (Ω) | 1107 / 1108 | 437.1 / 437.6 | 311.0 / 312.0 |
+
+The model is a quasi-static two-node reduction with measured k1 and k3, so it tracks the simulation closely
+on the schematic. The first-order inductance, with the whole source capacitance C_S in place of C_v, is 3 to
+5% above L_S. C_P stays near 80 fF over the range, while V_ctrl moves C_v from 15 to 130 fF and V_G moves
+g_m1.
+
+The spec row `rlc_f0_error` (at most 15% at tt, ss and ff) is judged on the extracted layout. It stays in
+`signoff/pending` until the inductor has a layout and an rlc testbench.
+
+## Checks
+
+`tests/test_rlc_model.py` holds the checks of the model.
+
+| check | test |
+|---|---|
+| a known RLC through a, b, c, d and back | `test_round_trip` |
+| an ideal RLC network in ngspice, fitted and mapped, within 1% | `test_ideal_rlc_in_ngspice_maps_back_within_1_percent` |
+| the block with 200 fF ideal capacitors in place of the varactors against eq. (4): f0 within 2% and Z_in at f0 within 3% | `test_ideal_varactors_match_equation_4` |
+| 2 C_v in place of C_v misses that block by more than 5% | `test_twice_c_v_would_miss_the_ideal_varactor_block` (17% in the run of 7c992ce) |
+| the schematic at tt point 2: f0 within 1%, Z_in at f0 within 1%, every fit within 1% of its op sum | `test_schematic_model_matches_simulation` |
+| each condition of the mapping just past and just inside its edge | `test_mapping_fails_just_past_each_condition`, `test_mapping_holds_just_inside_each_condition`, `test_f0_needs_d_above_bc_over_a`, `test_coefficients_need_*` |
+| a missing or garbled AC sweep or fit output | `test_ac_sweep_missing_fails`, `test_garbled_ac_sweep_fails`, `test_broken_fit_output_fails` |
+| a device on `inp` or `s1` without a role, and a missing role | `test_device_without_a_role_fails`, `test_missing_role_fails` |
+
+`tests/test_op_values.py` checks the netlist reader, the finger sums and the op output reader. The fault
+`rlc_cp_rp_swapped` in `signoff/active_inductor.toml` swaps C_P and r_P in the mapping, and the round trip
+must fail on it. `test_planted_swap_is_caught` applies the same patch to a copy in pytest.
+
+## Limits
+
+The model is quasi-static, as PSP is in these runs. It reads a netlist of devices and capacitors only. An
+extracted netlist with wire resistance stops it with a message, because a resistor splits a node of the half
+circuit. Only tt has been run for this page.

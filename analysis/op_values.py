@@ -173,6 +173,10 @@ def flatten(path, top=BLOCK):
                 nets, params = split_params(words[1:], where)
                 if len(nets) != 3:
                     raise OpError(f"{where}: capacitor {words[0]} must read 'C n1 n2 value'")
+                if params:
+                    listed = " ".join(f"{name}={value:g}" for name, value in params.items())
+                    raise OpError(f"{where}: capacitor {words[0]} has {listed}; the hand model reads a "
+                                  f"plain value only")
                 farad = parse_value(nets[2], where)
                 capacitors.append(Capacitor(prefix + words[0], (net(nets[0]), net(nets[1])), farad))
             elif kind == "r":
@@ -324,11 +328,21 @@ def reframe(values, swapped):
     return out
 
 
-def role_values(values, found):
+def printed_reversed(device, nodes):
+    """True where PSP prints the instance with drain and source swapped.
+
+    PSP103 in ngspice prints every instance in its forward frame, with the drain on the higher net of an
+    NMOS and on the lower net of a PMOS, so a finger drawn the other way round comes out already swapped.
+    """
+    polarity = 1.0 if MOS_MODELS[device.model] == "n" else -1.0
+    return polarity * (nodes[device.nets["d"]] - nodes[device.nets["s"]]) < 0
+
+
+def role_values(values, found, nodes):
     """One role's op values, summed over its fingers; voltages and V_T come from the first finger."""
     total = {}
     for device, swapped in found:
-        framed = reframe(values[device.path], swapped)
+        framed = reframe(values[device.path], swapped != printed_reversed(device, nodes))
         for name, value in framed.items():
             if name in ("vds", "vgs", "vsb", "vth"):
                 total.setdefault(name, value)

@@ -215,8 +215,8 @@ def find_roles(devices, capacitors):
     return found
 
 
-def role_table(values, found):
-    return {role: op_values.role_values(values, matches) for role, matches in found.items()}
+def role_table(values, found, nodes):
+    return {role: op_values.role_values(values, matches, nodes) for role, matches in found.items()}
 
 
 def sums(terms, omega):
@@ -410,7 +410,7 @@ def analyse(netlist, corner_name, point, folder, wells=scan.WELLS):
     if "ac done" not in stdout:
         raise ModelError(f"{folder}: the AC sweep did not finish")
     nodes, values = op_values.parse_op(stdout, devices)
-    roles = role_table(values, found)
+    roles = role_table(values, found, nodes)
     freq, k1s, k3s, zs = read_ac(folder / "ac.txt")
 
     # Solve the model at its own f0

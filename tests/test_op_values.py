@@ -107,7 +107,6 @@ def test_bad_netlists_fail(name, says):
         op_values.flatten(CASES / name)
 
 
-@pytest.mark.xfail(strict=True, reason="flatten drops the parameters of a C card, so C1 10f m=2 is read as 10 fF")
 def test_multiplied_capacitor_is_counted_or_refused():
     print("case: C1 10f m=2 must read as 20 fF or fail")
     try:
@@ -175,8 +174,9 @@ def test_role_values_sum_fingers_and_take_voltages_from_the_first():
     first = Device("xm1a", "sg13_lv_nmos", {"d": "inp", "g": "g1", "s": "s1", "b": "vss"})
     second = Device("xm1b", "sg13_lv_nmos", {"d": "inp", "g": "g1", "s": "s1", "b": "vss"})
     values = {"xm1a": finger_values(), "xm1b": finger_values(scale=1.5, shift=0.01)}
-    forward = op_values.role_values(values, [(first, False), (second, False)])
-    backward = op_values.role_values(values, [(second, False), (first, False)])
+    nodes = {"inp": 1.16, "g1": 1.01, "s1": 0.46, "vss": 0.0}
+    forward = op_values.role_values(values, [(first, False), (second, False)], nodes)
+    backward = op_values.role_values(values, [(second, False), (first, False)], nodes)
 
     # Check the sums
     for name in ("ids", "gm", "gmb", "gds", "cgsol", "cjd") + CHARGES:
@@ -248,7 +248,7 @@ def test_parse_op_missing_node_voltage():
 def role_of_m1(netlist, folder):
     devices, _, nodes, values = op_values.run(netlist, "tt", op_values.point_setting(2), folder)
     found = op_values.find(devices, *M1_ROLE)
-    return devices, nodes, values, found, op_values.role_values(values, found)
+    return devices, nodes, values, found, op_values.role_values(values, found, nodes)
 
 
 def test_run_product_at_point_2(tmp_path):
@@ -263,9 +263,6 @@ def test_run_product_at_point_2(tmp_path):
     assert nodes["s1"] == pytest.approx(nodes["s2"], abs=1e-3)
 
 
-@pytest.mark.xfail(strict=True, reason="PSP103 in ngspice reports a reversed instance in its forward frame "
-                   "(vds > 0, source on the lower net), so reframe flips values already seen from the role "
-                   "and the gm of the two halves sums to 0")
 def test_run_swapped_half_matches_straight_halves(tmp_path):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so ngspice has no models"
     print("case: M1 of two ng=1 halves, one swapped, against both halves straight")
@@ -284,3 +281,15 @@ def test_main_refuses_point_4(tmp_path, capsys):
     print("case: --point 4")
     assert op_values.main(["--point", "4", "--out", str(tmp_path)]) == 1
     assert "point 4 is not 1, 2 or 3" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("model, drain_v, source_v, reversed_", [
+    ("sg13_lv_nmos", 1.2, 0.4, False), ("sg13_lv_nmos", 0.4, 1.2, True),
+    ("sg13_lv_pmos", 0.4, 1.2, False), ("sg13_lv_pmos", 1.2, 0.4, True),
+    ("sg13_lv_nmos", 0.7, 0.7, False), ("sg13_lv_pmos", 0.7, 0.7, False),
+])
+def test_printed_frame_follows_the_polarity(model, drain_v, source_v, reversed_):
+    print(f"case: {model} with drain at {drain_v} V and source at {source_v} V")
+    device = Device("xd", model, {"d": "a", "g": "g", "s": "b", "b": "vss"})
+    nodes = {"a": drain_v, "b": source_v, "g": 0.9, "vss": 0.0}
+    assert op_values.printed_reversed(device, nodes) is reversed_

@@ -9,8 +9,8 @@ core, its testbenches and its analysis, none of which exist yet. Such a row name
 ``signoff/pending`` that stays open until the work is done.
 
 The figures in the failing cases come from the review itself, either from small ngspice probes on schematics
-or from hand estimates, and none of them comes from a layout. The tests and runs named in the last column
-are part of ``make test``. All of them passed in the ``.ci/run`` named in ``docs/budget.md``, which ended
+or from hand estimates, and none of them comes from a layout. The tests named in the last column are part
+of ``make test``, while ``make hand`` is a run of its own whose figures are in ``docs/hand-analysis.md``. All of them passed in the ``.ci/run`` named in ``docs/budget.md``, which ended
 ``SIGNOFF OPEN``. The last section lists the known gaps of the own layout check (cases G1 to G6).
 
 Severity
@@ -61,8 +61,10 @@ The first round had three readers. This one looked for faults in ordinary operat
      - The RLC mapping puts the per-side varactor C_v in place of 2C_S, and M3's terms in as k3 g_m3 and
        k3 C_gg3. A test with ideal capacitors in place of the varactors holds the mapping to eq. (4) within a
        few percent, which catches a factor of 2 in C_v.
-     - None yet: the RLC mapping and its tests (pending rows ``analysis:hand_model`` and
-       ``active_inductor:spec:rlc_f0_error``).
+     - ``test_ideal_varactors_match_equation_4`` and ``test_twice_c_v_would_miss_the_ideal_varactor_block``
+       in ``tests/test_rlc_model.py``: the block with 200 fF ideal capacitors in place of the varactors meets
+       eq. (4) within 2% in f0, and 2 C_v would miss it by 17%. The spec row on the extracted layout is still
+       open (pending row ``active_inductor:spec:rlc_f0_error``).
    * - O3
      - The probe that showed the block feasible had an ideal C_C and R_G. A MOS C_C near depletion keeps
        about 10% of its oxide capacitance and moves with V_L, and an off R_G lets the gate drift. At tt the
@@ -71,8 +73,10 @@ The first round had three readers. This one looked for faults in ordinary operat
      - C_C and C_B are MOS capacitors sized from their C–V at the real bias. The hand analysis lists their
        capacitance as values fitted from a small simulation. R_G is a long conducting PMOS, and the gate
        error is bounded by the gate_bias row.
-     - None yet: the report of fitted values (pending row ``analysis:missing_values``) and the tuning
-       testbench (pending row ``active_inductor:spec:gate_bias``).
+     - ``make hand`` lists C_C and C_B at their op bias with a one-device fit beside each
+       (``docs/hand-analysis.md``), and ``test_schematic_model_matches_simulation`` holds every fit within
+       1% of its op value. The tuning testbench is still open (pending row
+       ``active_inductor:spec:gate_bias``).
    * - O4
      - The supply-noise level was taken from a .noise run with VDD as input and the differential output,
        whose gain from VDD is almost nil. The density read 98 to 114 V/√Hz, which made the trnoise level
@@ -363,7 +367,9 @@ here has a run to name yet.
        v(g1)/v(inn) measured 0.81 in one sizing and 1.6 to 2.7 in another.
      - major
      - The hand analysis takes k1 and k3 from a small AC run and lists them as fitted values.
-     - None yet: pending rows ``analysis:hand_model`` and ``analysis:missing_values``.
+     - ``make hand`` reads k1 and k3 from the AC run at the model's f0 and prints the divider beside k1
+       (0.70 to 0.73 against 0.86 to 0.90 at tt). ``test_schematic_model_matches_simulation`` holds the model
+       with these values within 1% of the simulated f0 and Z_in at f0.
    * - T9
      - The probe's devices are too small for the mismatch row. On the AC-coupled variant, 20 samples at tt
        gave σ/mean of f0 of 2.24% at a 2 GHz setting and 2.01% at the highest-Q setting, against 1.33%.

@@ -98,7 +98,8 @@ model's f0 would lie 1.4 to 1.9% higher (`f0_real_k_ghz` in the report).
 
 ngspice's op gives every device's g_m, g_mb, g_ds and PSP charges, summed over fingers. On an extracted
 netlist the devices are found by their terminal nets, with drain and source swapped where a finger lies the
-other way round. The values of point 2 at tt are shown.
+other way round. Note that ngspice prints every PSP instance in its forward frame, with the drain on the
+higher net of an NMOS, and `analysis/op_values.py` turns the values back to the role's drain and source. The values of point 2 at tt are shown.
 
 | quantity | from | point 2 |
 |---|---|---|
@@ -131,14 +132,14 @@ Some values of eq. (4) are not an op value of one device. Each one is fitted or 
 | n-well capacitance | PSP has no well junction and Magic's extraction leaves it out | 0.07 fF/µm² and 0.82 fF/µm, `analysis/wells.py` (`docs/sizing.md`) |
 
 Each fit places the device alone with its terminals on DC sources at the op's node voltages, drives its node
-with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run at 7c992ce
+with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run at 3841ceb
 are listed against the op sums.
 
 | value | point 1, op / fit | point 2, op / fit | point 3, op / fit |
 |---|---|---|---|
 | C_dMS (fF) | 25.371 / 25.373 | 26.425 / 26.428 | 26.610 / 26.613 |
 | G_MS (mS) | 2.4978 / 2.4978 | 6.0597 / 6.0597 | 7.8571 / 7.8571 |
-| C_RS (fF) | 12.357 / 12.358 | 12.349 / 12.350 | 12.342 / 12.343 |
+| C_RS (fF) | 12.358 / 12.358 | 12.350 / 12.350 | 12.343 / 12.343 |
 | C_C (fF) | 278.41 / 278.58 | 253.71 / 253.89 | 244.25 / 244.43 |
 | C_B (fF) | 184.16 / 184.29 | 184.11 / 184.24 | 183.89 / 184.02 |
 | C_v (fF) | 107.94 / 107.94 | 129.54 / 129.54 | 15.43 / 15.43 |
@@ -149,7 +150,7 @@ value that is estimated rather than fitted, because the kit gives no figure for 
 
 ## Results at tt
 
-These figures come from `make hand` at commit 7c992ce. The simulated f0 is the first falling crossing of
+These figures come from `make hand` at commit 3841ceb. The simulated f0 is the first falling crossing of
 Im Z_in in the same run's sweep. `docs/sizing.md` has 1.018, 1.974 and 3.183 GHz from the zin testbench.
 
 | | point 1 | point 2 | point 3 |
@@ -187,7 +188,7 @@ The spec row `rlc_f0_error` (at most 15% at tt, ss and ff) is judged on the extr
 | a known RLC through a, b, c, d and back | `test_round_trip` |
 | an ideal RLC network in ngspice, fitted and mapped, within 1% | `test_ideal_rlc_in_ngspice_maps_back_within_1_percent` |
 | the block with 200 fF ideal capacitors in place of the varactors against eq. (4): f0 within 2% and Z_in at f0 within 3% | `test_ideal_varactors_match_equation_4` |
-| 2 C_v in place of C_v misses that block by more than 5% | `test_twice_c_v_would_miss_the_ideal_varactor_block` (17% in the run of 7c992ce) |
+| 2 C_v in place of C_v misses that block by more than 5% | `test_twice_c_v_would_miss_the_ideal_varactor_block` (17% in the run of 3841ceb) |
 | the schematic at tt point 2: f0 within 1%, Z_in at f0 within 1%, every fit within 1% of its op sum | `test_schematic_model_matches_simulation` |
 | each condition of the mapping just past and just inside its edge | `test_mapping_fails_just_past_each_condition`, `test_mapping_holds_just_inside_each_condition`, `test_f0_needs_d_above_bc_over_a`, `test_coefficients_need_*` |
 | a missing or garbled AC sweep or fit output | `test_ac_sweep_missing_fails`, `test_garbled_ac_sweep_fails`, `test_broken_fit_output_fails` |

@@ -248,14 +248,14 @@ def instance(device):
     return f"@n.xdut.{device.path}.nsg13_lv_{kind}mos"
 
 
-def op_deck(netlist, corner, setting, devices, wells=scan.WELLS):
-    """One op run that prints the node voltages and every op value of every device."""
+def op_deck(netlist, corner, setting, devices, wells=scan.WELLS, after=()):
+    """One op run that prints the node voltages and every op value of every device, then runs after."""
     nets = sorted({net for device in devices for net in device.nets.values()} - {"vss"})
     lines = bench(netlist, corner, setting, wells) + [".control", "set num_threads=1", "op"]
     lines += [f"print v({probe(net)})" for net in nets]
     for device in devices:
         lines += [f"print {instance(device)}[{name}]" for name in OP_NAMES]
-    lines += ["echo op values done", ".endc", ".end"]
+    lines += ["echo op values done", *after, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

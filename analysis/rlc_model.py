@@ -1,7 +1,6 @@
 # RLC model of the active inductor
 
 import argparse
-import cmath
 import json
 import math
 import sys
@@ -404,8 +403,7 @@ def analyse(netlist, corner_name, point, folder, wells=scan.WELLS):
     setting = op_values.point_setting(point)
 
     # Run op and the AC sweep together
-    text = op_values.op_deck(netlist, corner, setting, devices, wells)
-    text = text.replace("echo op values done", "\n".join(["echo op values done"] + ac_control()))
+    text = op_values.op_deck(netlist, corner, setting, devices, wells, after=ac_control())
     stdout = scan.run_ngspice(folder, text, "hand.sp")
     if "ac done" not in stdout:
         raise ModelError(f"{folder}: the AC sweep did not finish")

@@ -14,21 +14,25 @@ adds runs.
 | the same, under `taskset -c 0,1` | 2 cores | 44 s | |
 | `.ci/run` on a fresh clone of commit 9ede151, empty HOME, under `taskset -c 0,1` | 2 cores | 64 s | pytest 34 s (58 passed, 1 expected failure), wire resistance extracted |
 | `.ci/run` on a fresh clone of commit 8291a06, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 14 s | pytest 36 s (168 passed, 2 expected failures), spec 131 s |
+| `.ci/run` on a fresh clone of commit 12e03aa, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 57 s | pytest 47 s (261 passed, 3 expected failures), spec 156 s, faults 8 s |
 
 ## Counts of the signoff run
 
 These counts are from `signoff run signoff/active_inductor.toml` in the 2-core runs above (c03a56c, then
-9ede151, then 8291a06 for the spec row).
+9ede151, then 8291a06 for the spec row, and 12e03aa for the third fault).
 
 | check | items | time (2 cores) |
 |---|---|---|
 | drc | 3 cells (quad_m12, quad_m34, quad_pload) | 10 s, then 9 s |
 | lvs | 3 cells | 1 s, then 1 s |
 | pex | 3 cells (C only, then R and C) | 1 s, then 2 s |
-| faults | 2 command faults (ring_opened, dummy_removed), each a layout rebuild and `make check-layout` | 4 s, then 4 s |
+| faults | 2 command faults (ring_opened, dummy_removed), each a layout rebuild and `make check-layout`, and from 12e03aa rlc_cp_rp_swapped, the round-trip pytest of the RLC mapping, with no simulation | 4 s, then 4 s, then 8 s for all three |
 | spec | the zin testbench on the schematic for f0_mismatch: 40 mismatch samples at each of tt, ss and ff and points 1, 2 and 3 | 131 s at 8291a06 |
 
 Op+AC settings: 360 of 9,000 at 8291a06. Transients: 0 of 120.
+
+The hand model's pytest runs (`tests/test_rlc_model.py`, `tests/test_op_values.py`) call ngspice directly
+and are not signoff settings. Together they take about 2 s. `make hand` is not part of CI.
 
 The box scan of `docs/sizing.md` (`make scan`) is not part of CI. It runs 339 settings a corner in about
 6 minutes, with the five corners side by side on five cores.

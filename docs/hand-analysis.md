@@ -202,4 +202,5 @@ must fail on it. `test_planted_swap_is_caught` applies the same patch to a copy 
 
 The model is quasi-static, as PSP is in these runs. It reads a netlist of devices and capacitors only. An
 extracted netlist with wire resistance stops it with a message, because a resistor splits a node of the half
-circuit. Only tt has been run for this page.
+circuit. The roles are found by net name, so an extracted netlist must carry the labels g1, g2, g3, g4, s1,
+s2, vp, cm and vb3 besides the ports. Only tt has been run for this page.

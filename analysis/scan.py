@@ -21,13 +21,13 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "active_inductor.limits.toml"
 CONTROLS = ROOT / "benches" / "controls.inc"
 WELLS = ROOT / "benches" / "wells.inc"
+DC_SEARCH = ROOT / "benches" / "dc_states.inc"
 PORTS = "inp inn vg vctrl vl vdd vss"
 
 VL_STEP = 0.005
 MIN_POINTS = 5
 PORT_LOAD_F = 10e-15
 EDGE_DROP_MAX = 0.200
-NODESET_DIFF_V = (0.0, 0.100, -0.300)
 CONTROL_NAMES = ("vg_min", "vg_max", "vctrl_min", "vctrl_max", "vl_drop_min", "vl_drop_max")
 DC_FIELDS = ("vs_diff_v", "idd_a", "vg1_v", "vg2_v", "vs1_v", "vs2_v", "vinp_v", "vinn_v", "vcm_v", "vvp_v")
 
@@ -126,16 +126,42 @@ def edge_lines(controls, drop_max=EDGE_DROP_MAX):
 
 # Deck
 
-def deck(netlist, corner, settings, wells=WELLS, fine=None):
+def dc_search(path=DC_SEARCH):
+    """The element lines and the control lines of the DC-state search, which every setting repeats."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise ScanError(f"{path}: cannot read ({err.strerror})") from None
+    elements, commands = [], []
+    inside = None
+    for line in text.splitlines()[1:]:
+        words = line.strip()
+        if not words or words.startswith("*"):
+            continue
+        if words.lower() == ".control":
+            inside = True
+        elif words.lower() == ".endc":
+            inside = False
+        elif inside:
+            commands.append(words)
+        else:
+            elements.append(words)
+    if inside is not False or not elements or not commands:
+        raise ScanError(f"{path}: expected elements and one closed .control block")
+    return elements, commands
+
+
+def deck(netlist, corner, settings, wells=WELLS, fine=None, search=DC_SEARCH):
     """One ngspice deck that loops over the settings and writes one sweep file each."""
     process, vdd, temp = corner
+    elements, commands = dc_search(search)
     lines = [
         f"scan of the active inductor at {process}",
         f".lib cornerMOSlv.lib mos_{process}",
         f".include {Path(netlist).resolve()}",
         f".include {Path(wells).resolve()}",
         f".temp {temp}",
-        f".param vdd_v={vdd} vg=1.0 vctrl=0.5 vl_drop=0.02 dn=0 scm=0.45",
+        f".param vdd_v={vdd} vg=1.0 vctrl=0.5 vl_drop=0.02",
         "vdd vdd 0 {vdd_v}",
         "vvg vg 0 {vg}",
         "vvctrl vctrl 0 {vctrl}",
@@ -144,7 +170,7 @@ def deck(netlist, corner, settings, wells=WELLS, fine=None):
         "iin inn inp dc 0 ac 1",
         f"cload_inp inp 0 {PORT_LOAD_F}",
         f"cload_inn inn 0 {PORT_LOAD_F}",
-        ".nodeset v(xdut.s1)={scm+dn/2} v(xdut.s2)={scm-dn/2}",
+        *elements,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -155,19 +181,16 @@ def deck(netlist, corner, settings, wells=WELLS, fine=None):
               "let vinn = v(inn)", "let vcm = v(xdut.cm)", "let vvp = v(xdut.vp)"]
     shown = "$&vs_diff $&idd $&vg1 $&vg2 $&vs1 $&vs2 $&vinp $&vinn $&vcm $&vvp"
     for index, (vg, vctrl, drop) in enumerate(settings):
-        lines += [f"alterparam vg={vg}", f"alterparam vctrl={vctrl}", f"alterparam vl_drop={drop}"]
+        lines += [f"alterparam vg={vg}", f"alterparam vctrl={vctrl}", f"alterparam vl_drop={drop}", "reset"]
         sweep = f"sweep_{index:05d}.txt"
         if fine is None:
-            for start, diff in enumerate(NODESET_DIFF_V):
-                lines += [f"alterparam dn={diff}", "reset", "op", *probes, f"echo dc {index} {start} {shown}"]
-                if start == 0:
-                    lines.append("alterparam scm=$&vs1")
-            lines += ["alterparam dn=0", "reset",
+            # The search ends on the op from the symmetric start, which the probes read.
+            lines += [f"set dc_file = dc_{index:05d}.txt", *commands, *probes, f"echo dc {index} {shown}",
                       "ac dec 20 1e7 1e10", "let z = v(inp)-v(inn)", f"wrdata {sweep} z", f"echo >> {sweep}",
                       "ac lin 1 2e9 2e9", "let z = v(inp)-v(inn)", f"wrdata {sweep} z", f"echo done {index}"]
         else:
             low, high = fine[index]
-            lines += ["alterparam dn=0", "reset", f"ac lin {FINE_POINTS} {low:.6e} {high:.6e}",
+            lines += [f"ac lin {FINE_POINTS} {low:.6e} {high:.6e}",
                       "let z = v(inp)-v(inn)", f"wrdata fine_{index:05d}.txt z", f"echo done {index}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -190,7 +213,7 @@ def run_ngspice(folder, text, name="scan.sp"):
 # Records
 
 def parse_dc(stdout, count):
-    """DC states per setting from the echo lines: {index: [state0, state1, state2]}."""
+    """The symmetric op's probes per setting from the echo lines: {index: {field: value}}."""
     states = {}
     done = set()
     for line in stdout.splitlines():
@@ -199,27 +222,29 @@ def parse_dc(stdout, count):
             done.add(int(words[1]))
         if words[:1] != ["dc"]:
             continue
-        if len(words) != 3 + len(DC_FIELDS):
+        if len(words) != 2 + len(DC_FIELDS):
             raise ScanError(f"cannot read DC line '{line.strip()}'")
         try:
-            values = [float(word) for word in words[3:]]
+            values = [float(word) for word in words[2:]]
         except ValueError:
             raise ScanError(f"cannot read DC line '{line.strip()}'") from None
-        states.setdefault(int(words[1]), {})[int(words[2])] = dict(zip(DC_FIELDS, values))
+        index = int(words[1])
+        if index in states:
+            raise ScanError(f"setting {index}: two DC lines")
+        states[index] = dict(zip(DC_FIELDS, values))
     missing = [index for index in range(count) if index not in done]
     if missing:
         raise ScanError(f"ngspice stopped before setting {missing[0]} of {count} finished")
     for index in range(count):
-        if sorted(states.get(index, {})) != list(range(len(NODESET_DIFF_V))):
-            raise ScanError(f"setting {index}: not every op start printed its DC state")
+        if index not in states:
+            raise ScanError(f"setting {index}: the symmetric op printed no DC line")
     return states
 
 
-def record(setting, f, z, starts):
+def record(setting, f, z, symmetric, dc_states):
     """The measured figures of one setting."""
     vg = setting[0]
-    figures = zin.measure(f, z, [starts[k]["vs_diff_v"] for k in sorted(starts)])
-    symmetric = starts[0]
+    figures = zin.measure(f, z, dc_states)
     figures.update(
         setting=list(setting),
         idd_ma=symmetric["idd_a"] * 1e3,
@@ -271,7 +296,8 @@ def measure_run(folder, settings, stdout):
         path = folder / f"sweep_{index:05d}.txt"
         try:
             f, z = zin.read_sweep(path)
-            records.append(record(setting, f, z, states[index]))
+            dc_states = zin.read_dc_states(folder / f"dc_{index:05d}.txt")
+            records.append(record(setting, f, z, states[index], dc_states))
         except ZinError as err:
             raise ScanError(f"setting {index} {setting}: {err}") from None
     return records

@@ -4,6 +4,7 @@ import argparse
 import math
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -12,11 +13,18 @@ F_100MHZ = 100e6
 F_2GHZ = 2.0e9
 
 MIN_POINTS = 5
-DC_STARTS = 3
 POINT_TOL = 1e-6
 DUPLICATE_TOL = 1e-9
 VS_DIFF_LIMIT_MV = 50.0
 REFINE_STEP = 1e-3
+
+# DC states of benches/dc_states.inc: the end of each forced branch and the op from the symmetric start
+DC_STATES = ("symmetric", "up", "down")
+DC_BRANCHES = ("up", "down")
+
+# A branch counts as forced only if its start lies this far from zero on the side of its forcing. A weak
+# forcing can leave the circuit on the unstable branch of a latch, where V(s1) - V(s2) moves against it.
+DC_FORCED_MIN_V = 0.5
 
 # ngspice prints 9 digits, so a step read back from its file can be 1e-5 over the step it swept.
 STEP_SLACK = 1e-4
@@ -247,20 +255,86 @@ def zpeak(f, z):
     return float(np.max(np.abs(z)))
 
 
-def vs_diff_mv(dc_states):
-    """Spread of |V(s1) - V(s2)| over the op starts, in mV, from the states in V."""
+def read_dc_states(path):
+    """The DC states that benches/dc_states.inc writes, in V, as a dict.
+
+    The file holds "up FORCED END", "down FORCED END" and "symmetric STATE", each once, and comment lines
+    that begin with #. The dict has the keys symmetric, up, down, up_forced and down_forced.
+    """
+    name = str(path)
     try:
-        states = [float(state) for state in dc_states]
-    except (TypeError, ValueError):
-        raise ZinError(f"DC states: not a list of numbers: {dc_states!r}") from None
-    if len(states) < DC_STARTS:
-        raise ZinError(f"DC states: {len(states)} given, the op runs from {DC_STARTS} starts")
-    if not all(math.isfinite(state) for state in states):
-        raise ZinError(f"DC states: not finite: {states}")
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        raise ZinError(f"{name}: no such file") from None
+    except (OSError, UnicodeDecodeError) as err:
+        raise ZinError(f"{name}: cannot read ({err})") from None
+    states = {}
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        where = f"{name}: line {number}"
+        kind = words[0]
+        columns = 2 if kind == "symmetric" else 3 if kind in DC_BRANCHES else None
+        if columns is None:
+            raise ZinError(f"{where}: '{kind}' is no DC state (expected {', '.join(DC_STATES)})")
+        if len(words) != columns:
+            raise ZinError(f"{where}: {len(words)} columns, expected {columns} for {kind}")
+        if kind in states:
+            raise ZinError(f"{where}: {kind} a second time")
+        values = [parse_number(word, where) for word in words[1:]]
+        if kind == "symmetric":
+            states["symmetric"] = values[0]
+        else:
+            states[f"{kind}_forced"], states[kind] = values
+    missing = [kind for kind in DC_STATES if kind not in states]
+    if missing:
+        raise ZinError(f"{name}: no {', '.join(missing)} state, the DC search writes {', '.join(DC_STATES)}")
+    return states
+
+
+def dc_keys():
+    return DC_STATES + tuple(f"{branch}_forced" for branch in DC_BRANCHES)
+
+
+def check_dc_states(dc_states):
+    """The DC states as a dict of floats, or ZinError if any is missing or not a finite number."""
+    if not isinstance(dc_states, dict):
+        raise ZinError(f"DC states: not a dict of {', '.join(dc_keys())}: {dc_states!r}")
+    missing = [key for key in dc_keys() if key not in dc_states]
+    if missing:
+        raise ZinError(f"DC states: no {', '.join(missing)}")
+    checked = {}
+    for key in dc_keys():
+        value = dc_states[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ZinError(f"DC states: {key} = {value!r} is not a number")
+        if not math.isfinite(value):
+            raise ZinError(f"DC states: {key} = {value!r} is not finite")
+        checked[key] = float(value)
+    return checked
+
+
+def vs_diff_mv(dc_states):
+    """Spread of V(s1) - V(s2) over the symmetric op and the ends of both branches, in mV."""
+    states = check_dc_states(dc_states)
+    values = [states[kind] * 1e3 for kind in DC_STATES]
 
     # Round to 1 nV so that states entered 50 mV apart do not read as 49.999999 mV.
-    magnitudes = [abs(state) * 1e3 for state in states]
-    return round(max(magnitudes) - min(magnitudes), 6)
+    return round(max(values) - min(values), 6)
+
+
+def unforced_branches(dc_states):
+    """Reasons for each branch whose start did not reach DC_FORCED_MIN_V on the side of its forcing."""
+    states = check_dc_states(dc_states)
+    reasons = []
+    for branch, sign in (("up", 1), ("down", -1)):
+        start = states[f"{branch}_forced"]
+        if not sign * start >= DC_FORCED_MIN_V:
+            reasons.append(f"dc_not_forced: the {branch} branch starts at V(s1) - V(s2) = {start:.4g} V, not "
+                           f"{'+' if sign > 0 else '-'}{DC_FORCED_MIN_V:g} V or beyond, so it may not reach a "
+                           f"second state")
+    return reasons
 
 
 def phase_slope_at_f0(f, z, f0):
@@ -275,8 +349,20 @@ def phase_slope_at_f0(f, z, f0):
 
 # Validity
 
+def dc_reasons(dc_states):
+    """Reasons why the DC states do not show one DC state, or none. dc_states None means none were given."""
+    if dc_states is None:
+        return ["dc_unknown: no DC states were given, so a second DC state is not ruled out"]
+    reasons = []
+    spread = vs_diff_mv(dc_states)
+    if spread >= VS_DIFF_LIMIT_MV:
+        reasons.append(f"second_dc_state: V(s1) - V(s2) differs by {spread:.4g} mV between the symmetric op "
+                       f"and the forced branches (limit {VS_DIFF_LIMIT_MV:g} mV)")
+    return reasons + unforced_branches(dc_states)
+
+
 def validity(f, z, dc_states):
-    """(valid, reasons) of one setting. dc_states None means no DC states were given."""
+    """(valid, reasons) of one setting. dc_states is a dict as read_dc_states() gives, or None for none."""
     f, z = check_sweep(f, z)
     reasons = []
 
@@ -286,13 +372,7 @@ def validity(f, z, dc_states):
         reasons.append(f"re_10mhz: Re Z at 10 MHz is {real:.4g} ohm, not positive")
 
     # Check for a second DC state
-    if dc_states is None:
-        reasons.append("dc_unknown: no DC states were given, so a second DC state is not ruled out")
-    else:
-        spread = vs_diff_mv(dc_states)
-        if spread >= VS_DIFF_LIMIT_MV:
-            reasons.append(f"second_dc_state: |V(s1) - V(s2)| differs by {spread:.4g} mV between the op starts "
-                           f"(limit {VS_DIFF_LIMIT_MV:g} mV)")
+    reasons += dc_reasons(dc_states)
 
     # Check Im Z from 100 MHz up to f0
     # An f0 at or below 100 MHz fails too, because Im Z is not positive just above it.
@@ -403,16 +483,16 @@ def show(value, scale=1.0):
 def main(argv=None):
     parser = Parser(description="Measure Z_in from an ngspice wrdata sweep of z = V(inp) - V(inn).")
     parser.add_argument("sweep", help="decade sweep with the 10 MHz, 100 MHz and 2.0 GHz points")
-    parser.add_argument("--dc", type=float, nargs="+", metavar="V",
-                        help="V(s1) - V(s2) of each op start, in V")
+    parser.add_argument("--dc", metavar="FILE", help="DC states as benches/dc_states.inc writes them")
     parser.add_argument("--fine", metavar="FILE", help="linear sweep around f0 for the refined f0")
     args = parser.parse_args(argv)
 
     # Measure and refine f0
     try:
         f, z = read_sweep(args.sweep)
+        dc_states = None if args.dc is None else read_dc_states(args.dc)
         try:
-            figures = measure(f, z, args.dc)
+            figures = measure(f, z, dc_states)
         except ZinError as err:
             raise ZinError(f"{args.sweep}: {err}") from None
         f0 = figures["f0_hz"]

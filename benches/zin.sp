@@ -25,11 +25,6 @@ Cwire_n inn vss 10f
 * Drive the test current
 Iin inn inp dc 0 ac 1
 
-* Set the op start
-* dn is V(s1) - V(s2) of the nodeset, scm its mean.
-.param dn=0 scm=0.45
-.nodeset v(xdut.s1)={scm+dn/2} v(xdut.s2)={scm-dn/2}
-
 .control
 set num_threads=1
 
@@ -38,40 +33,20 @@ if point_checked <> 1 & point_checked <> 2 & point_checked <> 3
   echo "zin.sp: point must be 1, 2 or 3"
   quit 1
 end
+set dc_file = zin_dc.txt
+.endc
 
-* Run the symmetric start
-op
-let ds = v(xdut.s1) - v(xdut.s2)
-echo "$&ds" > zin_dc.txt
-set ds_sym = $&ds
+* Find the DC states
+* The op from the symmetric start runs last in this include, and the figures below read it.
+.include dc_states.inc
+
+.control
+* Print the DC figures of the symmetric start
 let idd_ma = -1000 * i(vdd)
 let vgate_err_mv = 1000 * max(abs(v(xdut.g1) - v(vg)), abs(v(xdut.g2) - v(vg)))
 print idd_ma vgate_err_mv
-let vs1 = v(xdut.s1)
-alterparam scm=$&vs1
 
-* Run the skewed starts
-alterparam dn=0.1
-reset
-op
-let ds = v(xdut.s1) - v(xdut.s2)
-echo "$&ds" >> zin_dc.txt
-set ds_up = $&ds
-alterparam dn=-0.3
-reset
-op
-let ds = v(xdut.s1) - v(xdut.s2)
-echo "$&ds" >> zin_dc.txt
-set ds_down = $&ds
-
-* Print the spread of the DC states
-compose states values $ds_sym $ds_up $ds_down
-let vs_diff_mv = 1000 * (vecmax(abs(states)) - vecmin(abs(states)))
-print vs_diff_mv
-
-* Sweep Z_in from the symmetric start
-alterparam dn=0
-reset
+* Sweep Z_in
 ac dec 20 1e7 1e10
 let z = v(inp) - v(inn)
 wrdata zin_z.txt z

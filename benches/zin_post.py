@@ -11,28 +11,7 @@ from zin import ZinError  # noqa: E402
 
 SWEEP = "zin_z.txt"
 FINE = "zin_fine.txt"
-DC_STATES = "zin_dc.txt"
-
-
-def read_states(path):
-    """V(s1) - V(s2) of each op start, in V, one a line."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        raise ZinError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError) as err:
-        raise ZinError(f"{path}: cannot read ({err})") from None
-    states = []
-    for number, line in enumerate(lines, 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 1:
-            raise ZinError(f"{path}: line {number}: {len(words)} columns, expected one V(s1) - V(s2)")
-        states.append(zin.parse_number(words[0], f"{path}: line {number}"))
-    if len(states) != zin.DC_STARTS:
-        raise ZinError(f"{path}: {len(states)} DC states, the op runs from {zin.DC_STARTS} starts")
-    return states
+DC_FILE = "zin_dc.txt"
 
 
 def refined_f0(f, z, fine_path):
@@ -45,7 +24,7 @@ def figures(folder):
     """The measured figures of the run in folder, with f0 refined where the coarse sweep has one."""
     folder = Path(folder)
     f, z = zin.read_sweep(folder / SWEEP)
-    states = read_states(folder / DC_STATES)
+    states = zin.read_dc_states(folder / DC_FILE)
     try:
         result = zin.measure(f, z, states)
     except ZinError as err:
@@ -83,6 +62,7 @@ def main(argv=None):
         ("fq_peak_ghz", result["fq_peak_hz"], 1e9),
         ("q_2ghz", result["q_2ghz"], 1),
         ("f_re_neg_ghz", result["f_re_neg_hz"], 1e9),
+        ("vs_diff_mv", result["vs_diff_mv"], 1),
     ]
     for name, value, scale in shown:
         if value is not None:

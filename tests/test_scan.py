@@ -115,42 +115,84 @@ def test_summary_takes_extremes_over_valid_settings_only(order):
 
 # ngspice output
 
-def dc_line(index, start):
-    return f"dc {index} {start} " + " ".join(["0.001"] * len(scan.DC_FIELDS))
+def dc_line(index):
+    return f"dc {index} " + " ".join(["0.001"] * len(scan.DC_FIELDS))
 
 
 def test_dc_lines_read():
-    print("case: three op starts and a done line per setting")
-    text = "\n".join([dc_line(0, 0), dc_line(0, 1), dc_line(0, 2), "done 0"])
-    states = scan.parse_dc(text, 1)
-    assert sorted(states[0]) == [0, 1, 2] and states[0][1]["idd_a"] == 0.001
+    print("case: one DC line and a done line per setting")
+    text = "\n".join([dc_line(0), "done 0", dc_line(1), "done 1"])
+    states = scan.parse_dc(text, 2)
+    assert sorted(states) == [0, 1] and states[1]["idd_a"] == 0.001
 
 
 def test_dc_line_garbled_fails():
     print("case: a DC line with a word for a number fails")
-    text = "\n".join([dc_line(0, 0), dc_line(0, 1).replace("0.001", "nope", 1), dc_line(0, 2), "done 0"])
+    text = "\n".join([dc_line(0).replace("0.001", "nope", 1), "done 0"])
     with pytest.raises(ScanError, match="cannot read DC line"):
         scan.parse_dc(text, 1)
 
 
-def test_dc_start_missing_fails():
-    print("case: a setting with two of three op starts fails")
-    with pytest.raises(ScanError, match="not every op start"):
-        scan.parse_dc("\n".join([dc_line(0, 0), dc_line(0, 2), "done 0"]), 1)
+def test_dc_line_short_fails():
+    print("case: a DC line one field short fails")
+    text = "\n".join([dc_line(0).rsplit(" ", 1)[0], "done 0"])
+    with pytest.raises(ScanError, match="cannot read DC line"):
+        scan.parse_dc(text, 1)
+
+
+def test_dc_line_missing_fails():
+    print("case: a finished setting without its DC line fails")
+    with pytest.raises(ScanError, match="setting 1: the symmetric op printed no DC line"):
+        scan.parse_dc("\n".join([dc_line(0), "done 0", "done 1"]), 2)
+
+
+def test_dc_line_twice_fails():
+    print("case: two DC lines for one setting fail")
+    with pytest.raises(ScanError, match="setting 0: two DC lines"):
+        scan.parse_dc("\n".join([dc_line(0), dc_line(0), "done 0"]), 1)
 
 
 def test_run_cut_short_fails():
     print("case: ngspice output that stops before the last setting fails")
-    text = "\n".join([dc_line(0, 0), dc_line(0, 1), dc_line(0, 2), "done 0"])
+    text = "\n".join([dc_line(0), "done 0"])
     with pytest.raises(ScanError, match="before setting 1 of 2"):
         scan.parse_dc(text, 2)
 
 
 def test_deck_loops_in_one_run_with_one_thread():
-    print("case: the deck holds every setting, three op starts each, and one thread")
+    print("case: the deck holds every setting, the DC-state search each, and one thread")
     settings = [(0.8, 0.0, 0.01), (1.08, 1.08, 0.04)]
     text = scan.deck(ROOT / "cells" / "active_inductor.spice", ("tt", 1.2, 25.0), settings)
+    elements, commands = scan.dc_search()
     assert "set num_threads=1" in text
-    assert text.count("\nop\n") == 3 * len(settings)
-    assert "alterparam dn=0.1" in text and "alterparam dn=-0.3" in text
+    assert text.count("\nop\n") == len(settings)
+    assert text.count("dc Idc_force 2m 0 -200u") == len(settings) and text.count("dc Idc_force -2m 0 200u") == 2
+    assert "set dc_file = dc_00001.txt" in text and elements[0] in text.splitlines()
     assert text.count("ac lin 1 2e9 2e9") == len(settings)
+
+
+def test_search_file_read():
+    print("case: benches/dc_states.inc gives one forcing element and the commands of its control block")
+    elements, commands = scan.dc_search()
+    assert elements == ["Idc_force xdut.s2 xdut.s1 dc 0"]
+    assert commands[0].startswith("echo") and commands[-2] == "let dc_diff = v(xdut.s1) - v(xdut.s2)"
+
+
+@pytest.mark.parametrize("text, says", [
+    ("* search\nIdc_force a b dc 0\n.control\nop\n", "one closed .control block"),
+    ("* search\n.control\nop\n.endc\n", "one closed .control block"),
+    ("* search\nIdc_force a b dc 0\n", "one closed .control block"),
+])
+def test_bad_search_file_fails(tmp_path, text, says):
+    path = tmp_path / "search.inc"
+    path.write_text(text)
+    print(f"case: search file {text!r}")
+    with pytest.raises(ScanError, match=says):
+        scan.dc_search(path)
+
+
+def test_missing_search_file_fails(tmp_path):
+    print("case: a missing search file fails")
+    with pytest.raises(ScanError, match="nosearch.inc: cannot read"):
+        scan.dc_search(tmp_path / "nosearch.inc")
+

@@ -19,7 +19,15 @@ from zin import ZinError  # noqa: E402
 
 L_H, RS_OHM, RP_OHM, CP_F = 5e-9, 5.0, 5000.0, 0.563e-12
 GRID_STEP = 10 ** (1 / 20) - 1
-DC_OK = [0.0, 0.001, -0.0005]
+FORCED_V = 1.388
+
+
+def dc(symmetric=0.0, up=0.001, down=-0.0005, up_forced=FORCED_V, down_forced=-FORCED_V):
+    """DC states as benches/dc_states.inc reports them, in V."""
+    return {"symmetric": symmetric, "up": up, "down": down, "up_forced": up_forced, "down_forced": down_forced}
+
+
+DC_OK = dc()
 
 
 def rlc(f, l=L_H, rs=RS_OHM, rp=RP_OHM, cp=CP_F):
@@ -92,7 +100,7 @@ def test_measure_rlc():
     assert figures["l_nh"] == pytest.approx(rlc([1e8])[0].imag / (2 * math.pi * 1e8) * 1e9)
     assert 4.9 < figures["l_nh"] < 5.1
     assert figures["re_10mhz_ohm"] == pytest.approx(rlc([1e7])[0].real)
-    assert figures["vs_diff_mv"] == pytest.approx(1.0)
+    assert figures["vs_diff_mv"] == pytest.approx(1.5)
     assert figures["f_re_neg_hz"] is None
     assert figures["zpeak_ohm"] == pytest.approx(np.max(np.abs(z)))
     q = z.imag / z.real
@@ -150,6 +158,18 @@ def test_refine_step_over_limit_fails():
         zin.refine_f0(f, z)
 
 
+def test_refine_step_slack():
+    exact = rlc_f0()
+    for over, passes in ((0.3e-4, True), (3e-4, False)):
+        f, z = fine_sweep(1e-3 * (1 + over), exact)
+        print(f"case refine step {over:.1e} over 0.1% of f0, against a slack of {zin.STEP_SLACK:g}")
+        if passes:
+            assert abs(zin.refine_f0(f, z) / exact - 1) < 1e-3
+        else:
+            with pytest.raises(ZinError, match="over the limit"):
+                zin.refine_f0(f, z)
+
+
 def test_refine_not_bracketing_fails():
     exact = rlc_f0()
     f = exact * (1.01 + 1e-3 * np.arange(21))
@@ -178,39 +198,93 @@ def test_re_10mhz_limit():
 
 def test_vs_diff_limit():
     f, z = sweep()
-    for states, spread, valid in (([0.0, 0.05, 0.0], 50.0, False), ([0.0, 0.0499, 0.0], 49.9, True),
-                                  ([0.01, 0.06, -0.01], 50.0, False), ([0.1, -0.3, 0.25], 200.0, False)):
-        ok, reasons = zin.validity(f, z, states)
-        print(f"case DC states {states}: {zin.vs_diff_mv(states)} mV, {ok}")
-        assert zin.vs_diff_mv(states) == pytest.approx(spread) and ok is valid
+    for states, spread, valid in (((0.0, 0.05, 0.0), 50.0, False), ((0.0, 0.0499, 0.0), 49.9, True),
+                                  ((0.0, 0.0, -0.05), 50.0, False), ((0.0, 0.0, -0.0499), 49.9, True),
+                                  ((0.01, 0.06, -0.01), 70.0, False), ((0.1, -0.3, 0.25), 550.0, False)):
+        ok, reasons = zin.validity(f, z, dc(*states))
+        print(f"case DC states {states}: {zin.vs_diff_mv(dc(*states))} mV, {ok}")
+        assert zin.vs_diff_mv(dc(*states)) == pytest.approx(spread) and ok is valid
         assert any(r.startswith("second_dc_state:") for r in reasons) is not valid
 
 
-@pytest.mark.xfail(strict=True, reason="vs_diff_mv is the spread of |V(s1) - V(s2)|, so two latched states of "
-                                       "equal size and opposite sign, with the symmetric start on one of them, "
-                                       "give a spread of 0 and read as one DC state")
 def test_opposite_latched_states():
     f, z = sweep()
-    states = [0.08, 0.08, -0.08]
-    ok, reasons = zin.validity(f, z, states)
-    print(f"case DC states {states}: {zin.vs_diff_mv(states)} mV, {ok}")
-    assert not ok
+    for states in ((0.08, 0.08, -0.08), (-0.08, 0.08, -0.08)):
+        ok, reasons = zin.validity(f, z, dc(*states))
+        print(f"case DC states {states}: {zin.vs_diff_mv(dc(*states))} mV, {ok}")
+        assert zin.vs_diff_mv(dc(*states)) == pytest.approx(160.0)
+        assert not ok and reasons[0].startswith("second_dc_state:")
 
 
 def test_vs_diff_any_order():
-    for states, spread in (([0.0, 1e-4, -2e-4], 0.2), ([0.03, -0.03, 0.0], 30.0), ([0.02, 0.07, -0.001], 69.0)):
+    for states, spread in (((0.0, 1e-4, -2e-4), 0.3), ((0.03, -0.03, 0.0), 60.0), ((0.02, 0.07, -0.001), 71.0)):
         for order in itertools.permutations(states):
             print(f"case vs_diff {order}")
-            assert zin.vs_diff_mv(order) == pytest.approx(spread)
+            assert zin.vs_diff_mv(dc(*order)) == pytest.approx(spread)
+
+
+def test_forced_start_limit():
+    f, z = sweep()
+    limit = zin.DC_FORCED_MIN_V
+    for up_forced, down_forced, valid in ((limit, -limit, True), (limit - 1e-4, -FORCED_V, False),
+                                          (FORCED_V, -limit + 1e-4, False), (-0.27, -FORCED_V, False),
+                                          (FORCED_V, 0.27, False), (-FORCED_V, FORCED_V, False)):
+        ok, reasons = zin.validity(f, z, dc(up_forced=up_forced, down_forced=down_forced))
+        print(f"case forced starts {up_forced} and {down_forced} V: {ok} {reasons}")
+        assert ok is valid
+        assert all(r.startswith("dc_not_forced:") for r in reasons)
 
 
 def test_dc_states_garbage_fails():
     f, z = sweep()
-    for states, text in (([0.0, 0.001], "2 given"), ([], "0 given"), ([0.0, float("nan"), 0.0], "not finite"),
-                         ([0.0, float("inf"), 0.0], "not finite"), (["x", 0.0, 0.0], "not a list of numbers")):
+    missing = dict(DC_OK)
+    del missing["down_forced"]
+    for states, text in ((missing, "no down_forced"), ({}, "no symmetric"), ([0.0, 0.0, 0.0], "not a dict"),
+                         (dc(up=float("nan")), "up = nan is not finite"),
+                         (dc(down=float("inf")), "down = inf is not finite"),
+                         (dc(symmetric="x"), "symmetric = 'x' is not a number"),
+                         (dc(up_forced=True), "up_forced = True is not a number")):
         print(f"case DC states {states}")
         with pytest.raises(ZinError, match=text):
             zin.measure(f, z, states)
+
+
+def write_dc(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_read_dc_states(tmp_path):
+    path = write_dc(tmp_path / "dc.txt", "# V(s1) - V(s2) in V\nup 1.38825 -8.88423E-06\n"
+                                         "down -1.38835 -2.72959E-05\n\nsymmetric 1.76324E-05\n")
+    states = zin.read_dc_states(path)
+    print(f"case DC file: {states}")
+    assert states == {"up_forced": 1.38825, "up": -8.88423e-06, "down_forced": -1.38835, "down": -2.72959e-05,
+                      "symmetric": 1.76324e-05}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("up 1.4 0\ndown -1.4 0\n", r"no symmetric state"),
+    ("symmetric 0\nup 1.4 0\n", r"no down state"),
+    ("symmetric 0\nup 1.4 0\ndown -1.4\n", r"line 3: 2 columns, expected 3 for down"),
+    ("symmetric 0 1\nup 1.4 0\ndown -1.4 0\n", r"line 1: 3 columns, expected 2 for symmetric"),
+    ("symmetric 0\nup 1.4 0\ndown -1.4 0\nup 1.4 0\n", r"line 4: up a second time"),
+    ("symmetric 0\nup 1.4 0 V\ndown -1.4 0\n", r"line 2: 4 columns"),
+    ("symmetric 0\nup 1.4 nan\ndown -1.4 0\n", r"line 2: value 'nan' is not finite"),
+    ("symmetric 0\nup 1.4 0\nside -1.4 0\n", r"line 3: 'side' is no DC state"),
+    ("1.45537E-05\n-3.05708E-05\n9.5482E-05\n", r"line 1: '1.45537E-05' is no DC state"),
+    ("", r"no symmetric, up, down state"),
+])
+def test_bad_dc_file_fails(tmp_path, text, says):
+    path = write_dc(tmp_path / "dc.txt", text)
+    print(f"case DC file {text!r}")
+    with pytest.raises(ZinError, match=says):
+        zin.read_dc_states(path)
+
+
+def test_missing_dc_file_fails(tmp_path):
+    with pytest.raises(ZinError, match=r"nodc\.txt: no such file"):
+        zin.read_dc_states(tmp_path / "nodc.txt")
 
 
 def test_no_dc_states_is_not_valid():
@@ -414,7 +488,7 @@ def test_extremes_of_measured_settings():
     records = []
     for name, model in settings.items():
         f, z = sweep(**model)
-        states = [0.0, 0.08, -0.08] if name == "latched" else DC_OK
+        states = dc(0.0, 0.08, -0.08) if name == "latched" else DC_OK
         records.append(dict(zin.measure(f, z, states), setting=name))
     result = zin.extremes(records, "f0_hz")
     print(f"case measured settings: {result}")
@@ -500,6 +574,20 @@ def test_duplicate_point_merged(tmp_path):
     assert np.allclose(read_f, f, rtol=1e-8) and np.allclose(read_z, z, rtol=1e-7)
 
 
+def test_duplicate_value_tolerance(tmp_path):
+    f, z = sweep()
+    two = f == 2.0e9
+    for share, passes in ((0.5e-6, True), (2e-6, False)):
+        path = write_wrdata(tmp_path / "z.txt", (f[~two], z[~two]), (f[two], z[two]),
+                            (f[two], z[two] * (1 + share)))
+        print(f"case duplicate 2 GHz point {share:.1e} apart, against a tolerance of {zin.VALUE_TOL:g}")
+        if passes:
+            assert len(zin.read_sweep(path)[0]) == len(f)
+        else:
+            with pytest.raises(ZinError, match="2e\\+09 Hz twice with different Z"):
+                zin.read_sweep(path)
+
+
 # Command line
 
 def run(*args):
@@ -519,7 +607,8 @@ def test_cli_prints_figures(tmp_path):
     coarse = write_wrdata(tmp_path / "z.txt", (f[~two], z[~two]), (f[two], z[two]))
     exact = rlc_f0()
     fine = write_wrdata(tmp_path / "fine.txt", fine_sweep(1e-3, exact))
-    rc, out, err = run(coarse, "--dc", "0.0", "0.001", "-0.0005", "--fine", fine)
+    states = write_dc(tmp_path / "dc.txt", "symmetric 0.0\nup 1.388 0.001\ndown -1.388 -0.0005\n")
+    rc, out, err = run(coarse, "--dc", states, "--fine", fine)
     print(f"case cli:\n{out}{err}")
     assert rc == 0, err
     figures = figures_of(out)
@@ -527,13 +616,14 @@ def test_cli_prints_figures(tmp_path):
                              "re_10mhz_ohm", "vs_diff_mv", "valid", "reasons"]
     assert abs(float(figures["f0_ghz"]) * 1e9 / exact - 1) < 1e-3
     assert figures["valid"] == "1" and figures["reasons"] == "none" and figures["f_re_neg_ghz"] == "none"
-    assert float(figures["vs_diff_mv"]) == pytest.approx(1.0)
+    assert float(figures["vs_diff_mv"]) == pytest.approx(1.5)
 
 
 def test_cli_invalid_setting_prints_no_f0(tmp_path):
     f, z = sweep()
     path = write_wrdata(tmp_path / "z.txt", (f, z))
-    rc, out, err = run(path, "--dc", "0.0", "0.1", "-0.3")
+    states = write_dc(tmp_path / "dc.txt", "symmetric 0.0\nup 1.388 0.1\ndown -1.388 -0.3\n")
+    rc, out, err = run(path, "--dc", states)
     print(f"case cli latched:\n{out}")
     figures = figures_of(out)
     assert rc == 0 and figures["f0_ghz"] == "none" and figures["valid"] == "0"
@@ -548,7 +638,9 @@ def test_cli_fails_on_bad_input(tmp_path):
     far = write_wrdata(tmp_path / "far.txt", (f[-30:-10], z[-30:-10]))
     for args, text in (((CASES / "text_line.txt",), "text_line.txt: line 3"),
                        ((CASES / "missing.txt",), "missing.txt: no such file"),
-                       ((good, "--dc", "0.0", "0.001"), "DC states: 2 given"),
+                       ((good, "--dc", write_dc(tmp_path / "two.txt", "symmetric 0\nup 1.4 0\n")),
+                        "two.txt: no down state"),
+                       ((good, "--dc", tmp_path / "nodc.txt"), "nodc.txt: no such file"),
                        ((good, "--fine", CASES / "nan.txt"), "nan.txt: line 4"),
                        ((good, "--fine", far), "over the limit"),
                        ((), "required")):

@@ -17,7 +17,6 @@ import scan  # noqa: E402
 NETLIST = ROOT / "cells" / "active_inductor.spice"
 
 
-
 def point_3():
     controls = scan.read_params(scan.CONTROLS)
     return controls["vg_p3"], controls["vctrl_p3"], controls["vl_drop_p3"]
@@ -26,7 +25,7 @@ def point_3():
 def direct_deck(corner, setting):
     """One single-frequency AC run at 2.0 GHz that prints Q itself, and a meas of f0.
 
-    The AC starts, as in the scan, from a nodeset at the first op's V(s1), so both runs use one solution.
+    The AC solves its op from the same start as the scan, so both runs use one solution.
     """
     text = scan.deck(NETLIST, corner, [setting])
     body = text.split(".control", 1)[0]
@@ -34,7 +33,6 @@ def direct_deck(corner, setting):
     return body + "\n".join([
         ".control", "set num_threads=1",
         f"alterparam vg={vg}", f"alterparam vctrl={vctrl}", f"alterparam vl_drop={drop}", "reset",
-        "op", "let vs1 = v(xdut.s1)", "alterparam scm=$&vs1", "reset",
         "ac lin 1 2e9 2e9",
         "let z = v(inp)-v(inn)",
         "let q_direct = imag(z)/real(z)",
@@ -78,7 +76,7 @@ def test_q_and_f0_against_a_second_run(tmp_path):
 def zin_deck(folder, point):
     """benches/zin.sp as signoff runs it at tt: models and the block first, the point appended last."""
     folder.mkdir(parents=True, exist_ok=True)
-    for name in ("controls.inc", "wells.inc"):
+    for name in ("controls.inc", "wells.inc", "dc_states.inc"):
         shutil.copy(ROOT / "benches" / name, folder / name)
     body = (ROOT / "benches" / "zin.sp").read_text().replace(".end\n", "")
     header = ["* zin deck test", ".lib cornerMOSlv.lib mos_tt", ".temp 25", ".param vdd=1.2",

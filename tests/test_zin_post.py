@@ -19,7 +19,10 @@ import zin  # noqa: E402
 
 # valid and re_negative are zin runs of the stand-in netlist at tt and point 2. For re_negative a -5 mS
 # conductance was put across inp and inn, so that Re Z is negative at f0 while the DC state stays single.
-# no_f0 is the point 3 run cut off at 3 GHz, below its f0.
+# no_f0 is the point 3 run cut off at 3 GHz, below its f0. Their zin_dc.txt files hold the three op states of
+# those runs in the format of benches/dc_states.inc, with the forced starts (1.62697 V) of a zin run of the
+# schematic at tt and point 2. unforced_dc.txt starts the up branch at 0.2517 V, the state that a 0.3 mA
+# forcing gave there.
 
 
 def run_folder(tmp_path, case, **replaced):
@@ -58,6 +61,7 @@ def test_valid_prints_refined_f0(tmp_path):
     assert figures["f0_ghz"] == pytest.approx(zin.refine_f0(fine_f, fine_z) / 1e9, rel=1e-5)
     for name in ("zpeak_ohm", "l_nh", "q_peak", "fq_peak_ghz", "q_2ghz"):
         assert name in figures
+    assert figures["vs_diff_mv"] == pytest.approx(1e3 * (9.5482e-05 + 3.05708e-05), rel=1e-4)
     assert "f_re_neg_ghz" not in figures
 
 
@@ -91,6 +95,14 @@ def test_second_dc_state_prints_no_f0(tmp_path):
     assert figures["valid"] == 0
     assert "f0_ghz" not in figures
     assert "invalid setting: second_dc_state" in text
+
+
+def test_unforced_branch_prints_no_f0(tmp_path):
+    code, figures, text = post(run_folder(tmp_path, "valid", dc="unforced_dc.txt"))
+    assert code == 0
+    assert figures["valid"] == 0
+    assert "f0_ghz" not in figures
+    assert "invalid setting: dc_not_forced: the up branch starts at V(s1) - V(s2) = 0.2517 V" in text
 
 
 def test_no_crossing_needs_no_fine_sweep(tmp_path):
@@ -129,13 +141,13 @@ def test_garbled_sweep_fails(tmp_path):
 def test_garbled_dc_states_fail(tmp_path):
     code, _, text = post(run_folder(tmp_path, "valid", dc="garbled_dc.txt"))
     assert code == 1
-    assert "zin_dc.txt: line 2: 2 columns" in text
+    assert "zin_dc.txt: line 2: 4 columns, expected 3 for up" in text
 
 
-def test_two_dc_states_fail(tmp_path):
+def test_missing_dc_state_fails(tmp_path):
     code, _, text = post(run_folder(tmp_path, "valid", dc="two_starts_dc.txt"))
     assert code == 1
-    assert "2 DC states" in text
+    assert "zin_dc.txt: no down state" in text
 
 
 def test_fine_sweep_without_crossing_fails(tmp_path):

@@ -71,13 +71,14 @@ def plot_q(tables, out):
             for vctrl in (table["vctrl_v"].min(), table["vctrl_v"].max()):
                 pick = (table["vg_v"] == vg) & (table["vctrl_v"] == vctrl) & (table["valid"] == 1)
                 order = np.argsort(table["vl_drop_v"][pick])
-                q = np.nan_to_num(table["q_2ghz"][pick][order], nan=0.0)
+                # Keep a missing Q as NaN, so the line breaks there rather than showing a measured zero
+                q = table["q_2ghz"][pick][order]
                 axis.plot(table["vl_drop_v"][pick][order] * 1e3, q, marker="o", ms=2,
                           label=f"V_G {vg:.2f}, V_ctrl {vctrl:.2f}")
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("vdd - V_L (mV)")
         axis.grid(True, alpha=0.3)
-    axes[0][0].set_ylabel("Q at 2 GHz (0: none)")
+    axes[0][0].set_ylabel("Q at 2 GHz (gap: none)")
     axes[0][-1].legend(fontsize=6)
     fig.tight_layout()
     fig.savefig(out, dpi=110, metadata=METADATA)

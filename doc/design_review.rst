@@ -209,7 +209,12 @@ The third reader of the first round counted run time, current, headroom and mism
      - The core is sized at ss for at least 3.5 GHz on the schematic with the expected wiring capacitance.
        Signal nodes carry nMOS devices. Any n-well capacitance that extraction leaves out is added in the
        testbench and listed as a fitted value.
-     - None yet: pending rows ``active_inductor:spec:f0_high`` and ``analysis:missing_values``.
+     - Partly. ``docs/hand-analysis.md`` lists the n-well estimate and the fitted values under "Values that
+       ngspice does not give". ``test_schematic_model_matches_simulation`` in ``tests/test_rlc_model.py``
+       holds every fit within 1% of its op value, and ``test_well_of_one_device_by_hand`` and
+       ``test_committed_include_is_current`` in ``tests/test_wells.py`` check the estimate and the
+       ``benches/wells.inc`` that the testbench includes. The f0_high row is still open (pending row
+       ``active_inductor:spec:f0_high``).
    * - B4
      - The DC loop through M3 and M4 runs near unity gain and latches under mismatch. Of 30 seeds at tt and
        V_G 1.0 V, 3 latched, and σ/mean of f0 came to 26% (2.1% without them) against 1.33%.

@@ -4,6 +4,7 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,3 +62,29 @@ def test_missing_edges(tmp_path, capsys):
     assert plot_scan.main([str(folder), "--out", str(tmp_path / "out")]) == 1
     assert "edges_table.txt: cannot read" in capsys.readouterr().err
     assert not (tmp_path / "out").exists()
+
+
+def test_missing_q_leaves_gap(tmp_path, monkeypatch):
+    # Keep the figure that plot_q would close
+    figures = []
+    monkeypatch.setattr(plot_scan.plt, "close", figures.append)
+
+    # Plot one line with a valid setting that has no Q, and one invalid setting
+    rows = ("0.8000 0.0000 0.0100 1 2.0 0.2500 2.0 1.1 0.01 0.10 -\n"
+            "0.8000 0.0000 0.0200 1 2.0 nan 2.0 1.1 0.01 0.10 -\n"
+            "0.8000 0.0000 0.0300 1 2.0 0.3000 2.0 1.1 0.01 0.10 -\n"
+            "0.8000 0.0000 0.0400 0 nan nan 2.0 1.1 0.01 0.10 re_f0\n")
+    path = tmp_path / "edges_table.txt"
+    path.write_text(HEADER + rows)
+    plot_scan.plot_q({"tt": plot_scan.read_table(path)}, tmp_path / "scan_q_vl.png")
+
+    # Check the drawn data: a NaN gap at 20 mV, no zero, and the invalid setting left out
+    line = figures[0].axes[0].get_lines()[0]
+    q = line.get_ydata()
+    print(f"drawn Q at 10, 20, 30 mV: {q.tolist()}")
+    assert list(line.get_xdata()) == pytest.approx([10.0, 20.0, 30.0])
+    assert q[0] == pytest.approx(0.25) and q[2] == pytest.approx(0.30)
+    assert np.isnan(q[1])
+    assert not np.any(q == 0)
+    monkeypatch.undo()
+    plot_scan.plt.close(figures[0])

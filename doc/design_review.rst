@@ -552,6 +552,88 @@ case was taken except R6.
        the project's own, as the users gave none.
      - Nothing to test. The ``ctle:spec:*`` rows stay in ``signoff/pending`` until they are met.
 
+Review of main at 43fb53d
+=========================
+
+A newcomer ran ``make`` and ``make test`` on a fresh clone of commit 43fb53d with an empty HOME on 2 cores.
+Both were green and ended ``SIGNOFF OPEN``, yet one check could pass what it exists to catch (cases N1 to N8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - N1
+     - The one-DC-state test started the op from nodesets of V(s1) − V(s2) = 0, +100 mV and −300 mV and
+       hoped that Newton would leave the symmetric root. On a toy latch (two cross-coupled NMOS with 10 kΩ
+       loads) all three starts returned to it (states within 1 mV of zero), while latched states exist at
+       ±1.16 V. A latched setting would therefore read as valid. The spread was also taken over
+       \|V(s1) − V(s2)\|, so two latched states of opposite sign read as one.
+     - critical
+     - ``benches/dc_states.inc`` forces 2 mA into s1 and out of s2, more than one side of the block
+       carries, and follows each branch down to zero forcing with a ``dc`` sweep, so continuation keeps the
+       branch. The end states and the op from the symmetric start must lie within 50 mV, with the signed
+       spread. A forced start less than 0.5 V from zero on the side of its forcing fails the setting
+       (``dc_not_forced``). zin.sp and ``analysis/scan.py`` use the same file.
+     - ``tests/test_dc_states.py`` runs the search in ngspice: the toy latch and a latch with 5 kΩ source
+       degeneration read as two states, a pair with 8 kΩ as one, the old nodeset starts miss the toy latch,
+       and a 40 µA forcing is refused. ``test_opposite_latched_states`` in ``tests/test_zin.py`` passes now.
+       ``make zin`` (15 runs) and the scan at tt (339 settings) on the first attempt gave every setting the
+       verdict that the nodeset starts gave (``docs/sizing.md``).
+   * - N2
+     - The scan's fine sweep solved its op from a nodeset of 0.45 V on s1 and s2, while the coarse sweep
+       started from the first op's V(s1). At tt, V_G 0.80 V, V_ctrl 1.08 V and a 10 mV drop the refined f0 was
+       0.5745 GHz, 0.4% above the 0.5721 GHz of the coarse sweep's own solution, and ``docs/sizing.md``
+       reported the refined figure.
+     - major
+     - Every op of a setting now starts from the same point, so the coarse and the fine sweep use one
+       solution.
+     - The scan at tt of ``docs/sizing.md``: refined and coarse f0 agree within the fine step.
+   * - N3
+     - The mismatch table of ``docs/sizing.md`` gave population sigmas, each sqrt(39/40) of what signoff
+       reports (0.0415 against 0.0421 at tt point 1).
+     - minor
+     - The table gives signoff's figures and names the run.
+     - The signoff run named in ``docs/sizing.md``.
+   * - N4
+     - ``analysis/zin.py`` had no case just past VALUE_TOL or STEP_SLACK. Raising VALUE_TOL from 1e-6 to 1e-2,
+       or STEP_SLACK from 1e-4 to 9e-4, left every test green.
+     - minor
+     - Cases just inside and just past each tolerance.
+     - ``test_duplicate_value_tolerance`` and ``test_refine_step_slack`` in ``tests/test_zin.py``, each
+       failing with the raised tolerance.
+   * - N5
+     - ``make signoff`` failed on a fresh clone after ``make layout``, because the fault rlc_cp_rp_swapped
+       calls ``.venv/bin/python``, which only ``make setup`` makes. The zin post script ran under the
+       system's python3, so the f0_mismatch figures came from packages that no project file installs.
+     - major
+     - ``make signoff`` makes ``.venv`` first, and every post script and command of
+       ``signoff/active_inductor.toml`` runs in ``.venv``.
+     - ``make layout`` then ``make signoff`` on a fresh clone with an empty HOME (``docs/budget.md``).
+   * - N6
+     - Row B3 named the pending row of the missing-values report, which had left the list when the hand
+       analysis was built.
+     - minor
+     - B3 names the document section and the tests instead.
+     - ``tests/test_doc_pending.py`` fails on any pending key in ``doc/``, ``docs/`` or the README that is
+       not in ``signoff/pending``.
+   * - N7
+     - The quad cells quad_m12, quad_m34 and quad_pload no longer match the block. quad_m34 ties the gates of
+       M3 and M4 to the opposite sources, which the AC coupling replaced, and the widths and fingers differ
+       from the schematic. Nothing said so.
+     - major
+     - A row of ``signoff/pending`` says so until the cells are redrawn at the block's sizes.
+     - Pending row ``primitive:quad_cc``.
+   * - N8
+     - ``analysis/plot_scan.py`` drew a valid setting without Q(2 GHz) as Q = 0, a value never measured.
+     - minor
+     - Such a setting leaves a gap in the line.
+     - ``test_missing_q_leaves_gap`` in ``tests/test_plot_scan.py``.
+
 Known gaps of the own layout check
 ==================================
 

@@ -17,6 +17,7 @@ cover them, are listed in `doc/design_review.rst`.
 | guard_ring | `lib/guard_ring.tcl` | closed p+ substrate ring or n+ n-well ring, contacted all round |
 | own layout check | `lib/check_layout.py` | closed and contacted rings, dummies at row ends, matched centroids |
 | Z_in measurement | `analysis/zin.py` | f0, Q, L and the validity test of one setting, read from an AC sweep |
+| DC-state search | `benches/dc_states.inc` | the operating point and the search for a second DC state, shared by every testbench and the scan |
 | zin testbench | `benches/zin.sp`, `benches/zin_post.py`, `benches/controls.inc` | Z_in at the three tuning points, for the f0_mismatch row |
 | the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | first-attempt sizes, recorded in `docs/sizing.md` |
 | n-well estimate | `analysis/wells.py`, `benches/wells.inc` | the well capacitance of the PMOS capacitors, which extraction leaves out |
@@ -29,18 +30,21 @@ cover them, are listed in `doc/design_review.rst`.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layout, sign-off and the open list |
-| `make test` | the tests: pytest, tcltest, layout, netlist check, own layout check and sign-off |
+| `make` | the main job: layout, sign-off and the open list (about 4 minutes on 2 cores) |
+| `make test` | the tests: pytest, tcltest, layout, netlist check, own layout check and sign-off (about 5 minutes on 2 cores) |
 
 Both commands set themselves up on a fresh machine (`make setup` makes `.venv` from `requirements.txt`).
-CI runs `bash .ci/run`, which installs what is missing and calls `make test`. You need the following on
-your machine.
+Most of the time goes into the sign-off run. It prints one line before it starts and is then silent for
+about 3 minutes while the 360 mismatch runs of the f0_mismatch row go. CI runs `bash .ci/run`, which installs
+what is missing and calls `make test`. You need the following on your machine.
 
-| what | where |
-|---|---|
-| magic, netgen, xschem, ngspice, klayout | on PATH |
-| `signoff`, the project's sign-off command | on PATH |
-| the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` |
+| what | where | installed by `.ci/run` where missing |
+|---|---|---|
+| make, tclsh, patch, python3 with venv | on PATH | yes, from the system's packages |
+| the Python packages of `requirements.txt` | `.venv` | yes, by `make setup` |
+| magic, netgen, xschem, ngspice, klayout | on PATH | no |
+| `signoff`, the project's sign-off command | on PATH | no |
+| the IHP SG13G2 kit | `$PDK_ROOT/ihp-sg13g2` | no |
 
 The last line of the sign-off run is its verdict. Only a run whose last line is `SIGNOFF PASS` is signed off.
 
@@ -61,7 +65,7 @@ The single steps have targets of their own.
 | `make check-layout` | runs the own layout check on `build/gds` |
 | `make tcltest` | runs the tcltest suites of the primitives and the Magic tests |
 | `make pytest` | runs the pytest suite in `tests/` |
-| `make signoff` | runs `signoff run signoff/active_inductor.toml` and fails unless the verdict is PASS or OPEN |
+| `make signoff` | runs `signoff run signoff/active_inductor.toml` (with `make layout` and `make setup` first) and fails unless the verdict is PASS or OPEN |
 | `make pending` | prints `signoff/pending` |
 | `make scan` | scans the control box of the schematic at the five corners into `build/scan` (`make -j5 scan` runs the corners side by side) |
 | `make plots` | draws `docs/scan_f0.png` and `docs/scan_q_vl.png` from the scan |
@@ -108,13 +112,14 @@ Every AC testbench drives 1 A AC between inn and inp and writes `z = V(inp) - V(
 `wrdata FILE z`, so each line holds the frequency, Re Z and Im Z in ohm. `analysis/zin.py` reads that file
 and prints one `name = value` line per figure.
 
-    python3 analysis/zin.py z.txt --dc 0.0 0.001 -0.0005 --fine fine.txt
+    .venv/bin/python analysis/zin.py z.txt --dc dc.txt --fine fine.txt
 
 The sweep must contain points at exactly 10 MHz, 100 MHz and 2.0 GHz. A decade sweep from 10 MHz to 10 GHz
 at 20 points a decade has the first two, and the 2.0 GHz point can be appended as a second sweep. Sweeps
 appended to one file must be separated by a blank line (`echo >> FILE` between two `wrdata` calls with
-`appendwrite` set), because a frequency that falls inside a sweep is an error. `--dc` takes V(s1) - V(s2) of
-the three op starts, and `--fine` a linear sweep around f0 with a step of at most 0.1% of f0.
+`appendwrite` set), because a frequency that falls inside a sweep is an error. `--dc` takes the file of DC
+states that `benches/dc_states.inc` writes, and `--fine` a linear sweep around f0 with a step of at most 0.1%
+of f0.
 
 | figure | meaning |
 |---|---|
@@ -125,17 +130,55 @@ the three op starts, and `--fine` a linear sweep around f0 with a step of at mos
 | `f_re_neg_ghz` | lowest swept frequency above f0 where Re Z is negative |
 | `zpeak_ohm` | largest \|Z\| of the sweep |
 | `re_10mhz_ohm` | Re Z at 10 MHz |
-| `vs_diff_mv` | spread of \|V(s1) - V(s2)\| over the op starts |
+| `vs_diff_mv` | spread of V(s1) - V(s2) over the symmetric op and the ends of both forced branches |
 | `valid`, `reasons` | 1 for a valid setting, else 0 and one keyword per failed condition, each followed by a `reason =` line |
 
 A setting is valid only if Re Z is positive at 10 MHz and at f0, Im Z is positive from 100 MHz up to f0, f0
-exists and `vs_diff_mv` is below 50 mV. An f0 at or below 100 MHz therefore fails. Note that two latched
-states of equal size and opposite sign, with the symmetric start on one of them, give a `vs_diff_mv` of 0 and
-pass this test. The pytest case `test_opposite_latched_states` holds this as a known miss. A file that cannot
+exists, `vs_diff_mv` is below 50 mV and both forced branches started at least 0.5 V from zero on the side of
+their forcing. An f0 at or below 100 MHz therefore fails. One case is a known miss, held by the pytest case
+`test_im_dip_between_100mhz_and_resonance`. A dip of Im Z below zero at a single point above 100 MHz is itself
+the first falling crossing, so it is taken as f0 and the setting reads valid. Two latched states of equal size
+and opposite sign were the other known miss while the spread was taken over \|V(s1) - V(s2)\|. The spread is
+now signed, and `test_opposite_latched_states` passes. A file that cannot
 be measured (missing, empty, fewer than 5 points, a garbled line, a falling frequency, a repeated frequency
 with another value) stops the command with exit code 1 and a message that names the file and line. Scripted
 scans import the module and call `measure()` for each setting and `extremes()` over the settings, which skips
 every invalid setting and counts it in `bad_settings`.
+
+## Finding a second DC state
+
+A latch can hold a DC state besides the symmetric one, and an op that starts near the symmetric point can
+return to it every time. On a toy latch (two cross-coupled NMOS with 10 kΩ loads) op starts from nodesets of
+V(s1) − V(s2) = 0, +100 mV and −300 mV all landed within 1 mV of zero, while the latched states lie at
+±1.16 V. The testbenches therefore follow branches instead of guessing starts. `benches/dc_states.inc` puts
+the current source `Idc_force` from s2 to s1 of `xdut` and runs three analyses.
+
+| analysis | what it finds |
+|---|---|
+| `dc Idc_force 2m 0 -200u` | the up branch: it starts with 2 mA driven into s1 and out of s2 and follows that state down to no forcing |
+| `dc Idc_force -2m 0 200u` | the down branch, the same with the opposite sign |
+| `op` | the state from the symmetric start, whose plot stays current for the caller's probes |
+
+The 2 mA exceed what one side of the block carries, so each branch starts past the fold of any latch. The
+file named in the variable `dc_file` receives one line per branch, with V(s1) − V(s2) at its forced start and
+at its end, and one line for the symmetric op. `analysis/zin.py` reads it with `read_dc_states()`. The setting
+holds one DC state only if the three end states lie within 50 mV of each other. A forced start that is not at
+least 0.5 V from zero on the side of its forcing fails the setting as well (`dc_not_forced`), because a weak
+forcing can leave a latch on its unstable branch, where V(s1) − V(s2) moves against the forcing. On the toy
+latch a 40 µA forcing started the up branch at −0.27 V.
+
+To use the search in a deck, set `dc_file` in a `.control` block, then `.include dc_states.inc`, and read the
+symmetric op's values in the next `.control` block, as `benches/zin.sp` does. `analysis/scan.py` reads the
+element and the commands from the same file and repeats the commands for every setting.
+`tests/test_dc_states.py` runs the search in ngspice on three circuits of `tests/cases/dc_states`.
+
+| case | states | result |
+|---|---|---|
+| `toy_latch.spice` | two, at ±1.16 V | `second_dc_state` |
+| `degenerated_latch.spice` (5 kΩ in each source) | two, at ±0.65 V | `second_dc_state` |
+| `one_state.spice` (8 kΩ in each source) | one | valid, spread 0.3 mV |
+
+The same file also runs the old nodeset starts on the toy latch and finds all three within 1 mV of zero.
 
 ## The zin testbench
 
@@ -145,24 +188,24 @@ of the PMOS capacitors (see `docs/sizing.md`). The parameter `point` (1, 2 or 3,
 value stops the deck) selects V_G, V_ctrl and V_L from `benches/controls.inc`, which also holds the control
 ranges. V_L is given there as its drop below vdd.
 
-The operating point is solved three times, from the symmetric point and from nodesets with V(s1) − V(s2) of
-+100 mV and −300 mV. The AC sweeps start from the symmetric solution. The deck writes its files into the run
-folder, and `benches/zin_post.py` measures them with `analysis/zin.py`.
+The DC states come from `benches/dc_states.inc`, and the AC sweeps solve their op from the symmetric start,
+as its last op does. The deck writes its files into the run folder, and `benches/zin_post.py` measures them
+with `analysis/zin.py`. signoff runs the post script with `.venv/bin/python`, so the figures come from the
+packages of `requirements.txt`.
 
 | file | contents |
 |---|---|
 | `zin_z.txt` | decade sweep from 10 MHz to 10 GHz, then the 2.0 GHz point |
 | `zin_fine.txt` | 301 points from f0/1.13 to 1.13 f0 around the coarse f0, only where the decade sweep has one |
-| `zin_dc.txt` | V(s1) − V(s2) of each op start, in V |
+| `zin_dc.txt` | the DC states of `benches/dc_states.inc`, in V |
 
 | figure | printed by | meaning |
 |---|---|---|
 | `idd_ma` | deck | VDD current at the symmetric start |
 | `vgate_err_mv` | deck | larger of \|V(g1) − V_G\| and \|V(g2) − V_G\| at the symmetric start |
-| `vs_diff_mv` | deck | spread of \|V(s1) − V(s2)\| over the op starts |
 | `f0_coarse_hz` | deck | first falling crossing of Im Z in the decade sweep |
 | `f0_ghz` | post | f0 refined from `zin_fine.txt`, printed only for a valid setting |
-| `zpeak_ohm`, `l_nh`, `re_10mhz_ohm` | post | as in `analysis/zin.py` |
+| `zpeak_ohm`, `l_nh`, `re_10mhz_ohm`, `vs_diff_mv` | post | as in `analysis/zin.py` |
 | `q_peak`, `fq_peak_ghz`, `q_2ghz`, `f_re_neg_ghz` | post | as in `analysis/zin.py`, printed only where they exist |
 | `valid` | post | 1 for a valid setting, else 0 |
 

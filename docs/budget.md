@@ -37,24 +37,53 @@ and are not signoff settings. Together they take about 2 s. `make hand` is not p
 The box scan of `docs/sizing.md` (`make scan`) is not part of CI. It runs 339 settings a corner in about
 6 minutes, with the five corners side by side on five cores.
 
+## Cost of one setting
+
+The box scan of `analysis/scan.py` at tt (175 settings, with the fine sweeps of three of them) took 79.5 s on
+one core at commit b5fa4ce, about 0.45 s a setting. The same scan at commit 43fb53d, with four `reset` runs
+and op starts from nodesets per setting, took 105.6 s on one core in the same session. Runs of the scan's deck
+with parts of each setting left out split the 0.435 s of one setting as follows.
+
+| part | ms a setting |
+|---|---|
+| `alterparam`, `reset` and the op from the symmetric start | 58 |
+| the decade sweep and the 2.0 GHz point | 72 |
+| the DC-state search (two `dc` sweeps of 11 points) | 305 |
+
+The search costs more than its 22 points suggest. Each sweep starts with 2 mA of forcing, which ngspice can
+only solve by gmin stepping (several hundred Newton iterations), and the step through the steep part of the
+branch near zero forcing often falls back to gmin stepping again. The review of main at 43fb53d measured
+about 6 ms for an `alter` of a source with `op` against about 40 ms for `reset` with `op` on this schematic,
+so replacing `alterparam` and `reset` would save about 35 ms a setting where the controls are sources.
+
 ## Count for the finer V_L step
 
 Case S1 of the design review (`doc/design_review.rst`) requires V_L steps of at most 5 mV in tuning and in
-kick's scan, as in q_vl. The grid is then 5 V_ctrl × 5 V_G × (range / 5 mV + 1) V_L settings for each corner
-and testbench, which is 325 settings with the 60 mV V_L range assumed here.
+kick's scan, as in q_vl. The box of `benches/controls.inc` has 5 V_G × 5 V_ctrl × 7 V_L drops (10 to 40 mV),
+which is 175 settings for each corner and testbench.
 
 | part | corners | settings |
 |---|---|---|
-| tuning | 5 | 1,625 |
-| q_vl | 3 | 975 |
-| kick's scan | 5 | 1,625 |
-| the three testbenches | | 4,225 |
-| the three faults aimed at AC rows | | about 3,600 |
+| tuning | 5 | 875 |
+| q_vl | 3 | 525 |
+| kick's scan | 5 | 875 |
+| the three testbenches | | 2,275 |
+| varactor_shorted, re-running tuning for its target row | up to 5 | up to 875 |
+| m34_gates_on_drains, re-running q_vl | 3 | 525 |
+| ms_halved, re-running kick's scan | 5 | 875 |
 | mismatch runs of zin (40 samples × 3 points) | 3 | 360 |
-| total | | about 8,185 of 9,000 |
+| total | | up to 4,910 of 9,000 |
 
 The transients come to 120. Ten kicks and two V_L steps a corner at five corners make 60, and the re-run of
 the M_S-halved fault makes another 60.
 
-The V_L range is set by the core's sizing, and the count is redone once that is known. No AC run of this grid
-exists yet.
+## What the testbenches can afford
+
+The CI run of 12e03aa took 4 minutes on 2 cores, which leaves about 56 minutes, or 6,700 core-seconds. The
+review measured 21 s for a 45 ns kick on a netlist of extracted size, so 120 transients of 25 ns after the
+pulse take about 1,400 to 2,500 core-seconds. The remaining 4,200 to 5,300 core-seconds over 4,910 settings
+allow about 0.85 to 1.1 s a setting. On the schematic a setting costs 0.45 s, so tuning and kick fit there.
+The extracted netlist costs several times more per analysis, and at two to three times the schematic's cost
+the settings alone use the whole budget. Before tuning and kick run after extraction, the cost of one setting
+has to be measured on the extracted netlist and brought down, for example by `alter` in place of `reset` and
+by a DC-state search with fewer Newton iterations. The 5 mV V_L step stays.

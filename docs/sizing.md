@@ -76,20 +76,24 @@ corner.
 with the range ends and V_L drops from 10 mV to 40 mV in 5 mV steps (175 settings) inside one ngspice process,
 with one thread, 10 fF of wiring from each port to vss and the well capacitors of `benches/wells.inc`. It
 then scans four edge lines in V_L, from a drop of 0 to 200 mV at the four corners of the V_G × V_ctrl range
-(164 settings). Every setting is measured by `analysis/zin.py`, with the validity test and three op starts,
-and f0 is refined by a linear sweep of 401 points across ±13%. The figures below are from the scan of the
-box at commit 542ebca. The box has not changed since, and only the points have moved.
+(164 settings). Every setting is measured by `analysis/zin.py`, with the validity test and the DC-state
+search of `benches/dc_states.inc`, and f0 is refined by a linear sweep of 401 points across ±13%. The figures
+below are from `make -j5 scan` on a clone of commit b5fa4ce.
 
 | corner | bad settings | f0 min (GHz) at V_G, V_ctrl, drop | f0 max (GHz) at V_G, V_ctrl, drop | best Q(2 GHz) at V_G, V_ctrl, drop (f0) | idd max (mA) | gate error max (mV) | vs_diff max (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.5745 at 0.80, 1.08, 10 mV | 3.1886 at 1.08, 0.0, 40 mV | 0.308 at 1.08, 0.0, 40 mV (3.189 GHz) | 1.128 | 0.030 | 0.216 |
-| ss | 0 | 0.7124 at 0.80, 1.08, 40 mV | 3.4700 at 1.08, 0.0, 25 mV | 0.426 at 1.08, 0.54, 40 mV (3.459 GHz) | 1.310 | 0.020 | 0.404 |
-| ff | 0 | 0.6261 | 3.2092 | 0.275 at 1.08, 0.0, 40 mV (3.209 GHz) | 1.223 | 0.030 | 0.401 |
-| sf | 0 | 0.2550 | 2.2600 | 0.12 at 1.08, 0.0, 40 mV (2.258 GHz) | 0.706 | 0.030 | 0.466 |
-| fs | 0 | 0.9746 | 4.3912 | 0.459 at 1.08, 1.08, 40 mV (3.595 GHz) | 1.713 | 0.030 | 0.293 |
+| tt | 0 | 0.5721 at 0.80, 1.08, 10 mV | 3.1885 at 1.08, 0.0, 40 mV | 0.307 at 1.08, 0.0, 40 mV (3.189 GHz) | 1.128 | 0.030 | 0.896 |
+| ss | 0 | 0.7122 at 0.80, 1.08, 40 mV | 3.4701 at 1.08, 0.0, 10 mV | 0.426 at 1.08, 0.54, 40 mV (3.459 GHz) | 1.310 | 0.020 | 0.488 |
+| ff | 0 | 0.6259 at 0.80, 1.08, 10 mV | 3.2108 at 1.08, 0.0, 40 mV | 0.275 at 1.08, 0.0, 40 mV (3.211 GHz) | 1.222 | 0.030 | 0.943 |
+| sf | 0 | 0.2552 at 0.80, 1.08, 10 mV | 2.2605 at 1.08, 0.0, 10 mV | 0.120 at 1.08, 0.0, 40 mV (2.258 GHz) | 0.706 | 0.030 | 0.354 |
+| fs | 0 | 0.9746 at 0.80, 1.08, 40 mV | 4.3906 at 1.08, 0.0, 10 mV | 0.458 at 1.08, 1.08, 40 mV (3.595 GHz) | 1.713 | 0.030 | 0.416 |
 
 The edge of validity is the largest V_L drop up to which every setting of an edge line is valid. Past it the
-setting fails the validity test.
+setting fails the validity test. Every forced branch of the scan started at least 1.50 V from zero.
+
+The same scan at tt with op starts from nodesets (commit 43fb53d) gave every one of the 339 settings the same
+verdict and the same reasons, and the same edges. Its f0 min was 0.5745 GHz, because its fine sweep solved the
+op from another start than the coarse sweep and reached a slightly different solution (design review N2).
 
 | corner | V_G 0.80, V_ctrl 0 | V_G 0.80, V_ctrl 1.08 | V_G 1.08, V_ctrl 0 | V_G 1.08, V_ctrl 1.08 |
 |---|---|---|---|---|
@@ -108,13 +112,16 @@ At tt, ss and ff the box meets f0_low (at most 1.0 GHz), f0_high (at least 3.0 G
 ![Q(2 GHz) against the V_L drop](scan_q_vl.png)
 
 `make plots` draws both figures from the scan tables with `analysis/plot_scan.py`. The same scan at commit
-542ebca made them.
+b5fa4ce made them. A valid setting whose Q(2 GHz) does not exist leaves a gap, so the lines at V_G 0.80 V,
+where f0 stays below 2 GHz, are not drawn.
 
 ## The zin testbench at the points
 
 `make zin` runs `signoff sim signoff/active_inductor.toml zin --schematic --samples 0` at each corner and
-point with the points of the table above. Every run was valid, with a gate error of at most 0.034 mV and a
-vs_diff of at most 0.20 mV.
+point with the points of the table above. The table is from `make zin` on a clone of commit b5fa4ce. Every
+run was valid, with a gate error of at most 0.034 mV and a vs_diff of at most 0.90 mV. The same bench at
+commit 43fb53d, with op starts from nodesets, found every run valid too, and its f0 differed by at most
+0.06% (ff point 2).
 
 | corner | point | f0 (GHz) | idd (mA) | L at 100 MHz (nH) | peak \|Z\| (Ω) | peak Q | Q(2 GHz) |
 |---|---|---|---|---|---|---|---|
@@ -124,13 +131,13 @@ vs_diff of at most 0.20 mV.
 | ss | 1 | 1.151 | 0.334 | 82.7 | 1055 | 0.368 | none |
 | ss | 2 | 2.18 | 0.882 | 27.1 | 591 | 0.449 | 0.089 |
 | ss | 3 | 3.459 | 1.309 | 10.6 | 501 | 0.425 | 0.404 |
-| ff | 1 | 1.069 | 0.315 | 88.2 | 1026 | 0.358 | none |
-| ff | 2 | 1.971 | 0.830 | 22 | 373 | 0.343 | none |
+| ff | 1 | 1.069 | 0.315 | 88.3 | 1026 | 0.358 | none |
+| ff | 2 | 1.97 | 0.829 | 22 | 373 | 0.343 | none |
 | ff | 3 | 3.203 | 1.221 | 6.36 | 249 | 0.279 | 0.223 |
-| sf | 1 | 0.5591 | 0.138 | 359 | 2427 | 0.370 | none |
+| sf | 1 | 0.5593 | 0.138 | 359 | 2426 | 0.370 | none |
 | sf | 2 | 1.359 | 0.444 | 56.3 | 725 | 0.375 | none |
 | sf | 3 | 2.256 | 0.703 | 17 | 459 | 0.318 | 0.091 |
-| fs | 1 | 1.519 | 0.472 | 43.5 | 675 | 0.360 | none |
+| fs | 1 | 1.518 | 0.472 | 43.6 | 675 | 0.360 | none |
 | fs | 2 | 2.78 | 1.194 | 14.6 | 384 | 0.421 | 0.253 |
 | fs | 3 | 4.382 | 1.712 | 5.59 | 338 | 0.397 | 0.397 |
 
@@ -138,19 +145,25 @@ Q(2 GHz) is `none` where Im Z or Re Z at 2.0 GHz is not positive. Every point wi
 case, because Im Z is negative above f0.
 
 The scan and the bench are two separate simulations of one setting. At tt, V_G 1.08, V_ctrl 0.54 and a
-30 mV drop the scan at commit 542ebca gave f0 3.18192 GHz and Q(2 GHz) 0.2641, and the zin bench at point 3 gave 3.1834 GHz and
-0.26414.
+30 mV drop the scan at commit b5fa4ce gave a coarse f0 of 3.18232 GHz and Q(2 GHz) 0.2641, and the zin bench
+at point 3 gave 3.1833 GHz and 0.26414.
 
 ### Mismatch
 
 `signoff run signoff/active_inductor.toml` runs the f0_mismatch row on the schematic with 40 samples at each
-of tt, ss and ff and points 1, 2 and 3. Every sample was valid. The limit of σ/mean is 0.013333.
+of tt, ss and ff and points 1, 2 and 3. The table gives signoff's figures, σ/mean with the sample standard
+deviation (n − 1), from `make signoff` on a fresh clone of commit b5fa4ce. Every sample was valid, with a
+vs_diff of at most 0.98 mV, and every forced branch started at least 1.55 V from zero. The limit of σ/mean is
+0.013333.
 
 | corner | σ/mean point 1 | σ/mean point 2 | σ/mean point 3 |
 |---|---|---|---|
-| tt | 0.0415 | 0.0368 | 0.0376 |
-| ss | 0.0332 | 0.0240 | 0.0198 |
-| ff | 0.0501 | 0.0494 | 0.0496 |
+| tt | 0.0420 | 0.0372 | 0.0381 |
+| ss | 0.0337 | 0.0243 | 0.0200 |
+| ff | 0.0507 | 0.0500 | 0.0502 |
+
+The f0 values of the 360 samples, read from their post logs, give the same figures. Note that an earlier
+version of this table gave population standard deviations, which are sqrt(39/40) of these.
 
 The source of this spread has not been studied yet. The minimum-length devices of the vb3 replica (M1R and
 M3R) against M3 and M4, and the devices of the common-mode loop, are the first suspects.
@@ -173,7 +186,7 @@ f0_mismatch is two to four times its limit, and the f0_mismatch/schematic row in
 
 | command | run |
 |---|---|
-| `make -j5 scan` | the scan at all five corners into `build/scan/CORNER` (about 6 minutes with five cores) |
+| `make -j5 scan` | the scan at all five corners into `build/scan/CORNER` (2 min 45 s with five cores at b5fa4ce) |
 | `make plots` | the two figures into `docs` |
 | `make zin` | the zin testbench at every corner and point (about 30 s) |
 | `make signoff` | the sign-off run with the mismatch samples of f0_mismatch |

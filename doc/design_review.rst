@@ -555,8 +555,8 @@ case was taken except R6.
 Review of main at 43fb53d
 =========================
 
-A newcomer ran ``make`` and ``make test`` on a fresh clone of commit 43fb53d with an empty HOME on 2 cores.
-Both were green and ended ``SIGNOFF OPEN``, yet one check could pass what it exists to catch (cases N1 to N8).
+``make`` and ``make test`` on a fresh clone of commit 43fb53d with an empty HOME on 2 cores were both green
+and ended ``SIGNOFF OPEN``, yet one check could pass what it exists to catch (cases N1 to N8).
 
 .. list-table::
    :header-rows: 1

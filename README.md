@@ -30,12 +30,13 @@ cover them, are listed in `doc/design_review.rst`.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layout, sign-off and the open list (about 4 minutes on 2 cores) |
-| `make test` | the tests: pytest, tcltest, layout, netlist check, own layout check and sign-off (about 5 minutes on 2 cores) |
+| `make` | the main job: layout, sign-off and the open list (about 2 minutes on 2 cores) |
+| `make test` | the tests: pytest, tcltest, layout, netlist check, own layout check and sign-off (about 3 minutes on 2 cores) |
 
 Both commands set themselves up on a fresh machine (`make setup` makes `.venv` from `requirements.txt`).
 Most of the time goes into the sign-off run. It prints one line before it starts and is then silent for
-about 3 minutes while the 360 mismatch runs of the f0_mismatch row go. CI runs `bash .ci/run`, which installs
+about 2 minutes while the 360 mismatch runs of the f0_mismatch row go (104 s in the CI run of
+`docs/budget.md`). CI runs `bash .ci/run`, which installs
 what is missing and calls `make test`. You need the following on your machine.
 
 | what | where | installed by `.ci/run` where missing |
@@ -170,7 +171,8 @@ latch a 40 µA forcing started the up branch at −0.27 V.
 To use the search in a deck, set `dc_file` in a `.control` block, then `.include dc_states.inc`, and read the
 symmetric op's values in the next `.control` block, as `benches/zin.sp` does. `analysis/scan.py` reads the
 element and the commands from the same file and repeats the commands for every setting.
-`tests/test_dc_states.py` runs the search in ngspice on three circuits of `tests/cases/dc_states`.
+The forcing source connects to the nets s1 and s2 inside `xdut`, so an extracted netlist must keep these
+labels. `tests/test_dc_states.py` runs the search in ngspice on three circuits of `tests/cases/dc_states`.
 
 | case | states | result |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 The CI run, `bash .ci/run`, must stay within a fixed budget. The signoff runs may use at most 9,000 op+AC
 settings and 120 transients, fault re-runs included, and the whole `.ci/run` must finish within 60 minutes on
-2 cores. CI stops it at 120 minutes. A setting's three op starts and its AC sweep count as one setting. This
+2 cores. CI stops it at 120 minutes. A setting's DC-state search and its AC sweeps count as one setting. This
 page keeps the measured time and the counts of the runs named below, and it is updated with every change that
 adds runs.
 
@@ -15,6 +15,7 @@ adds runs.
 | `.ci/run` on a fresh clone of commit 9ede151, empty HOME, under `taskset -c 0,1` | 2 cores | 64 s | pytest 34 s (58 passed, 1 expected failure), wire resistance extracted |
 | `.ci/run` on a fresh clone of commit 8291a06, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 14 s | pytest 36 s (168 passed, 2 expected failures), spec 131 s |
 | `.ci/run` on a fresh clone of commit 12e03aa, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 57 s | pytest 47 s (261 passed, 3 expected failures), spec 156 s, faults 8 s |
+| `.ci/run` on a fresh clone of commit e3353dd, empty HOME, under `taskset -c 0,1` | 2 cores | 2 min 44 s | pytest 37 s (298 passed, 2 expected failures), spec 104 s with the DC-state search, faults 4 s |
 
 ## Counts of the signoff run
 
@@ -27,7 +28,7 @@ These counts are from `signoff run signoff/active_inductor.toml` in the 2-core r
 | lvs | 3 cells | 1 s, then 1 s |
 | pex | 3 cells (C only, then R and C) | 1 s, then 2 s |
 | faults | 2 command faults (ring_opened, dummy_removed), each a layout rebuild and `make check-layout`, and from 12e03aa rlc_cp_rp_swapped, the round-trip pytest of the RLC mapping, with no simulation | 4 s, then 4 s, then 8 s for all three |
-| spec | the zin testbench on the schematic for f0_mismatch: 40 mismatch samples at each of tt, ss and ff and points 1, 2 and 3 | 131 s at 8291a06 |
+| spec | the zin testbench on the schematic for f0_mismatch: 40 mismatch samples at each of tt, ss and ff and points 1, 2 and 3 | 131 s at 8291a06, 104 s at e3353dd |
 
 Op+AC settings: 360 of 9,000 at 8291a06. Transients: 0 of 120.
 
@@ -79,10 +80,10 @@ the M_S-halved fault makes another 60.
 
 ## What the testbenches can afford
 
-The CI run of 12e03aa took 4 minutes on 2 cores, which leaves about 56 minutes, or 6,700 core-seconds. The
-review measured 21 s for a 45 ns kick on a netlist of extracted size, so 120 transients of 25 ns after the
-pulse take about 1,400 to 2,500 core-seconds. The remaining 4,200 to 5,300 core-seconds over 4,910 settings
-allow about 0.85 to 1.1 s a setting. On the schematic a setting costs 0.45 s, so tuning and kick fit there.
+The CI run of e3353dd took under 3 minutes on 2 cores, which leaves about 57 minutes, or 6,800 core-seconds.
+The review measured 21 s for a 45 ns kick on a netlist of extracted size, so 120 transients of 25 ns after the
+pulse take about 1,400 to 2,500 core-seconds. The remaining 4,300 to 5,400 core-seconds over 4,910 settings
+allow about 0.9 to 1.1 s a setting. On the schematic a setting costs 0.45 s, so tuning and kick fit there.
 The extracted netlist costs several times more per analysis, and at two to three times the schematic's cost
 the settings alone use the whole budget. Before tuning and kick run after extraction, the cost of one setting
 has to be measured on the extracted netlist and brought down, for example by `alter` in place of `reset` and

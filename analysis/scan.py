@@ -134,7 +134,7 @@ def dc_search(path=DC_SEARCH):
         raise ScanError(f"{path}: cannot read ({err.strerror})") from None
     elements, commands = [], []
     inside = None
-    for line in text.splitlines()[1:]:
+    for line in text.splitlines():
         words = line.strip()
         if not words or words.startswith("*"):
             continue

@@ -191,6 +191,13 @@ def test_bad_search_file_fails(tmp_path, text, says):
         scan.dc_search(path)
 
 
+def test_search_file_without_title_keeps_its_first_element(tmp_path):
+    print("case: an include that begins with its element, as .include allows, keeps that element")
+    path = tmp_path / "search.inc"
+    path.write_text("Idc_force a b dc 0\n.control\nop\n.endc\n")
+    assert scan.dc_search(path) == (["Idc_force a b dc 0"], ["op"])
+
+
 def test_missing_search_file_fails(tmp_path):
     print("case: a missing search file fails")
     with pytest.raises(ScanError, match="nosearch.inc: cannot read"):

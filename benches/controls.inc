@@ -3,7 +3,7 @@
 * The box and the points are the first attempt's (docs/sizing.md).
 .param vg_min=0.80 vg_max=1.08
 .param vctrl_min=0.0 vctrl_max=1.08
-.param vl_drop_min=0.010 vl_drop_max=0.040
+.param vl_drop_min=0.035 vl_drop_max=0.095
 
 * Tuning points near 1, 2 and 3 GHz at tt (scan of docs/sizing.md)
 .param vg_p1=0.87 vctrl_p1=0.81 vl_drop_p1=0.030

@@ -145,48 +145,48 @@ N -500 -200 -440 -200 {lab=vdd}
 N -500 -140 -440 -140 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MS1
 l=0.13u
-w=32u
-ng=8
+w=40u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -500 0 1 {name=MS2
 l=0.13u
-w=32u
-ng=8
+w=40u
+ng=10
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=M1
 l=0.13u
-w=32u
-ng=8
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -300 0 1 {name=M2
 l=0.13u
-w=32u
-ng=8
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -100 0 0 {name=M3
 l=0.13u
-w=48u
-ng=12
+w=56u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -100 0 1 {name=M4
 l=0.13u
-w=48u
-ng=12
+w=56u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -225,7 +225,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=CB1
 l=3u
-w=24u
+w=64u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -233,7 +233,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -500 0 1 {name=CB2
 l=3u
-w=24u
+w=64u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -281,7 +281,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 500 0 0 {name=M3R
 l=0.13u
-w=12u
+w=9u
 ng=3
 m=1
 model=sg13_lv_nmos
@@ -304,16 +304,16 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 500 0 0 {name=FA
-l=0.5u
-w=4u
+l=0.13u
+w=20u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 500 0 1 {name=FB
-l=0.7u
-w=4u
+l=2u
+w=12u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -241,7 +241,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=RB1
 l=1u
-w=0.15u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -249,7 +249,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -300 0 1 {name=RB2
 l=1u
-w=0.15u
+w=1u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -133,9 +133,9 @@ N 1580 670 1580 650 {lab=tail}
 N 1580 730 1580 750 {lab=vss}
 N 1580 700 1640 700 {lab=vss}
 N 2080 500 2060 500 {lab=vp}
-N 2120 470 2120 450 {lab=vss}
-N 2120 530 2120 550 {lab=vss}
-N 2120 500 2180 500 {lab=vss}
+N 2120 470 2120 450 {lab=vdd}
+N 2120 530 2120 550 {lab=vdd}
+N 2120 500 2180 500 {lab=vdd}
 N -500 -500 -440 -500 {lab=inp}
 N -500 -440 -440 -440 {lab=inn}
 N -500 -380 -440 -380 {lab=vg}
@@ -288,7 +288,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=RS1
-l=20u
+l=5u
 w=0.15u
 ng=1
 m=1
@@ -296,7 +296,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 300 0 1 {name=RS2
-l=20u
+l=5u
 w=0.15u
 ng=1
 m=1
@@ -375,12 +375,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 500 0 0 {name=CP
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=CP
 l=2u
-w=10u
-ng=1
+w=40u
+ng=4
 m=1
-model=sg13_lv_nmos
+model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} -40 -500 0 0 {name=l1 sig_type=std_logic lab=vp}
@@ -500,9 +500,9 @@ C {lab_pin.sym} 1580 650 2 0 {name=l114 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1580 750 2 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1640 700 2 0 {name=l116 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2060 500 0 0 {name=l117 sig_type=std_logic lab=vp}
-C {lab_pin.sym} 2120 450 2 0 {name=l118 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2120 550 2 0 {name=l119 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2180 500 2 0 {name=l120 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 450 2 0 {name=l118 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 550 2 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2180 500 2 0 {name=l120 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -440 -500 2 0 {name=l121 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -440 -440 2 0 {name=l122 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -440 -380 2 0 {name=l123 sig_type=std_logic lab=vg}

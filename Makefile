@@ -21,7 +21,7 @@ NETLISTS := $(SCHEMATICS:%=cells/%.spice)
 LIBTCL := $(wildcard lib/*.tcl)
 CONFIG := signoff/active_inductor.toml
 
-.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin hand
+.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin hand study
 
 # Build the layout, sign off and list what is pending
 all: setup
@@ -113,6 +113,11 @@ build/scan/%/summary.json: cells/active_inductor.spice benches/controls.inc benc
 	mkdir -p build/scan
 	$(PY) analysis/scan.py --corner $* --out build/scan/$* > build/scan.$*.out
 	cat build/scan.$*.out
+
+# Kick, step and sample the core at the settings that the scans pick
+# The report is build/study/report.txt. It takes about 20 s with four workers.
+study: scan
+	$(PY) analysis/core_study.py --scan build/scan --out build/study | tee build/study.out
 
 # Plot f0 and Q(2 GHz) from the scans into docs
 plots: scan

@@ -292,8 +292,9 @@ Third review: the core against the corners
 
 Schematic probes ran the first topology, an AC-coupled variant and four Q-control laws over a control box at
 all five corners (tt, ss, ff, sf, fs). The Q control was stepped by 5 mV, each port carried 10 fF of wiring,
-and every setting went through the validity test. None of these probes is part of the project, so no row
-here has a run to name yet.
+and every setting went through the validity test. None of these probes is part of the project. The last
+column names the runs of the core study (``docs/sizing.md``) on the schematic, and the testbenches after
+extraction that are still to come.
 
 .. list-table::
    :header-rows: 1
@@ -312,8 +313,10 @@ here has a run to name yet.
      - critical
      - The gates of M3 and M4 are AC-coupled to the opposite source through C_B and biased through R_B from
        vb3, which a replica (M1r over a diode-connected M3r) makes in the block. No DC loop remains.
-     - None yet: the core schematic and the tuning and q_vl testbenches (pending rows
-       ``active_inductor:spec:settings_valid`` and ``active_inductor:spec:q_2ghz``).
+     - ``make -j5 scan`` at 6cb8484: the DC-state search of ``benches/dc_states.inc`` found one DC state in each
+       of the 489 settings at each of the five corners (vs_diff at most 0.81 mV), and the best Q(2 GHz) was
+       4.25, 8.70 and 2.74 at tt, ss and ff. Not yet after extraction: the tuning and q_vl testbenches (pending
+       rows ``active_inductor:spec:settings_valid`` and ``active_inductor:spec:q_2ghz``).
    * - T2
      - AC coupling removes the latch, but one box valid at all five corners still leaves Q low. With M3 of
        24u ng4, C_B of 40u/2u and N = 4 none of 200 settings was bad at any corner, yet Q(2 GHz) was
@@ -322,7 +325,9 @@ here has a run to name yet.
      - critical
      - Q(2 GHz) is read at a setting whose f0 is 3 to 4.5 GHz, and V_L acts through the common-mode loop
        (T5, T12). A larger k3 g_m3/g_m1' is not the way (T14).
-     - None yet: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
+     - ``make -j5 scan`` at 6cb8484: the best-Q setting has f0 of 3.27 to 3.80 GHz at tt, ss and ff, and Q of
+       4.25, 8.70 and 2.74. The row is still missed at tt and ff on the schematic (pending row
+       ``active_inductor:spec:q_2ghz``).
    * - T3
      - A conducting R_B of about 1 MΩ turns the AC coupling of M3 into a capacitive band, and the first
        crossing of Im Z is false. At tt, V_G 1.0 V and V_ctrl 0.6 V, Im Z was negative from 2 to 200 MHz
@@ -331,7 +336,11 @@ here has a run to name yet.
      - critical
      - R_B is a nearly-off sg13_lv_nmos (V_GS = 0, of order GΩ). A setting is valid only if Im Z > 0 from
        100 MHz up to f0.
-     - None yet: the tuning testbench (pending row ``active_inductor:spec:settings_valid``).
+     - R_B is still nearly off (V_GS = 0) and now 1 µm wide. ``make -j5 scan`` at 6cb8484 found no setting with
+       Im Z at or below zero between 100 MHz and f0. The sweep from 100 Hz of ``make study`` (tt, point 2) shows
+       the band below that range: Im Z is negative from 11 kHz to 8.9 MHz (−39 Ω at 1 MHz) while Re Z at 10 MHz
+       is 39 Ω, and f0 is read from 10 MHz up, so the band gives no false f0. Not yet after extraction: the
+       tuning testbench (pending row ``active_inductor:spec:settings_valid``).
    * - T4
      - An off or nearly-off R_G cannot carry M1's gate leakage. With M1 of 20u/0.2u ng4 at V_G 1.0 V, an
        off NMOS (gate on vss) left 414 mV of gate error at tt. A nearly-off NMOS (V_GS = 0) left 111 mV at
@@ -339,7 +348,8 @@ here has a run to name yet.
        0.04 mV.
      - critical
      - R_G is the long conducting PMOS, and the docs give its measured gate error.
-     - None yet: vgate_err_mv of the tuning testbench (pending row ``active_inductor:spec:gate_bias``).
+     - ``make -j5 scan`` and ``make zin`` at 6cb8484: the gate error is at most 0.04 mV at every corner. Not yet
+       after extraction: vgate_err_mv of the tuning testbench (pending row ``active_inductor:spec:gate_bias``).
    * - T5
      - With V_L on the PMOS gates, the edge of validity moves with the PMOS against NMOS skew, because
        G_p = G_MS − k1 g_m1. At V_G 1.08 V the lowest V_SG valid everywhere was 0.80 V at sf, 0.84 V at ff,
@@ -348,7 +358,9 @@ here has a run to name yet.
      - critical
      - V_L sets the drain-to-source voltage of the loads M_S1 and M_S2 through the common-mode loop, since
        that is what tracks the edge across the corners.
-     - None yet: the q_vl and tuning testbenches (pending rows ``active_inductor:spec:q_2ghz`` and
+     - ``make -j5 scan`` at 6cb8484: the edge of validity lies at 90 to 110 mV of V_L drop over the five corners
+       and the four corners of the V_G × V_ctrl range, against 260 mV of V_SG here. Not yet after extraction:
+       the q_vl and tuning testbenches (pending rows ``active_inductor:spec:q_2ghz`` and
        ``active_inductor:spec:settings_valid``).
    * - T6
      - How many settings are found latched depends on the size of the nodeset. On the first topology a
@@ -358,7 +370,9 @@ here has a run to name yet.
      - Every op runs from the symmetric point and from nodesets of V(s1) − V(s2) = +100 mV and −300 mV. A
        setting whose states differ by 50 mV or more in ``|V(s1) − V(s2)|`` is invalid, and the testbenches
        print vs_diff_mv.
-     - None yet: the tuning testbench (pending row ``active_inductor:spec:settings_valid``).
+     - The nodesets gave way to the DC-state search by continuation (row N1, ``tests/test_dc_states.py``).
+       ``make -j5 scan`` at 6cb8484 found one state in every setting. Not yet after extraction: the tuning
+       testbench (pending row ``active_inductor:spec:settings_valid``).
    * - T7
      - A slow tail through the gate networks fails the kick row with no ringing at all. On the first
        topology 9 of 15 kicks, with first peaks of 7.6 to 11.5 mV, still held 0.3 to 0.6 mV at 25 ns, about
@@ -366,22 +380,27 @@ here has a run to name yet.
      - critical
      - The time constants of R_G with C_C and of R_B with C_B, or the charge they hold, are sized so that
        less than 1% of the first peak is left at 20 ns. settle_ns counts such a tail like ringing.
-     - None yet: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+     - ``make study`` at 1033892: over 15 kicks at the five corners the slow tail at 20 ns is at most 0.013% of
+       the first peak, and every kick settles within 11.6 ns. ``tests/test_transient.py`` checks the split of
+       tail and ringing on records of known decay. Not yet after extraction: the kick testbench (pending row
+       ``active_inductor:spec:kick_settle``).
    * - T8
      - The gate coupling k1 is not the divider C_C/(C_C + C_gg1), because the source swing bootstraps C_gs.
        v(g1)/v(inn) measured 0.81 in one sizing and 1.6 to 2.7 in another.
      - major
      - The hand analysis takes k1 and k3 from a small AC run and lists them as fitted values.
-     - ``make hand`` reads k1 and k3 from the AC run at the model's f0 and prints the divider beside k1
-       (0.70 to 0.73 against 0.86 to 0.90 at tt). ``test_schematic_model_matches_simulation`` holds the model
-       with these values within 1% of the simulated f0 and Z_in at f0.
+     - ``make hand`` reads k1 and k3 from the AC run at the model's f0 and prints the divider beside k1 (0.70 to
+       0.75 against 0.89 to 0.92 at tt, ``make hand`` at 1033892). ``test_schematic_model_matches_simulation``
+       holds the model with these values within 1% of the simulated f0 and Z_in at f0.
    * - T9
      - The probe's devices are too small for the mismatch row. On the AC-coupled variant, 20 samples at tt
        gave σ/mean of f0 of 2.24% at a 2 GHz setting and 2.01% at the highest-Q setting, against 1.33%.
      - critical
      - Each device group's share of σ(f0) is measured first, and only the groups that dominate are widened
        (R1, T18).
-     - None yet: the zin testbench with mismatch samples (pending row ``active_inductor:spec:f0_mismatch``).
+     - ``analysis/shares.py`` measures the shares, and ``make study`` and ``make signoff`` at 1033892 measure
+       the spread: 1.84 to 3.28% against 1.33%. Not met (pending row
+       ``active_inductor:spec:f0_mismatch/schematic``).
    * - T10
      - The plan had put another fault in place of the users' varactor fault. The users asked for the
        varactor shorted in the layout, which collapses the tuning range. The plan planted half a varactor
@@ -396,7 +415,7 @@ here has a run to name yet.
        the gates, and at ss the sink had to reach V_L of about VDD.
      - critical
      - Not used. V_L sets the loads' V_SD through the common-mode loop instead.
-     - None yet: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
+     - Nothing to test, because the design does not use it. The law that replaced it is covered under T5.
    * - T12
      - The loads' V_SD does track the edge (near 1/(k1 (g_m/I_D)_1)), but a loop that sets it on a replica
        carries a replica error that moves with the corner. The replica loop spread by 140 mV, with M3's gate
@@ -408,7 +427,9 @@ here has a run to name yet.
        biased in proportion to M1's current, make a level shift that grows with M1's overdrive, and a
        five-transistor OTA drives the load gate vp. The 20 mV left against a 12 mV window is the first
        attempt of the core study.
-     - None yet: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
+     - ``make -j5 scan`` at 6cb8484: the twenty edges lie within 90 to 110 mV. The 20 mV left is still wider
+       than the window, and q_2ghz is missed at tt and ff on the schematic (pending row
+       ``active_inductor:spec:q_2ghz``).
    * - T13
      - The common-mode loop needs compensation, and a differential kick does not excite it. Without
        compensation a 5 mV V_L step rang with a 20 ns period and threw the core into a 364 mV differential
@@ -417,7 +438,11 @@ here has a run to name yet.
      - critical
      - A MOS capacitor on vp compensates the loop. The kick testbench adds two 5 mV V_L steps a corner and
        prints cm_overshoot_pct and cm_settle_ns (R4).
-     - None yet: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+     - The V_L steps of ``make study`` found attempt 2's loop ringing at 15 to 20 MHz and growing at ff, sf and
+       fs, because its NMOS capacitor on vp was in depletion at low vp. The chosen design (6cb8484) has CP as a
+       PMOS capacitor to vdd and 5 µm sense devices, and its steps (``make study`` at 1033892) settle in 18 to
+       330 ns with at most 1.65% overshoot and less than 1.3 µV of differential burst at all five corners. Not
+       yet after extraction: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
    * - T14
      - Pushing k3 g_m3/g_m1' toward 1 makes Re Z negative at low frequency, though the one-node estimate
        stays below 1. A 4 times larger C_B (k3 from 0.83 to 0.95, estimate 0.87 to 0.91) gave Re Z(10 MHz)
@@ -426,7 +451,10 @@ here has a run to name yet.
      - major
      - The core is sized by its measured validity and Q, not by the one-node estimate, and Re Z at 10 MHz
        stays in the validity test.
-     - None yet: the tuning testbench (pending row ``active_inductor:spec:settings_valid``).
+     - ``make -j5 scan`` at 6cb8484 found Re Z at 10 MHz positive in every setting, though ``make hand`` puts k3
+       g_m3 at g_m1' at point 2 (Re Z at 10 MHz is 39 Ω there). The attempt-3 variants with a larger k3 g_m3
+       lost validity this way at ff (``docs/sizing.md``). Not yet after extraction: the tuning testbench
+       (pending row ``active_inductor:spec:settings_valid``).
    * - T15
      - The mismatch of the level-shift followers enters V_SD one to one. Followers of 0.1 µm² gave a V_SD σ
        of 14.4 mV with 2 of 20 samples invalid, and 2 µm² gave 5.1 mV with none invalid, against a Q ≥ 5
@@ -434,22 +462,27 @@ here has a run to name yet.
      - critical
      - The followers, their sinks and the OTA's input devices are sized for mismatch, and the mismatch run
        checks every sample's validity (S2).
-     - None yet: the zin testbench with mismatch samples (pending row ``active_inductor:spec:f0_mismatch``).
+     - FA is 2.6 µm² and FB 24 µm². The share study at 1033892 gives every loop device less than 0.2% of the f0
+       variance at point 2. Of the 20 samples of ``make study`` at the best-Q setting at ss, 3 are invalid,
+       because that setting is 5 mV from the edge. Not met: pending row ``active_inductor:spec:f0_mismatch``.
+       The Q of mismatch samples is not measured yet.
    * - T16
      - A level shift that needs V_L above the supply is no usable control. The probe's box needed V_L of
        VDD + 85 to 130 mV, and a variant with a shorter follower centred it near VDD but spread by 25 mV.
      - critical
      - Every control range in ``benches/controls.inc`` lies inside the supply at every corner, and a V_L
        referred to vdd stays below it (R2).
-     - None yet: ``benches/controls.inc`` and the q_vl testbench (pending row
-       ``active_inductor:spec:q_2ghz``).
+     - ``benches/controls.inc`` at 6cb8484: V_L runs from VDD − 90 to VDD − 30 mV, and V_G and V_ctrl stay at or
+       below 1.08 V. Not yet after extraction: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
    * - T17
      - The kick settles close to the 20 ns row at ss. The tracked design took 9.9, 18.3 and 22.1 ns at its
        three least damped settings at ss.
      - critical
      - The core study reports kicks at every corner and keeps margin. Widening the box toward the edge is
        checked against the kick, not only against Q.
-     - None yet: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+     - ``make study`` at 1033892: the three least damped picks settle within 4.4 ns at ss and 11.6 ns at worst
+       (ff, phase-slope pick). Not yet after extraction: the kick testbench (pending row
+       ``active_inductor:spec:kick_settle``).
    * - T18
      - The f0 spread is a spread of the stack current, set by M3, R_B and the replica, not by the
        capacitors. One-sigma shifts of one device at a time (tt and ff, two settings) gave M3 0.92%
@@ -464,7 +497,11 @@ here has a run to name yet.
        M3's gate so that k3 holds. The replica stays full size. The kit's model wrapper takes no delvto on
        the instance, so a share study shifts devices through a copy of the wrapper with added shift
        parameters, in the analysis only.
-     - None yet: the zin testbench with mismatch samples (pending row ``active_inductor:spec:f0_mismatch``).
+     - ``analysis/shares.py`` shifts a device's threshold with a voltage source in series with its gate and its
+       length through ``l``, in a copy of the netlist, rather than through a copy of the wrapper. At 1033892 its
+       root sum of squares of 2.26 to 2.46% compares with 1.84 to 2.35% from 20 samples, and the replica mirror
+       (M1R, M3R, M3, M4) holds more than 85%. The self-biased M3 of attempt 3 reached 1.05 to 1.13% but lost f0
+       (``docs/sizing.md``). Not met: pending row ``active_inductor:spec:f0_mismatch/schematic``.
    * - T19
      - The level shift the loop needs is not proportional to the edge. With the edge placed at
        V_L = VDD − c, ΔV must rise by 79 to 93 mV from V_G 0.80 to 1.08 V at every corner, and a scaled
@@ -477,8 +514,11 @@ here has a run to name yet.
      - The follower pair keeps its slope against V_G and takes its offset from length steps. ff at high
        current (20 mV off) and a V_ctrl term are the next attempts, and the OTA's input devices are sized
        for mismatch.
-     - None yet: pending rows ``active_inductor:spec:q_2ghz``, ``active_inductor:spec:f0_high``,
-       ``active_inductor:spec:kick_settle`` and ``active_inductor:spec:f0_mismatch``.
+     - Attempt 1 of the core study (a16af6c) set FA to 20 µm/0.13 µm and FB to 12 µm/2 µm, which put every edge
+       at 90 to 110 mV. The chosen design gives Q(2 GHz) of 4.25, 8.70 and 2.74, f0 at ss up to 3.79 GHz and
+       kicks within 11.6 ns on the schematic, with σ/mean of 1.84 to 3.28%. Not met: pending rows
+       ``active_inductor:spec:q_2ghz`` and ``active_inductor:spec:f0_mismatch``. Met on the schematic but
+       pending until extraction: ``active_inductor:spec:f0_high`` and ``active_inductor:spec:kick_settle``.
 
 Review of the changed plan
 ==========================
@@ -505,8 +545,11 @@ case was taken except R6.
      - Each device group's share of σ(f0) is measured first, one group shifted by its Pelgrom σ at a time
        at tt and ff. Only the dominant groups are widened, at their W/L, with the current budgeted by
        I ∝ f0·A. The replica stays full size, and mismatch is measured at tt, ss and ff.
-     - None yet: pending rows ``active_inductor:spec:f0_mismatch`` and
-       ``active_inductor:spec:supply_current``.
+     - The share study and attempts 2 and 3 of ``docs/sizing.md``. Widening only the dominant groups (a long
+       replica, M3 at 0.2 µm) lost f0, and the self-biased M3 met the spread with f0 of only 3.0 GHz at tt.
+       ``make -j5 scan`` at 6cb8484 gives at most 1.63 mA at tt, ss and ff (2.12 mA at fs). Not met: pending row
+       ``active_inductor:spec:f0_mismatch/schematic``. The current row waits for extraction (pending row
+       ``active_inductor:spec:supply_current``).
    * - R2
      - A level shift that follows V_SD* one to one puts every valid setting above VDD. With
        V_SD = (VDD − V_L) + ΔV and ΔV = V_SD*, the edge is at V_L = VDD and the valid side needs V_L above
@@ -514,8 +557,9 @@ case was taken except R6.
      - critical
      - ΔV = V_SD* − c, with unit slope and c of 40 to 50 mV. The core study passes only with V_L,max at
        most VDD − 10 mV at ss.
-     - None yet: ``benches/controls.inc`` and the q_vl testbench (pending row
-       ``active_inductor:spec:q_2ghz``).
+     - ``benches/controls.inc`` at 6cb8484: V_L,max is VDD − 30 mV at every corner, ss included. The edges lie
+       at 90 to 110 mV, so c came out near 100 mV rather than 40 to 50 mV, which the loads' V_SD at the edge
+       needs. Not yet after extraction: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
    * - R3
      - A negative G_p makes Re Z negative above f0, and Im/Re of two negatives reads as a large false Q. At
        a valid setting near the edge with f0 = 1.9 GHz, both Im Z and Re Z are negative at 2 GHz and
@@ -523,7 +567,9 @@ case was taken except R6.
      - critical
      - Q counts only where Im Z > 0 and Re Z > 0 at that frequency. Every sweep prints the lowest frequency
        above f0 where Re Z < 0, and a pytest case with both parts negative guards the code.
-     - None yet: the Z_in measurement code and its pytest (pending row ``active_inductor:spec:q_2ghz``).
+     - ``tests/test_zin.py::test_no_q_where_re_and_im_negative`` and ``test_no_q_where_one_part_negative`` hold
+       the rule in ``analysis/zin.py``, which the scan and the zin testbench use. The q_vl testbench is still to
+       come (pending row ``active_inductor:spec:q_2ghz``).
    * - R4
      - A short common-mode kick cannot reach the common-mode loop. The drains settle in about 30 ps
        (2.8 mS against 0.1 pF), the sense node through two PMOS of MΩ in about 20 to 30 ns, and the loop in
@@ -533,7 +579,10 @@ case was taken except R6.
        setting and at the lowest V_G of each corner. It prints cm_overshoot_pct and cm_settle_ns, a
        differential excursion during the step counts in settle_ns, and a growing common-mode envelope stops
        it with an error.
-     - None yet: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+     - ``make study`` steps V_L at the best-Q setting and at the lowest V_G of each corner, and
+       ``analysis/transient.py`` stops with an error on a growing envelope (``tests/test_transient.py``). It
+       caught the ringing loop of attempt 2 (T13). Not yet after extraction: the kick testbench (pending row
+       ``active_inductor:spec:kick_settle``).
    * - R5
      - The users' acceptance asks for R and C extraction, while signoff extracts C only unless a cell sets
        ``parasitics = "rc"``. No cell set it.
@@ -633,6 +682,74 @@ and ended ``SIGNOFF OPEN``, yet one check could pass what it exists to catch (ca
      - minor
      - Such a setting leaves a gap in the line.
      - ``test_missing_q_leaves_gap`` in ``tests/test_plot_scan.py``.
+
+Findings of the core study
+==========================
+
+The core study (``docs/sizing.md``) ran the scan, kicks, V_L steps and mismatch samples on the schematic
+at every corner. Its runs found the cases C1 to C6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - C1
+     - After a 5 mV V_L step the common-mode loop of attempt 2 (340450e) rang at 15 to 20 MHz. At tt it
+       overshot by 149 to 405% and had not settled at 500 ns, and at ff, sf and fs its envelope grew. The
+       NMOS capacitor on vp was in depletion wherever vp sat below about 0.4 V, and the 20 µm sense devices
+       put a second pole at cm. A kick cannot show this (R4).
+     - critical
+     - CP is a PMOS capacitor of 40 µm/2 µm from vp to vdd, in inversion at every vp, and R_S is 5 µm long
+       (6cb8484).
+     - ``make study`` at 1033892: every step at the five corners settles in 18 to 330 ns with at most
+       1.65% overshoot. ``tests/test_transient.py`` holds the growing-envelope error.
+   * - C2
+     - Halving both loads M_S does not make the block oscillate or lose validity. At tt and the best-Q
+       setting f0 moves from 3.73 to 3.86 GHz and the kick settles in 1.9 ns, because the common-mode loop
+       lowers vp until the narrower loads carry the stack current at the same V_SD. The planned fault
+       ``fault:ms_halved`` can therefore not fail the kick row on this design.
+     - major
+     - None yet. The fault needs another target or another change that the design cannot absorb. The
+       pending row ``fault:ms_halved`` says so.
+     - ``make study`` at 1033892, part ms_halved.
+   * - C3
+     - R_B of 0.15 µm, nearly off, carried the gate leakage of M3 and C_B with 21 mV (tt) to 46 mV (ff) of
+       drop between vb3 and g3. The drop cut the stack current, and through R_B's own 10 mV threshold
+       mismatch it was the largest share of the f0 spread: 63 to 84% at tt and ff.
+     - major
+     - R_B is 1 µm wide (attempt 2, 340450e). It stays nearly off (V_GS = 0), so C3 does not bring T3 back.
+     - ``analysis/shares.py`` at 1033892: RB1 and RB2 hold 10% at tt and 35% at ff of a smaller spread.
+       ``make -j5 scan`` found no setting with Im Z at or below zero from 100 MHz to f0 (T3).
+   * - C4
+     - Below 100 MHz Z_in is capacitive in a band. At tt and point 2, Im Z is negative from 11 kHz to
+       8.9 MHz (−39 Ω at 1 MHz), where the coupling through C_B hands over to the bias through R_B.
+     - minor
+     - None. The validity test starts at 100 MHz, f0 is read from 10 MHz up, and ``docs/sizing.md`` tells
+       the user about the band.
+     - ``make study`` at 1033892, part lowfreq.
+   * - C5
+     - The best-Q setting sits close to the edge of validity, so mismatch can make it oscillate. At ss, 3 of
+       20 samples at V_G 1.08 V, V_ctrl 0 and a 90 mV drop (5 mV from the ss edge) have Re Z at f0 below
+       zero.
+     - major
+     - None yet. The signoff mismatch row samples points 1 to 3 only, which lie 30 to 50 mV from the edge.
+       A wider Q window or a flatter edge is the design change that would close it.
+     - ``make study`` at 1033892, part mismatch. Pending rows ``active_inductor:spec:q_2ghz`` and
+       ``active_inductor:spec:f0_mismatch``.
+   * - C6
+     - The kick measure first took the first peak as the first turn of \|v\| after the pulse end. At an
+       overdamped setting that turn is a sub-mV undershoot, so the pulse was rescaled to 6.7 to 19 mA and the
+       run then had no peak at all (ff and sf, lowest f0).
+     - major
+     - The first peak is the largest swing from the pulse start up to the first turn after the pulse end,
+       which a 50 ps pulse puts at or just before the pulse end.
+     - ``tests/test_transient.py::test_overdamped_kick_peaks_at_the_pulse_end``. ``make study`` at 1033892
+       kicks every pick at the five corners without an error.
 
 Known gaps of the own layout check
 ==================================

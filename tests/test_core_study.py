@@ -261,3 +261,41 @@ def test_scaled_kick_in_ngspice(tmp_path):
     assert figures["first_peak_v"] == pytest.approx(12e-3, rel=0.05)
     assert not figures["growing"]
     assert seconds < 10
+
+
+# Second means for the kick
+
+def test_kick_settle_against_phase_slope(tmp_path):
+    # Check the kick's settle time against the AC sweep of the same setting
+    # A resonance whose amplitude decays with tau = |dphi/dw| at f0 falls to 1% in tau ln 100. The block is
+    # no plain resonator, so the bound is loose, but a factor of 2 either way fails it.
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so ngspice has no models"
+    import scan
+    setting = (1.08, 0.0, 0.09)
+    scan.run_ngspice(tmp_path / "ac", scan.deck(NETLIST, scan.read_corner("tt"), [setting]))
+    f, z = zin.read_sweep(tmp_path / "ac" / "sweep_00000.txt")
+    slope = zin.phase_slope_at_f0(f, z, zin.find_f0(f, z))
+    figures = kick.run_kick(NETLIST, "tt", setting, tmp_path / "kick", WELLS, kick.PULSE_UA)
+    predicted_ns = slope * math.log(100) * 1e9
+    ratio = figures["settle_ns"] / predicted_ns
+    print(f"case: tt at {setting}: settle {figures['settle_ns']:.3f} ns against tau ln 100 = "
+          f"{predicted_ns:.3f} ns, ratio {ratio:.3f}")
+    assert 0.67 < ratio < 1.5
+
+
+# Second means for the V_L step
+
+def test_step_against_two_operating_points(tmp_path):
+    # Check the step's common-mode move against the ops before and after it
+    # The step raises V_L by 5 mV, which is a 5 mV smaller drop, so two ops of the scan give the settled move.
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so ngspice has no models"
+    import scan
+    vg, vctrl, drop = 1.08, 0.0, 0.09
+    settings = [(vg, vctrl, drop), (vg, vctrl, round(drop - kick.STEP_V, 6))]
+    stdout = scan.run_ngspice(tmp_path / "op", scan.deck(NETLIST, scan.read_corner("tt"), settings))
+    states = scan.parse_dc(stdout, 2)
+    cm = [(states[k]["vinp_v"] + states[k]["vinn_v"]) / 2 for k in (0, 1)]
+    figures = kick.run_step(NETLIST, "tt", settings[0], tmp_path / "step", 12e-3, WELLS)
+    print(f"case: tt at {settings[0]}: step moves cm by {figures['cm_step_v'] * 1e3:.3f} mV, the two ops by "
+          f"{(cm[1] - cm[0]) * 1e3:.3f} mV")
+    assert figures["cm_step_v"] == pytest.approx(cm[1] - cm[0], rel=0.05)

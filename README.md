@@ -19,10 +19,11 @@ cover them, are listed in `doc/design_review.rst`.
 | Z_in measurement | `analysis/zin.py` | f0, Q, L and the validity test of one setting, read from an AC sweep |
 | DC-state search | `benches/dc_states.inc` | the operating point and the search for a second DC state, shared by every testbench and the scan |
 | zin testbench | `benches/zin.sp`, `benches/zin_post.py`, `benches/controls.inc` | Z_in at the three tuning points, for the f0_mismatch row |
-| the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | first-attempt sizes, recorded in `docs/sizing.md` |
+| the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | the chosen design of the core study, with its attempts, in `docs/sizing.md` |
 | n-well estimate | `analysis/wells.py`, `benches/wells.inc` | the well capacitance of the PMOS capacitors, which extraction leaves out |
 | box scan and plots | `analysis/scan.py`, `analysis/plot_scan.py` | Z_in over the control box at the five corners, and the plots of f0 and Q(2 GHz) |
 | hand analysis | `analysis/op_values.py`, `analysis/rlc_model.py`, `docs/hand-analysis.md` | op values of every device, a, b, c, d of the RLC paper's eq. (4) and the RLC model at the tuning points |
+| core study | `analysis/core_study.py`, `analysis/kick.py`, `analysis/transient.py`, `analysis/shares.py` | kicks, V_L steps and mismatch samples at the settings that the scan picks, and each device's share of the f0 spread |
 | cells | `layout/cells.tcl`, `xschem/`, `cells/` | quad_m12, quad_m34 (cross-coupled) and quad_pload, at provisional sizes |
 | mirror, varactor_array, the inductor's layout, the other testbenches, views | | not built yet (`signoff/pending`) |
 
@@ -72,6 +73,7 @@ The single steps have targets of their own.
 | `make plots` | draws `docs/scan_f0.png` and `docs/scan_q_vl.png` from the scan |
 | `make zin` | runs the zin testbench on the schematic at every corner and point, without mismatch |
 | `make hand` | runs the hand model at tt at the three tuning points into `build/hand` (`docs/hand-analysis.md`) |
+| `make study` | kicks, V_L steps, mismatch samples, a sweep from 100 Hz and the M_S-halved case at the settings that the scan picks, into `build/study/report.txt` |
 
 ## Using the primitives
 
@@ -224,12 +226,41 @@ Run the bench at one corner and point with the following command.
 Note that `--samples 0` is needed for a plain run. Without it, signoff runs the f0_mismatch row's 40 mismatch
 samples at each of the three points. `--samples 3` gives a short mismatch run.
 
+## Kicks, V_L steps and the f0 spread
+
+`analysis/kick.py` runs one transient of the schematic at one corner and setting, with the testbench of the
+scan. A kick is a 50 ps differential current pulse between the ports (60 µA by default), simulated for
+25 ns after the pulse at a step of at most 5 ps during the pulse and 10 ps after it. A V_L step raises V_L by
+5 mV at 20 ns and runs for 500 ns at a step of at most 0.5 ns. `analysis/transient.py` measures both records.
+
+    .venv/bin/python analysis/kick.py kick --corner tt --vg 1.08 --vctrl 0.0 --vl-drop 0.09 --out build/kick
+    .venv/bin/python analysis/kick.py step --corner tt --vg 1.08 --vctrl 0.0 --vl-drop 0.09 --out build/step
+
+| figure | meaning |
+|---|---|
+| `first_peak_mv` | largest \|V(inp) − V(inn) − its value before the kick\| from the pulse start up to the first turn after the pulse end |
+| `settle_ns` | last time, from the pulse end, at which that difference exceeds 1% of the first peak, or the record length when it never settles |
+| `ring_settle_ns`, `tail_settle_ns`, `tail_pct_at_20ns` | the same for the ringing and for the slow tail apart, where the tail is a moving average over one ringing period |
+| `growing` | 1 when the largest swing in the last 20% of the record exceeds the largest in the 20% after the first peak |
+| `cm_step_mv`, `cm_overshoot_pct`, `cm_settle_ns` | the move of the drains' common mode after a V_L step, its overshoot, and its settling into 2% of the move |
+| `diff_burst_mv` | largest move of V(inp) − V(inn) during the step, to be set against 1% of a kick's first peak |
+
+A common-mode envelope that grows after the step stops the command with an error. `make study` picks the
+settings from the scan, scales each kick's pulse so that the first peak is 12 mV, and writes every figure into
+`build/study/report.txt`, with an `error =` line for a run that cannot be measured.
+
+`analysis/shares.py` measures each device's share of the f0 spread. It shifts one device at a time by its
+one-sigma threshold, length, width and mobility mismatch, read from the kit's `sg13g2_moslv_mismatch.lib`,
+and compares the root sum of squares with mismatch samples of the same setting.
+
+    .venv/bin/python analysis/shares.py --corner tt --vg 0.95 --vctrl 0.54 --vl-drop 0.06 --out build/shares/tt --samples 20
+
 ## Repository
 
 | folder | contents |
 |---|---|
 | `lib/` | primitives (Magic Tcl), rules, the own layout check, and `lib/tests` (tcltest) |
-| `analysis/` | `zin.py`, the Z_in measurement of the AC testbenches, the box scan, its plots, the n-well estimate and the hand model |
+| `analysis/` | `zin.py`, the Z_in measurement of the AC testbenches, the box scan, its plots, the n-well estimate, the hand model and the core study |
 | `benches/` | ngspice testbenches for signoff, their control settings and post scripts |
 | `layout/` | scripts that draw the signed-off cells and blocks |
 | `xschem/` | schematics, and `xschem/netlist.sh`, which writes `cells/*.spice` from them |
@@ -237,4 +268,4 @@ samples at each of the three points. `--samples 3` gives a short mismatch run.
 | `signoff/` | sign-off configuration, the locked limits and the open list |
 | `tests/` | pytest of the project's own checks, `tests/cases` (the drawn cases of the layout check and the sweep files of `zin.py`) and `tests/faults` (deliberate test bugs as patches) |
 | `doc/` | `design_review.rst`, the design review table with each finding's severity, fix and test |
-| `docs/` | `budget.md`, the CI budget, `sizing.md`, the sizing attempts of the inductor with their scans, and `hand-analysis.md`, the RLC model |
+| `docs/` | `budget.md`, the CI budget, `sizing.md`, the chosen design and the attempts of the core study with their scans, kicks, steps and mismatch, and `hand-analysis.md`, the RLC model |

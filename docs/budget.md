@@ -35,8 +35,9 @@ Op+AC settings: 360 of 9,000 at 8291a06. Transients: 0 of 120.
 The hand model's pytest runs (`tests/test_rlc_model.py`, `tests/test_op_values.py`) call ngspice directly
 and are not signoff settings. Together they take about 2 s. `make hand` is not part of CI.
 
-The box scan of `docs/sizing.md` (`make scan`) is not part of CI. It runs 339 settings a corner in about
-6 minutes, with the five corners side by side on five cores.
+The box scan of `docs/sizing.md` (`make scan`) is not part of CI. At commit b5fa4ce it ran 339 settings a
+corner in about 6 minutes, with the five corners side by side on five cores. The chosen design's box has 325
+settings a corner (489 with the edge lines). `make study` is not part of CI either.
 
 ## Cost of one setting
 
@@ -60,31 +61,38 @@ so replacing `alterparam` and `reset` would save about 35 ms a setting where the
 ## Count for the finer V_L step
 
 Case S1 of the design review (`doc/design_review.rst`) requires V_L steps of at most 5 mV in tuning and in
-kick's scan, as in q_vl. The box of `benches/controls.inc` has 5 V_G × 5 V_ctrl × 7 V_L drops (10 to 40 mV),
-which is 175 settings for each corner and testbench.
+kick's scan, as in q_vl. The box of `benches/controls.inc` at commit 6cb8484 has 5 V_G × 5 V_ctrl × 13 V_L
+drops (30 to 90 mV), which is 325 settings for each corner and testbench.
 
 | part | corners | settings |
 |---|---|---|
-| tuning | 5 | 875 |
-| q_vl | 3 | 525 |
-| kick's scan | 5 | 875 |
-| the three testbenches | | 2,275 |
-| varactor_shorted, re-running tuning for its target row | up to 5 | up to 875 |
-| m34_gates_on_drains, re-running q_vl | 3 | 525 |
-| ms_halved, re-running kick's scan | 5 | 875 |
+| tuning | 5 | 1,625 |
+| q_vl | 3 | 975 |
+| kick's scan | 5 | 1,625 |
+| the three testbenches | | 4,225 |
+| varactor_shorted, re-running tuning for its target row | up to 5 | up to 1,625 |
+| m34_gates_on_drains, re-running q_vl | 3 | 975 |
+| ms_halved, re-running kick's scan | 5 | 1,625 |
 | mismatch runs of zin (40 samples × 3 points) | 3 | 360 |
-| total | | up to 4,910 of 9,000 |
+| total | | up to 8,810 of 9,000 |
+
+The count leaves 190 settings to spare. Note that the core study found that halving M_S does not fail the
+kick row on this design (design review C2), so that fault may change, and with it its 1,625 settings.
 
 The transients come to 120. Ten kicks and two V_L steps a corner at five corners make 60, and the re-run of
 the M_S-halved fault makes another 60.
 
 ## What the testbenches can afford
 
+On the chosen design's schematic one kick of `analysis/kick.py` (25 ns after the pulse, 2,932 time points)
+took 1.1 s and one V_L step of 500 ns took 0.5 s, each a single ngspice run on one core with its start-up, at
+commit 1033892.
+
 The CI run of e3353dd took under 3 minutes on 2 cores, which leaves about 57 minutes, or 6,800 core-seconds.
 The review measured 21 s for a 45 ns kick on a netlist of extracted size, so 120 transients of 25 ns after the
-pulse take about 1,400 to 2,500 core-seconds. The remaining 4,300 to 5,400 core-seconds over 4,910 settings
-allow about 0.9 to 1.1 s a setting. On the schematic a setting costs 0.45 s, so tuning and kick fit there.
-The extracted netlist costs several times more per analysis, and at two to three times the schematic's cost
-the settings alone use the whole budget. Before tuning and kick run after extraction, the cost of one setting
+pulse take about 1,400 to 2,500 core-seconds. The remaining 4,300 to 5,400 core-seconds over 8,810 settings
+allow about 0.5 to 0.6 s a setting. On the schematic a setting cost 0.45 s at b5fa4ce, so tuning and kick
+fit there, just. The extracted netlist costs several times more per analysis, and at even 1.5 times the
+schematic's cost the settings alone use the whole budget. Before tuning and kick run after extraction, the cost of one setting
 has to be measured on the extracted netlist and brought down, for example by `alter` in place of `reset` and
 by a DC-state search with fewer Newton iterations. The 5 mV V_L step stays.

@@ -65,7 +65,7 @@ The factor 2 makes Z_in the differential impedance. The model's f0 is where Im Z
 | s | C_d3 + k3 C_dg3 | C_d3 |
 | s | C_B (1 − k3) | C_gg3 |
 | s | C_v of the varactor | 2C_S |
-| s | n-well of C_B, 46.56 fF | none |
+| s | n-well of C_B, 92.91 fF | none |
 | s, cross | k1 g_m1 − g_ds1 and k1 C_sg1 − C_sd1 | g_m1 − g_ds1 |
 
 The block differs from the paper's Fig. 3 in four places, and the model follows the block.
@@ -75,24 +75,24 @@ The block differs from the paper's Fig. 3 in four places, and the model follows 
 - M1's gate is driven from the opposite drain through C_C. The current that C_C draws from d is
   C_C (1 − k1) v_d. This takes the place of the paper's C_gg1 and equals C_C C_gg1/(C_C + C_gg1) only where
   g1 is a plain capacitive divider. It is not (design review T8). The source swing reaches g1 through C_gs1,
-  so the measured k1 of 0.70 to 0.73 lies well below the divider's 0.86 to 0.90.
+  so the measured k1 of 0.70 to 0.75 lies well below the divider's 0.89 to 0.92.
 - M3's gate is AC-coupled to s2 through C_B. g_m3 enters as k3 g_m3, and the current through C_B is
   C_B (1 − k3) v_s, which equals k3 C_gg3 where g3 carries only M3's gate.
 - The sense devices of the common-mode loop load the drains with G_RS and C_RS.
 
 The paper prints the cross term of Δ as the square of (C_gs1 + C_sg1 − C_ds1 − C_sd1). Solving the two
 nodes gives the product C_DS C_SD instead, with C_DS = −C_ds1 and C_SD = k1 C_sg1 − C_sd1. At the three points
-the product is 0.01 to 0.05% of C_D C_S, while the printed square would be 2.8 to 7.0%, so the model uses the
+the product is 0.01 to 0.03% of C_D C_S, while the printed square would be 1.5 to 2.9%, so the model uses the
 product.
 
 PSP reports its intrinsic charges apart from the overlap (`cgsol`, `cgdol`) and junction (`cjs`, `cjd`)
 capacitances. The model adds them, so C_s of eq. (5) is C_ss + C_js + C_gsol here. The charges follow PSP's
 signs (C_XY = −∂Q_X/∂V_Y), which makes C_ds1 negative.
 
-k1 and k3 are complex at GHz (k1 has −0.025j to −0.041j). The model keeps them complex, and each term's
+k1 and k3 are complex at GHz (k1 has −0.018j to −0.027j). The model keeps them complex, and each term's
 admittance at the frequency of interest is split into G = Re Y and C = Im Y/ω. The frequency of interest is
 the model's own f0, found by iteration from 1, 2 or 3 GHz. With the real parts of k1 and k3 alone, the
-model's f0 would lie 1.4 to 1.9% higher (`f0_real_k_ghz` in the report).
+model's f0 would lie 1.5 to 2.4% higher (`f0_real_k_ghz` in the report).
 
 ## Where each value comes from
 
@@ -103,19 +103,19 @@ higher net of an NMOS, and `analysis/op_values.py` turns the values back to the 
 
 | quantity | from | point 2 |
 |---|---|---|
-| g_m1, g_mb1, g_ds1 | op of XM1 | 3.482, 0.297, 0.228 mS |
-| g_m3, g_ds3 | op of XM3 | 4.094, 0.283 mS |
-| C_gg1 | op of XM1, cgg + cgsol + cgdol | 36.6 fF |
-| C_d1, C_dg1 | op of XM1 | 18.7, 16.0 fF |
-| C_s1, C_sg1, C_ds1, C_sd1 | op of XM1 | 26.8, 19.1, −2.80, 0.006 fF |
-| C_d3, C_dg3, C_gg3 | op of XM3 | 29.5, 24.0, 54.3 fF |
-| k1, k3 | AC run of the block, at the model's f0 | 0.703 − 0.031j, 0.687 + 0.000j |
-| G_MS, C_dMS | op of XMS1 (triode, V_SD 40 mV), and a fit | 6.060 mS, 26.4 fF |
-| G_RS, C_RS | op of XRS1, and a fit | 0.72 µS, 12.3 fF |
-| C_C | op of XCC2 at its bias, and a fit | 253.7 fF |
-| C_B | op of XCB2 at its bias, and a fit | 184.1 fF |
-| C_v | op of XCV1 at its bias, and a fit | 129.5 fF |
-| n-well of C_B on s1 | estimate of `analysis/wells.py` in `benches/wells.inc` | 46.56 fF |
+| g_m1, g_mb1, g_ds1 | op of XM1 | 2.906, 0.254, 0.176 mS |
+| g_m3, g_ds3 | op of XM3 | 3.891, 0.291 mS |
+| C_gg1 | op of XM1, cgg + cgsol + cgdol | 28.1 fF |
+| C_d1, C_dg1 | op of XM1 | 14.1, 12.3 fF |
+| C_s1, C_sg1, C_ds1, C_sd1 | op of XM1 | 20.9, 14.7, −2.22, 0.005 fF |
+| C_d3, C_dg3, C_gg3 | op of XM3 | 34.6, 27.6, 62.1 fF |
+| k1, k3 | AC run of the block, at the model's f0 | 0.727 − 0.027j, 0.863 + 0.000j |
+| G_MS, C_dMS | op of XMS1 (triode), and a fit | 5.046 mS, 32.2 fF |
+| G_RS, C_RS | op of XRS1, and a fit | 2.89 µS, 3.2 fF |
+| C_C | op of XCC2 at its bias, and a fit | 262.4 fF |
+| C_B | op of XCB2 at its bias, and a fit | 569.7 fF |
+| C_v | op of XCV1 at its bias, and a fit | 16.5 fF |
+| n-well of C_B on s1 | estimate of `analysis/wells.py` in `benches/wells.inc` | 92.91 fF |
 | port wiring | testbench | 10 fF |
 
 ### Values that ngspice does not give
@@ -126,55 +126,58 @@ Some values of eq. (4) are not an op value of one device. Each one is fitted or 
 |---|---|---|
 | k1, k3 | ratios of node voltages | read from the AC run of the whole block, interpolated in log f to the model's f0 |
 | G_MS, C_dMS | the load sits in triode with its gate on the loop's `vp`, and the op lists the drain's terms apart | the op sum gds and cdd + cjd + cgdol, checked by a fit |
-| G_RS, C_RS | as for M_S, on a 20 µm long device | as for M_S |
+| G_RS, C_RS | as for M_S, on a 5 µm long device | as for M_S |
 | C_C, C_B | a PMOS capacitor near depletion, whose capacitance is the sum of several op terms at its real bias | cgg + cgsol + cgdol, checked by a fit |
 | C_v | a varactor with drain and source tied | cdd + css − cds − csd + cjd + cjs + cgdol + cgsol, checked by a fit |
 | n-well capacitance | PSP has no well junction and Magic's extraction leaves it out | 0.07 fF/µm² and 0.82 fF/µm, `analysis/wells.py` (`docs/sizing.md`) |
 
 Each fit places the device alone with its terminals on DC sources at the op's node voltages, drives its node
-with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run at 3841ceb
+with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run at 1033892
 are listed against the op sums.
 
 | value | point 1, op / fit | point 2, op / fit | point 3, op / fit |
 |---|---|---|---|
-| C_dMS (fF) | 25.371 / 25.373 | 26.425 / 26.428 | 26.610 / 26.613 |
-| G_MS (mS) | 2.4978 / 2.4978 | 6.0597 / 6.0597 | 7.8571 / 7.8571 |
-| C_RS (fF) | 12.358 / 12.358 | 12.350 / 12.350 | 12.343 / 12.343 |
-| C_C (fF) | 278.41 / 278.58 | 253.71 / 253.89 | 244.25 / 244.43 |
-| C_B (fF) | 184.16 / 184.29 | 184.11 / 184.24 | 183.89 / 184.02 |
-| C_v (fF) | 107.94 / 107.94 | 129.54 / 129.54 | 15.43 / 15.43 |
+| C_dMS (fF) | 32.277 / 32.279 | 32.240 / 32.244 | 32.266 / 32.272 |
+| G_MS (mS) | 3.9396 / 3.9396 | 5.0462 / 5.0462 | 7.2428 / 7.2428 |
+| C_RS (fF) | 3.179 / 3.179 | 3.175 / 3.175 | 3.168 / 3.168 |
+| C_C (fF) | 284.21 / 284.38 | 262.40 / 262.57 | 242.23 / 242.40 |
+| C_B (fF) | 566.27 / 566.40 | 569.75 / 569.88 | 573.91 / 574.04 |
+| C_v (fF) | 134.18 / 134.18 | 16.549 / 16.549 | 130.78 / 130.78 |
 
-The fits agree with the op sums within 0.1%. The fits also see a conductance of 0.02 to 2.7 µS through the
-capacitors, which the op sums leave out. It is below 0.2% of G_D and G_S. The n-well capacitance is the one
+The fits agree with the op sums within 0.1%. The fits also see a conductance of 0.03 to 6.6 µS through the
+capacitors, which the op sums leave out. The largest, 6.6 µS through the varactor at point 3, is 1.5% of G_S
+there. The n-well capacitance is the one
 value that is estimated rather than fitted, because the kit gives no figure for it.
 
 ## Results at tt
 
-These figures come from `make hand` at commit 3841ceb. The simulated f0 is the first falling crossing of
-Im Z_in in the same run's sweep. `docs/sizing.md` has 1.018, 1.974 and 3.183 GHz from the zin testbench.
+These figures come from `make hand` at commit 1033892, on the chosen design of `docs/sizing.md`. The
+simulated f0 is the first falling crossing of Im Z_in in the same run's sweep. `docs/sizing.md` has 0.980,
+2.038 and 3.086 GHz from the zin testbench.
 
 | | point 1 | point 2 | point 3 |
 |---|---|---|---|
-| V_G, V_ctrl, V_L below vdd (V) | 0.87, 0.81, 0.030 | 1.01, 1.08, 0.030 | 1.08, 0.54, 0.030 |
-| k1 | 0.732 − 0.025j | 0.703 − 0.031j | 0.700 − 0.041j |
-| k1 as the divider C_C/(C_C + C_gg1) | 0.896 | 0.874 | 0.864 |
-| k3 | 0.700 | 0.687 | 0.681 |
-| C_D, C_S (fF) | 157.6, 278.9 | 162.8, 306.5 | 162.6, 194.6 |
-| G_D, G_S (mS) | 1.312, 0.814 | 3.748, 1.480 | 4.699, 1.988 |
-| L_S (nH) | 256.3 | 69.14 | 24.34 |
-| first-order L = 2 C_S/(k1 g_m1²) (nH) | 267.8 | 71.90 | 25.36 |
-| r_S (Ω) | 748.2 | 333.9 | 248.6 |
-| r_P (Ω) | 1486 | 527.7 | 419.3 |
-| C_P (fF) | 78.81 | 81.40 | 81.26 |
-| f0 of the model (GHz) | 1.0188 | 1.9774 | 3.1884 |
-| f0 simulated (GHz) | 1.0178 | 1.9739 | 3.1829 |
-| error of the model's f0 | +0.10% | +0.18% | +0.17% |
-| Re Z_in at f0, model / simulated (Ω) | 1107 / 1108 | 437.1 / 437.6 | 311.0 / 312.0 |
+| V_G, V_ctrl, V_L below vdd (V) | 0.85, 1.08, 0.060 | 0.95, 0.54, 0.060 | 1.08, 1.08, 0.060 |
+| k1 | 0.749 − 0.018j | 0.727 − 0.027j | 0.703 − 0.027j |
+| k1 as the divider C_C/(C_C + C_gg1) | 0.918 | 0.903 | 0.888 |
+| k3 | 0.868 | 0.863 | 0.858 |
+| C_D, C_S (fF) | 143.7, 378.1 | 146.2, 266.9 | 148.7, 387.6 |
+| G_D, G_S (mS) | 2.779, 0.312 | 3.026, 0.270 | 3.624, 0.429 |
+| L_S (nH) | 360.0 | 82.57 | 35.41 |
+| first-order L = 2 C_S/(k1 g_m1²) (nH) | 379.9 | 86.96 | 37.48 |
+| r_S (Ω) | 296.8 | 83.58 | 39.17 |
+| r_P (Ω) | 714.3 | 652.0 | 546.9 |
+| C_P (fF) | 71.85 | 73.08 | 74.33 |
+| f0 of the model (GHz) | 0.9809 | 2.0424 | 3.0974 |
+| f0 simulated (GHz) | 0.9798 | 2.0383 | 3.0867 |
+| error of the model's f0 | +0.11% | +0.20% | +0.35% |
+| Re Z_in at f0, model / simulated (Ω) | 685.3 / 685.5 | 622.0 / 623.1 | 523.3 / 524.9 |
 
 The model is a quasi-static two-node reduction with measured k1 and k3, so it tracks the simulation closely
-on the schematic. The first-order inductance, with the whole source capacitance C_S in place of C_v, is 3 to
-5% above L_S. C_P stays near 80 fF over the range, while V_ctrl moves C_v from 15 to 130 fF and V_G moves
-g_m1.
+on the schematic. The first-order inductance, with the whole source capacitance C_S in place of C_v, is 5 to
+6% above L_S. C_P stays near 73 fF over the range, while V_ctrl moves C_v from 17 to 134 fF and V_G moves
+g_m1. Against the first attempt (commit 3841ceb, r_S 249 to 748 Ω), the larger k3 of the chosen design
+brings r_S down to 39 to 297 Ω, which is the series loss that sets Q(2 GHz) near the edge.
 
 The spec row `rlc_f0_error` (at most 15% at tt, ss and ff) is judged on the extracted layout. It stays in
 `signoff/pending` until the inductor has a layout and an rlc testbench.

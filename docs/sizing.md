@@ -6,12 +6,13 @@ opposite port by the PMOS capacitor C_C. M3 and M4 sit in the sources, and each 
 opposite source and biased at vb3 through the NMOS R_B. The replica M1R and M3R makes vb3 from V_G. One NMOS
 varactor C_V per side loads each source, and V_ctrl sets its bias. The PMOS loads M_S are driven by vp from the
 common-mode loop. That loop senses the drain common mode through the long PMOS R_S, compares it with V_L in
-the pair OA and OB after the source followers FA and FB, and holds the drain common mode near V_L, so the V_L drop below
-vdd sets the loads' source-drain voltage. CP compensates vp.
+the pair OA and OB after the source followers FA and FB, and holds the drain common mode near V_L, so the V_L
+drop below vdd sets the loads' source-drain voltage. CP, a PMOS capacitor from vp to vdd, compensates the loop.
 
-This page records the first attempt. Its box is valid at all five corners, and it meets f0_low, f0_high,
-supply_current, gate_bias and settings_valid on the schematic at tt, ss and ff. It misses q_2ghz by a factor
-of more than ten and f0_mismatch by a factor of two to four.
+This page gives the chosen design of the core study (commit 6cb8484) and the attempts that led to it. On the
+schematic, the chosen design meets f0_low, f0_high, supply_current, gate_bias and settings_valid at tt, ss
+and ff, has no invalid setting at any of the five corners, and settles every kick of the study within 12 ns.
+It misses q_2ghz at tt (4.25) and ff (2.74) and f0_mismatch by a factor of 1.4 to 2.5.
 
 ## Sizes
 
@@ -19,37 +20,49 @@ All devices are sg13_lv. W is the total width over all fingers.
 
 | device | type | W (µm) | L (µm) | fingers | role |
 |---|---|---|---|---|---|
-| MS1, MS2 | PMOS | 32 | 0.13 | 8 | loads |
-| M1, M2 | NMOS | 32 | 0.13 | 8 | core pair |
-| M3, M4 | NMOS | 48 | 0.13 | 12 | source devices |
+| MS1, MS2 | PMOS | 40 | 0.13 | 10 | loads |
+| M1, M2 | NMOS | 24 | 0.13 | 6 | core pair |
+| M3, M4 | NMOS | 56 | 0.13 | 14 | source devices |
 | CC1, CC2 | PMOS capacitor | 24 | 4 | 2 | gate coupling, n-well on g1 and g2 |
 | RG1, RG2 | PMOS, gate at vss | 0.15 | 10 | 1 | gate bias resistors |
-| CB1, CB2 | PMOS capacitor | 24 | 3 | 2 | M3/M4 gate coupling, n-well on s2 and s1 |
-| RB1, RB2 | NMOS, gate at vb3 | 0.15 | 1 | 1 | M3/M4 gate bias resistors |
+| CB1, CB2 | PMOS capacitor | 64 | 3 | 2 | M3/M4 gate coupling, n-well on s2 and s1 |
+| RB1, RB2 | NMOS, gate at vb3 | 1 | 1 | 1 | M3/M4 gate bias resistors |
 | CV1, CV2 | NMOS varactor | 10 | 1 | 2 | tuning |
 | M1R | NMOS | 24 | 0.13 | 6 | replica of M1 |
-| M3R | NMOS, diode | 12 | 0.13 | 3 | replica of M3, makes vb3 |
-| RS1, RS2 | PMOS, gate at vss | 0.15 | 20 | 1 | common-mode sense |
-| FA, FB | NMOS followers | 4 | 0.5, 0.7 | 1 | level shift of cm and V_L |
+| M3R | NMOS, diode | 9 | 0.13 | 3 | replica of M3, makes vb3 |
+| RS1, RS2 | PMOS, gate at vss | 0.15 | 5 | 1 | common-mode sense |
+| FA | NMOS follower | 20 | 0.13 | 1 | level shift of cm |
+| FB | NMOS follower | 12 | 2 | 1 | level shift of V_L |
 | SA, SB | NMOS | 2 | 0.5 | 1 | follower currents |
 | OA, OB | NMOS | 4 | 0.5 | 1 | loop pair |
 | LA, LB | PMOS | 2 | 0.5 | 1 | loop mirror load |
 | OT | NMOS | 4 | 0.5 | 1 | loop tail |
-| CP | NMOS capacitor | 10 | 2 | 1 | loop compensation on vp |
+| CP | PMOS capacitor | 40 | 2 | 4 | loop compensation, from vp to vdd |
 
-M1R is 24 µm wide, three times the 1/4 copy of M1 that would match M3R. The first attempt was sized with
-this ratio, and the scan and the mismatch runs below are of it. The next core issue revisits the replica
-together with its share of the f0 mismatch.
+The three groups were sized for three different jobs:
+
+- The core (M1, M3, C_B, M_S) sets the loss. The damping that limits Q(2 GHz) next to the edge of validity is
+  the series loss g_m1' − k3 g_m3. With M1 narrower, M3 wider and C_B 2.7 times larger than in the first
+  attempt, k3 rose from 0.69 to 0.86 and k3 g_m3 now cancels g_m1' at point 2 (`make hand`, below).
+- The followers set the level shift ΔV. FA is a wide, short device and FB a long one, so ΔV grows with the
+  stack current about as fast as the loads' V_SD at the edge, and the edge of validity sits at a V_L drop of
+  90 to 110 mV at every corner and control setting.
+- R_B is 1 µm wide so that its subthreshold conduction carries the gate leakage of M3 and C_B. At 0.15 µm, in
+  the first attempt, it held g3 21 mV (tt) to 46 mV (ff) below vb3, which cut the stack current and made R_B
+  the largest share of the f0 spread.
+
+The replica is not a scaled copy of the stack: M1R is as wide as M1, and M3R is 1/6.2 of M3. Its ratio was set
+for the stack current that f0 needs, and its mismatch is the largest share of the f0 spread (below).
 
 ### N-well capacitance
 
 Magic does not extract the n-well junction of a PMOS capacitor, and the kit's model gives no figure for it.
 The benches therefore add it as a capacitor from each well node to ground, written by `analysis/wells.py`
 into `benches/wells.inc` (generated, committed). The estimate uses 0.07 fF/µm² of well area and 0.82 fF/µm of
-well edge, for a well that reaches 0.62 µm past the diffusion on every side and 1 µm more on one side for the n+
-well tap. This gives 51.69 fF on g1 and g2 and 46.56 fF on s1
-and s2. These two figures are estimates and not kit values. They are kept out of the block netlist because
-the block holds no ideal element, and every bench that uses the schematic includes `benches/wells.inc`.
+well edge, for a well that reaches 0.62 µm past the diffusion on every side and 1 µm more on one side for the
+n+ well tap. This gives 51.69 fF on g1 and g2, 92.91 fF on s1 and s2, and 49.11 fF on vdd for CP. These
+figures are estimates and not kit values. They are kept out of the block netlist because the block holds no
+ideal element, and every bench that uses the schematic includes `benches/wells.inc`.
 
 ## Control box and points
 
@@ -59,134 +72,282 @@ the block holds no ideal element, and every bench that uses the schematic includ
 |---|---|---|
 | V_G | 0.80 V | 1.08 V |
 | V_ctrl | 0.0 V | 1.08 V |
-| V_L drop | 10 mV | 40 mV |
+| V_L drop | 30 mV | 90 mV |
 
-V_G and V_ctrl stay below 1.08 V, the lowest vdd (ss), so every control is inside the supply at every
-corner.
+V_G and V_ctrl stay below 1.08 V, the lowest vdd (ss), and V_L stays at least 30 mV below vdd, so every
+control is inside the supply at every corner. The V_L range has 13 steps of 5 mV.
 
 | point | V_G (V) | V_ctrl (V) | V_L drop (mV) | f0 at tt (GHz) |
 |---|---|---|---|---|
-| 1 | 0.87 | 0.81 | 30 | 1.018 |
-| 2 | 1.01 | 1.08 | 30 | 1.974 |
-| 3 | 1.08 | 0.54 | 30 | 3.183 |
+| 1 | 0.85 | 1.08 | 60 | 0.980 |
+| 2 | 0.95 | 0.54 | 60 | 2.038 |
+| 3 | 1.08 | 1.08 | 60 | 3.086 |
 
 ## Scan of the box
 
 `make -j5 scan` runs `analysis/scan.py` once for each corner. Each run loops over 5 V_G × 5 V_ctrl values
-with the range ends and V_L drops from 10 mV to 40 mV in 5 mV steps (175 settings) inside one ngspice process,
-with one thread, 10 fF of wiring from each port to vss and the well capacitors of `benches/wells.inc`. It
-then scans four edge lines in V_L, from a drop of 0 to 200 mV at the four corners of the V_G × V_ctrl range
-(164 settings). Every setting is measured by `analysis/zin.py`, with the validity test and the DC-state
-search of `benches/dc_states.inc`, and f0 is refined by a linear sweep of 401 points across ±13%. The figures
-below are from `make -j5 scan` on a clone of commit b5fa4ce.
+with the range ends and the 13 V_L drops of the box (325 settings) inside one ngspice process, with one
+thread, 10 fF of wiring from each port to vss and the well capacitors of `benches/wells.inc`. It then scans
+four edge lines in V_L, from a drop of 0 to 200 mV at the four corners of the V_G × V_ctrl range (164
+settings). Every setting is measured by `analysis/zin.py`, with the validity test and the DC-state search of
+`benches/dc_states.inc`, and f0 is refined by a linear sweep of 401 points across ±13%. The figures below are
+from `make -j5 scan` at commit 6cb8484.
 
 | corner | bad settings | f0 min (GHz) at V_G, V_ctrl, drop | f0 max (GHz) at V_G, V_ctrl, drop | best Q(2 GHz) at V_G, V_ctrl, drop (f0) | idd max (mA) | gate error max (mV) | vs_diff max (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 0 | 0.5721 at 0.80, 1.08, 10 mV | 3.1885 at 1.08, 0.0, 40 mV | 0.307 at 1.08, 0.0, 40 mV (3.189 GHz) | 1.128 | 0.030 | 0.896 |
-| ss | 0 | 0.7122 at 0.80, 1.08, 40 mV | 3.4701 at 1.08, 0.0, 10 mV | 0.426 at 1.08, 0.54, 40 mV (3.459 GHz) | 1.310 | 0.020 | 0.488 |
-| ff | 0 | 0.6259 at 0.80, 1.08, 10 mV | 3.2108 at 1.08, 0.0, 40 mV | 0.275 at 1.08, 0.0, 40 mV (3.211 GHz) | 1.222 | 0.030 | 0.943 |
-| sf | 0 | 0.2552 at 0.80, 1.08, 10 mV | 2.2605 at 1.08, 0.0, 10 mV | 0.120 at 1.08, 0.0, 40 mV (2.258 GHz) | 0.706 | 0.030 | 0.354 |
-| fs | 0 | 0.9746 at 0.80, 1.08, 40 mV | 4.3906 at 1.08, 0.0, 10 mV | 0.458 at 1.08, 1.08, 40 mV (3.595 GHz) | 1.713 | 0.030 | 0.416 |
+| tt | 0 | 0.688 at 0.80, 1.08, 40 mV | 3.706 at 1.08, 0.0, 90 mV | 4.25 at 1.08, 0.0, 90 mV (3.706 GHz) | 1.438 | 0.03 | 0.68 |
+| ss | 0 | 0.832 at 0.80, 1.08, 30 mV | 3.792 at 1.08, 0.0, 70 mV | 8.70 at 1.08, 0.0, 90 mV (3.803 GHz) | 1.630 | 0.02 | 0.32 |
+| ff | 0 | 0.628 at 0.80, 1.08, 30 mV | 3.274 at 1.08, 0.0, 90 mV | 2.74 at 1.08, 0.0, 90 mV (3.274 GHz) | 1.330 | 0.03 | 0.81 |
+| sf | 0 | 0.324 at 0.80, 1.08, 40 mV | 2.577 at 1.08, 0.0, 90 mV | 1.64 at 1.08, 0.0, 90 mV (2.577 GHz) | 0.876 | 0.04 | 0.31 |
+| fs | 0 | 1.090 at 0.80, 1.08, 90 mV | 4.849 at 1.08, 0.0, 80 mV | 3.72 at 1.08, 0.0, 90 mV (4.854 GHz) | 2.116 | 0.03 | 0.15 |
 
 The edge of validity is the largest V_L drop up to which every setting of an edge line is valid. Past it the
-setting fails the validity test. Every forced branch of the scan started at least 1.50 V from zero.
-
-The same scan at tt with op starts from nodesets (commit 43fb53d) gave every one of the 339 settings the same
-verdict and the same reasons, and the same edges. Its f0 min was 0.5745 GHz, because its fine sweep solved the
-op from another start than the coarse sweep and reached a slightly different solution (design review N2).
+setting fails on Re Z at f0 (the block would oscillate). Every forced branch of the DC-state search started
+at least 0.5 V from zero.
 
 | corner | V_G 0.80, V_ctrl 0 | V_G 0.80, V_ctrl 1.08 | V_G 1.08, V_ctrl 0 | V_G 1.08, V_ctrl 1.08 |
 |---|---|---|---|---|
-| tt | 75 mV | 60 mV | 135 mV | 110 mV |
-| ss | 90 mV | 70 mV | 145 mV | 120 mV |
-| ff | 65 mV | 55 mV | 125 mV | 105 mV |
-| sf | 65 mV | 55 mV | 110 mV | 95 mV |
-| fs | 85 mV | 70 mV | 155 mV | 130 mV |
+| tt | 100 mV | 100 mV | 100 mV | 100 mV |
+| ss | 105 mV | 105 mV | 95 mV | 95 mV |
+| ff | 95 mV | 90 mV | 100 mV | 100 mV |
+| sf | 110 mV | 110 mV | 100 mV | 100 mV |
+| fs | 95 mV | 95 mV | 110 mV | 110 mV |
 
-At tt, ss and ff the box meets f0_low (at most 1.0 GHz), f0_high (at least 3.0 GHz), supply_current (at most
-3 mA), gate_bias (at most 20 mV) and settings_valid (no bad setting). The f0_high margin is thin at tt
-(3.19 GHz) and ff (3.21 GHz). Q(2 GHz) is below 0.5 at every corner, against the limit of 5.
+All twenty edges lie within 90 to 110 mV, against 55 to 155 mV in the first attempt. The box ends at 90 mV,
+the lowest edge (ff, V_G 0.80, V_ctrl 1.08). A scratch run with 2.5 mV steps put that edge at 92.5 mV, so the
+margin is 2.5 to 5 mV. Q(2 GHz) is best at V_G 1.08 V and the box top at every corner, 10 mV from the edge at
+tt and ff and 5 mV at ss. There Q falls by about half for every 5 mV away from the edge.
 
 ![f0 against V_ctrl and V_G](scan_f0.png)
 
 ![Q(2 GHz) against the V_L drop](scan_q_vl.png)
 
-`make plots` draws both figures from the scan tables with `analysis/plot_scan.py`. The same scan at commit
-b5fa4ce made them. A valid setting whose Q(2 GHz) does not exist leaves a gap, so the lines at V_G 0.80 V,
-where f0 stays below 2 GHz, are not drawn.
+`make plots` draws both figures from the scan tables with `analysis/plot_scan.py`, from the same scan at
+commit 6cb8484. A valid setting whose Q(2 GHz) does not exist leaves a gap, so the lines at V_G 0.80 V, where
+f0 stays below 2 GHz, are not drawn.
 
 ## The zin testbench at the points
 
 `make zin` runs `signoff sim signoff/active_inductor.toml zin --schematic --samples 0` at each corner and
-point with the points of the table above. The table is from `make zin` on a clone of commit b5fa4ce. Every
-run was valid, with a gate error of at most 0.034 mV and a vs_diff of at most 0.90 mV. The same bench at
-commit 43fb53d, with op starts from nodesets, found every run valid too, and its f0 differed by at most
-0.06% (ff point 2).
+point. The table is from `make zin` at commit 6cb8484. Every run was valid, with a gate error of at most
+0.035 mV and a vs_diff of at most 0.35 mV.
 
 | corner | point | f0 (GHz) | idd (mA) | L at 100 MHz (nH) | peak \|Z\| (Ω) | peak Q | Q(2 GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 1.018 | 0.271 | 101 | 1162 | 0.355 | none |
-| tt | 2 | 1.974 | 0.757 | 25.1 | 451 | 0.367 | none |
-| tt | 3 | 3.183 | 1.127 | 8.22 | 327 | 0.318 | 0.264 |
-| ss | 1 | 1.151 | 0.334 | 82.7 | 1055 | 0.368 | none |
-| ss | 2 | 2.18 | 0.882 | 27.1 | 591 | 0.449 | 0.089 |
-| ss | 3 | 3.459 | 1.309 | 10.6 | 501 | 0.425 | 0.404 |
-| ff | 1 | 1.069 | 0.315 | 88.3 | 1026 | 0.358 | none |
-| ff | 2 | 1.97 | 0.829 | 22 | 373 | 0.343 | none |
-| ff | 3 | 3.203 | 1.221 | 6.36 | 249 | 0.279 | 0.223 |
-| sf | 1 | 0.5593 | 0.138 | 359 | 2426 | 0.370 | none |
-| sf | 2 | 1.359 | 0.444 | 56.3 | 725 | 0.375 | none |
-| sf | 3 | 2.256 | 0.703 | 17 | 459 | 0.318 | 0.091 |
-| fs | 1 | 1.518 | 0.472 | 43.6 | 675 | 0.360 | none |
-| fs | 2 | 2.78 | 1.194 | 14.6 | 384 | 0.421 | 0.253 |
-| fs | 3 | 4.382 | 1.712 | 5.59 | 338 | 0.397 | 0.397 |
+| tt | 1 | 0.980 | 0.276 | 191 | 688 | 0.69 | none |
+| tt | 2 | 2.038 | 0.626 | 75.1 | 622 | 1.84 | 0.021 |
+| tt | 3 | 3.086 | 1.434 | 35.5 | 525 | 3.43 | 0.637 |
+| ss | 1 | 1.116 | 0.348 | 184 | 849 | 0.88 | none |
+| ss | 2 | 2.178 | 0.736 | 66.4 | 808 | 1.79 | 0.130 |
+| ss | 3 | 3.186 | 1.628 | 34.5 | 1141 | 4.75 | 1.486 |
+| ff | 1 | 0.895 | 0.281 | 237 | 749 | 0.75 | none |
+| ff | 2 | 1.822 | 0.606 | 98.0 | 662 | 2.51 | none |
+| ff | 3 | 2.710 | 1.327 | 45.6 | 341 | 4.21 | 0.258 |
+| sf | 1 | 0.539 | 0.136 | 125 | 441 | 0.24 | none |
+| sf | 2 | 1.314 | 0.337 | 130 | 559 | 0.89 | none |
+| sf | 3 | 2.151 | 0.872 | 73.0 | 599 | 3.02 | 0.083 |
+| fs | 1 | 1.447 | 0.485 | 134 | 699 | 1.33 | none |
+| fs | 2 | 2.903 | 1.014 | 38.1 | 454 | 2.25 | 0.441 |
+| fs | 3 | 4.045 | 2.115 | 20.9 | 452 | 4.71 | 1.229 |
 
-Q(2 GHz) is `none` where Im Z or Re Z at 2.0 GHz is not positive. Every point with f0 below 2 GHz is such a
-case, because Im Z is negative above f0.
+Q(2 GHz) is `none` where Im Z or Re Z at 2.0 GHz is not positive. The points sit in the middle of the V_L
+range, 30 to 50 mV from the edge, so their Q is far below the box's best.
 
-The scan and the bench are two separate simulations of one setting. At tt, V_G 1.08, V_ctrl 0.54 and a
-30 mV drop the scan at commit b5fa4ce gave a coarse f0 of 3.18232 GHz and Q(2 GHz) 0.2641, and the zin bench
-at point 3 gave 3.1833 GHz and 0.26414.
+## Kicks, V_L steps and mismatch samples
 
-### Mismatch
+`make study` runs `analysis/core_study.py` on the scan tables. At every corner it picks three valid settings
+of the box (the largest phase slope |dφ/dω| of Z at f0, the best Q(2 GHz) and the lowest f0) and kicks each
+with a 50 ps differential current pulse, scaled so that the first peak is 12 mV. It then steps V_L by 5 mV at
+the best-Q setting and at the lowest V_G, and at tt, ss and ff it runs 20 mismatch samples at point 2 and at
+the best-Q setting. The figures are from `make study` at commit 1033892, on the design of 6cb8484.
 
-`signoff run signoff/active_inductor.toml` runs the f0_mismatch row on the schematic with 40 samples at each
-of tt, ss and ff and points 1, 2 and 3. The table gives signoff's figures, σ/mean with the sample standard
-deviation (n − 1), from `make signoff` on a fresh clone of commit b5fa4ce. Every sample was valid, with a
-vs_diff of at most 0.98 mV, and every forced branch started at least 1.55 V from zero. The limit of σ/mean is
-0.013333.
+settle is the last time at which the difference voltage is more than 1% of the first peak away from its
+value before the kick, counted from the pulse end. The tail is the part of the response left after a moving
+average over one ringing period, given at 20 ns in % of the first peak.
 
-| corner | σ/mean point 1 | σ/mean point 2 | σ/mean point 3 |
+| corner | pick | V_G, V_ctrl, drop | settle (ns) | ringing settle (ns) | tail at 20 ns (%) |
+|---|---|---|---|---|---|
+| tt | phase slope | 0.80, 1.08, 90 mV | 3.56 | 3.58 | 0.007 |
+| tt | best Q | 1.08, 0.0, 90 mV | 1.61 | 1.61 | 0.002 |
+| tt | lowest f0 | 0.80, 1.08, 40 mV | 0.87 | 0 | 0.003 |
+| ss | phase slope | 1.08, 0.81, 90 mV | 4.38 | 4.38 | 0.001 |
+| ss | best Q | 1.08, 0.0, 90 mV | 4.06 | 4.06 | 0.001 |
+| ss | lowest f0 | 0.80, 1.08, 30 mV | 1.15 | 0 | 0.003 |
+| ff | phase slope | 0.80, 0.81, 90 mV | 11.58 | 11.57 | 0.013 |
+| ff | best Q | 1.08, 0.0, 90 mV | 1.24 | 1.35 | 0.003 |
+| ff | lowest f0 | 0.80, 1.08, 30 mV | 0.21 | 0 | 0.003 |
+| sf | phase slope | 0.80, 0.81, 90 mV | 2.24 | 0 | 0.012 |
+| sf | best Q | 1.08, 0.0, 90 mV | 1.95 | 1.94 | 0.001 |
+| sf | lowest f0 | 0.80, 1.08, 40 mV | 0.05 | 0 | 0.001 |
+| fs | phase slope and lowest f0 | 0.80, 1.08, 90 mV | 5.52 | 5.51 | 0.004 |
+| fs | best Q | 1.08, 0.0, 90 mV | 0.63 | 0.70 | 0.002 |
+
+Every kick settles within 12 ns, against the limit of 20 ns, and the slow tail through the gate networks
+stays below 0.02% of the first peak at 20 ns. A ringing settle of 0 means that the response does not ring.
+
+| corner | V_G, V_ctrl, drop | common-mode step (mV) | overshoot (%) | settle to 2% (ns) | differential burst (µV) |
+|---|---|---|---|---|---|
+| tt | 1.08, 0.0, 90 mV | 4.96 | 0.08 | 155 | 0.01 |
+| tt | 0.80, 0.54, 90 mV | 4.47 | 0.08 | 69 | 0.42 |
+| ss | 1.08, 0.0, 90 mV | 4.21 | 0.74 | 260 | 0.03 |
+| ss | 0.80, 0.54, 90 mV | 4.32 | 0.10 | 85 | 0.03 |
+| ff | 1.08, 0.0, 90 mV | 5.60 | 0.06 | 147 | 0.58 |
+| ff | 0.80, 0.54, 90 mV | 4.72 | 0.06 | 18 | 1.11 |
+| sf | 1.08, 0.0, 90 mV | 4.67 | 1.65 | 92 | 0.82 |
+| sf | 0.80, 0.54, 90 mV | 3.99 | 0.07 | 127 | 1.27 |
+| fs | 1.08, 0.0, 90 mV | 4.75 | 0.31 | 330 | 0.29 |
+| fs | 0.80, 0.54, 90 mV | 4.72 | 0.09 | 87 | 0.82 |
+
+The common-mode loop settles in 18 to 330 ns with at most 1.65% overshoot, and the differential voltage
+moves by less than 1.3 µV, far below 1% of a kick's first peak. The same steps on attempt 2, before CP and
+R_S were changed, rang at 15 to 20 MHz and grew at ff, sf and fs (see attempt 2 below).
+
+| corner | setting | f0 mean (GHz) | σ/mean (%) | invalid samples |
+|---|---|---|---|---|
+| tt | point 2 | 2.043 | 2.12 | 0 of 20 |
+| tt | best Q (1.08, 0.0, 90 mV) | 3.713 | 1.92 | 0 of 20 |
+| ss | point 2 | 2.181 | 2.35 | 0 of 20 |
+| ss | best Q | 3.801 | 1.94 | 3 of 20 (Re Z at f0) |
+| ff | point 2 | 1.829 | 1.84 | 0 of 20 |
+| ff | best Q | 3.285 | 1.96 | 0 of 20 |
+
+The samples use the kit's mismatch models with seed 1 and skip the DC-state search, because M3 and M4 have no
+DC loop. Three of the 20 ss samples at the best-Q setting oscillate (Re Z at f0 below zero), because that setting sits 5 mV from the ss edge and mismatch moves the edge by more than that in those samples.
+
+### Mismatch of the sign-off run
+
+`make signoff` runs the f0_mismatch row on the schematic with 40 samples at each of tt, ss and ff and
+points 1, 2 and 3. The table gives signoff's σ/mean (sample standard deviation) from `make signoff` at
+commit 1033892. Every one of the 360 samples was valid. The limit is 0.013333.
+
+| corner | point 1 | point 2 | point 3 |
 |---|---|---|---|
-| tt | 0.0420 | 0.0372 | 0.0381 |
-| ss | 0.0337 | 0.0243 | 0.0200 |
-| ff | 0.0507 | 0.0500 | 0.0502 |
+| tt | 0.0328 | 0.0275 | 0.0222 |
+| ss | 0.0325 | 0.0252 | 0.0184 |
+| ff | 0.0289 | 0.0265 | 0.0246 |
 
-The f0 values of the 360 samples, read from their post logs, give the same figures. Note that an earlier
-version of this table gave population standard deviations, which are sqrt(39/40) of these.
+### Where the spread comes from
 
-The source of this spread has not been studied yet. The minimum-length devices of the vb3 replica (M1R and
-M3R) against M3 and M4, and the devices of the common-mode loop, are the first suspects.
+`analysis/shares.py` shifts one device at a time by its one-sigma threshold, length, width and mobility
+mismatch (the kit's figures, read from `sg13g2_moslv_mismatch.lib`) and reports each device's share of the f0
+variance. Its root sum of squares is compared with 20 samples of the same setting. The table is from
+`analysis/shares.py` at commit 1033892 at point 2.
 
-## What limits the first attempt
+| corner | root sum of squares (%) | 20 samples (%) | largest shares |
+|---|---|---|---|
+| tt | 2.46 | 2.12 | M3R 27%, M1R 21%, M4 21%, M3 20%, RB1 and RB2 5% each |
+| ss | 2.39 | 2.35 | M3R 30%, M1R 27%, M3 21%, M4 21% |
+| ff | 2.26 | 1.84 | RB1 and RB2 18% each, M3R 17%, M3 16%, M4 15%, M1R 12% |
 
-Q(2 GHz) rises with the V_L drop, and the scan's Q plot reaches only 1.4 to 1.9 just before the edge of
-validity at V_G 1.08. The box cannot use that part of the range, because the edge at V_G 0.80 lies
-50 to 80 mV lower than at V_G 1.08 and falls to 55 mV at ff and sf. With 15 mV kept from the lowest edge
-the box ends at a 40 mV drop, and the best Q(2 GHz) inside it is 0.46 (fs). Even at the edge this sizing
-stays below 2, so the loss of the core has to come down as well as the box has to follow the edge.
+The spread is a spread of the stack current. The mirror from the replica (M1R, M3R) to M3 and M4 carries
+almost all of it, and about half of each device's share is its 2 nm length mismatch, which is 1.5% of 0.13 µm
+at any width. The capacitors, M1, the loads and the loop add less than 3% together.
 
-f0 is set mainly by V_G. V_ctrl tunes only above about 0.6 V, where the NMOS varactor turns on, and moves f0 by
-15 to 20%. A V_L range that tracks V_G, so that the box follows the edge, and a varactor that tunes over the
-whole V_ctrl range are options for the next core issue. Neither has been tried.
+## Low frequency and the M_S-halved case
 
-f0_mismatch is two to four times its limit, and the f0_mismatch/schematic row in `signoff/pending` records it.
+At tt and point 2 one AC sweep from 100 Hz to 10 GHz (`make study`) gives Re Z of 396 Ω at 100 Hz and 39 Ω at
+10 MHz. Im Z is negative from 11 kHz to 8.9 MHz, where the coupling through C_B hands over to the DC bias
+through R_B (−39 Ω at 1 MHz). From 100 MHz up to f0 (2.04 GHz) Im Z is
+positive, so the setting passes the validity test, which starts at 100 MHz. A user who drives the block
+below 10 MHz sees a capacitive band there.
+
+Halving the width of M_S (both loads, at tt and the best-Q setting) does not make the block oscillate or
+lose validity: f0 moves from 3.73 to 3.86 GHz, Q(2 GHz) is 5.45 and the kick settles in 1.9 ns. The
+common-mode loop lowers vp until the narrower loads carry the stack current at the same V_SD, and the edge
+depends on V_SD rather than on the loads' width. The planned fault `fault:ms_halved` can therefore not fail
+the kick row on this design (`doc/design_review.rst`, row C2).
+
+## Attempts
+
+Each attempt was scanned with `make -j5 scan` at its commit, with the box of that commit. The first attempt
+(commit b5fa4ce) kept Q(2 GHz) below 0.5 at every corner, because its edges of validity spread over 55 to
+155 mV and its box had to end 15 mV below the lowest one, and its f0 spread was 2.0 to 5.1%.
+
+### Attempt 1: core loss and level shift (commit a16af6c)
+
+What changed: M1 from 32 to 24 µm, M3 from 48 to 56 µm and C_B from 24 to 64 µm, which raised k3 g_m3/g_m1'
+toward 1; M3R from 12 to 9 µm for more stack current; FA 20 µm/0.13 µm and FB 12 µm/2 µm, which make ΔV
+track the loads' V_SD at the edge; M_S from 32 to 40 µm, which keeps vp high enough for the loop's amplifier
+to hold its gain at ss. The box was V_L drop 35 to 95 mV.
+
+| corner | bad settings | f0 min (GHz) | f0 max (GHz) | best Q(2 GHz) | idd max (mA) | edges (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.598 | 3.170 | 7.91 | 1.242 | 100, 100, 95, 95 |
+| ss | 0 | 0.793 | 3.584 | 22.7 | 1.560 | 105, 105, 95, 95 |
+| ff | 4 | 0.628 | 3.263 | 4.77 | 1.366 | 95, 90, 100, 100 |
+| sf | 0 | 0.244 | 2.090 | 1.29 | 0.728 | 110, 110, 95, 95 |
+| fs | 0 | 1.026 | 4.490 | 4.39 | 1.988 | 95, 95, 110, 110 |
+
+The edges are listed in the order of the edge table above. What limits it: the box top of 95 mV lies past
+the ff edge at V_G 0.80 V and V_ctrl 1.08 V, so four ff settings are invalid, and f0 max at tt (3.17 GHz) has
+little margin. R_B (0.15 µm, nearly off) still dropped M3's gate leakage between vb3 and g3. The share study
+was run on a variant of this attempt with other followers (FA 16 µm, FB 8 µm) at V_G 0.94 V, V_ctrl 0.54 V
+and a 30 mV drop. It put 63% (tt) and 79% (ff) of the f0 variance on RB1 and RB2, with a root sum of squares
+of 3.4% at tt and 4.0% at ff.
+
+### Attempt 2: R_B (commit 340450e)
+
+What changed: RB1 and RB2 from 0.15 to 1 µm wide, so that they carry the gate leakage with less than 25 mV of
+drop. The stack current rose by about 15% at V_G 1.08 V, and the box was unchanged.
+
+| corner | bad settings | f0 min (GHz) | f0 max (GHz) | best Q(2 GHz) | idd max (mA) | edges (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.670 | 3.592 | 6.23 | 1.438 | 100, 100, 100, 100 |
+| ss | 0 | 0.806 | 3.654 | 16.2 | 1.630 | 110, 105, 95, 95 |
+| ff | 7 | 0.612 | 3.173 | 4.91 | 1.330 | 95, 90, 100, 100 |
+| sf | 0 | 0.314 | 2.493 | 2.46 | 0.876 | 110, 110, 100, 100 |
+| fs | 0 | 1.076 | 4.708 | 4.73 | 2.116 | 95, 95, 110, 110 |
+
+The f0 spread fell to 2.1 to 2.5% (share study at V_G 0.94 V, V_ctrl 0.54 V, drop 65 mV: 2.46% at tt,
+2.25% at ff, 2.44% at ss). What limits it: the same four to seven ff settings past the edge, and the
+common-mode loop. `make study` on this design stepped V_L by 5 mV and found the loop ringing at 15 to 20 MHz,
+with 149 to 405% overshoot at tt and a growing envelope at ff, sf and fs. The NMOS capacitor on vp was in
+depletion wherever vp sat below about 0.4 V, and the 20 µm sense devices put a second pole at cm.
+
+The chosen design is attempt 2 with that loop mended: CP became a PMOS capacitor of 40 µm/2 µm from vp to vdd,
+which stays in inversion at every vp, R_S became 5 µm long, and the box became 30 to 90 mV so that every
+setting is valid. A series of V_L steps on attempt 2's core with CP 10 to 80 µm and R_S 5 to 20 µm took the
+overshoot from over 100% to 0.1 to 7.5% at 40 µm and 5 µm. The scan and study of the chosen design are given above.
+
+### Attempt 3: the f0 spread
+
+The share study of the chosen design leaves the spread in the replica mirror (M1R, M3R, M3 and M4 together
+more than 85%). Three variants were tried on the chosen design, each with a scratch run of the edge lines
+(the scan's testbench without the DC-state search, V_L in 5 mV steps) and `analysis/shares.py` on the edited
+netlist. None of them was committed, because each lost a row that the chosen design meets.
+
+| variant | change to the chosen design | f0 spread, share study (20 samples) | what was lost |
+|---|---|---|---|
+| self-biased M3 | R_B from g3 to the own source s1 (M3 a diode at DC, no replica in the stack), M1 64 µm, M3 128 µm, C_B 128 µm | 1.13% tt, 1.06% ss, 1.05% ff (0.93, 0.95, 0.91%) at V_G 0.95 V, V_ctrl 0.54 V | f0 max 3.00 GHz at tt and 3.11 GHz at ss; every V_G 1.08 V setting at ff invalid (Re Z at 10 MHz below zero) |
+| self-biased M3, C_B 96 µm in 4 fingers | as above with a smaller, squarer C_B | not run | f0 max 2.89 GHz at ss, best Q at the edge 4.0 to 5.2 |
+| long replica | M1R and M3R at 0.26 µm (24 µm and 24 µm) | 1.95 to 2.11% with M1R 40 µm, M3R 30 µm and R_B 10 µm, on attempt 2 (1.55 to 1.86%), M3 and M4 then 78 to 83% of it | f0 max 3.04 GHz at tt, 2.67 GHz at ff: the longer replica takes more current and leaves less for the stack |
+| M3 at 0.2 µm | M3 86 µm/0.2 µm, M3R 20 µm/0.2 µm, M1R 8 µm/0.2 µm, C_B 40 to 64 µm | not run | f0 at V_G 0.80 V of 1.04 to 1.24 GHz at tt and ss (f0_low fails there), best Q at the edge 2.0 to 8.0, and Re Z at 10 MHz below zero at ff with C_B 64 µm |
+
+The self-biased M3 meets the mismatch row, because the stack current then depends on M1 and M3 in series and
+no longer on a mirror, but the two gate-source voltages in series leave too little of V_G ≤ 1.08 V for the
+current that f0 at ss needs. The other two keep the mirror and gain little.
+
+## What limits the chosen design
+
+- q_2ghz misses at tt (4.25) and ff (2.74), and meets at ss (8.70). Q rises steeply toward the edge (about a
+  factor of 2 for every 5 mV), and the box must end at the lowest edge of all five corners. tt and ff end
+  10 mV from their own edge. A box ending at 92.5 mV gave 5.15 at tt, 11.0 at ss and 3.50 at ff in a scratch
+  run (with CP in one finger), with less than 2.5 mV of margin at ff. The remaining spread of the edges comes from ss at high V_G
+  (5 mV lower than tt) and from ff and fs at low V_G, which need a ΔV that rises a little faster with current.
+- f0_mismatch misses at every corner and point: 1.84 to 3.28% against 1.33%. The mirror from the replica to
+  M3 carries the spread. The self-biased M3 of attempt 3 halves it but costs f0 at ss. A design that meets
+  both needs more headroom for the stack than V_G ≤ 1.08 V gives, or a bias for M3 that follows M1 without a
+  mirror.
+- The rows f0_low, f0_high, supply_current, gate_bias and settings_valid are met on the schematic, with
+  f0 max 3.27 GHz at ff (9% margin) and f0 min 0.83 GHz at ss (17% margin).
 
 ## How to repeat the runs
 
 | command | run |
 |---|---|
-| `make -j5 scan` | the scan at all five corners into `build/scan/CORNER` (2 min 45 s with five cores at b5fa4ce) |
+| `make -j5 scan` | the scan at all five corners into `build/scan/CORNER` |
 | `make plots` | the two figures into `docs` |
-| `make zin` | the zin testbench at every corner and point (about 30 s) |
+| `make zin` | the zin testbench at every corner and point (about 20 s) |
+| `make study` | kicks, V_L steps, mismatch samples, the sweep from 100 Hz and the M_S-halved case into `build/study/report.txt` (about 20 s after the scan) |
+| `.venv/bin/python analysis/shares.py --corner tt --vg 0.95 --vctrl 0.54 --vl-drop 0.06 --out build/shares/tt --samples 20` | the share study at one corner and setting |
 | `make signoff` | the sign-off run with the mismatch samples of f0_mismatch |

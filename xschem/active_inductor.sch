@@ -305,22 +305,22 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 500 0 0 {name=FA
 l=0.13u
-w=20u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 500 0 1 {name=FB
-l=2u
-w=12u
+l=4u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 700 0 0 {name=SA
-l=0.5u
+l=0.7u
 w=2u
 ng=1
 m=1
@@ -328,7 +328,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 700 0 1 {name=SB
-l=0.5u
+l=0.7u
 w=2u
 ng=1
 m=1

@@ -313,9 +313,9 @@ extraction that are still to come.
      - critical
      - The gates of M3 and M4 are AC-coupled to the opposite source through C_B and biased through R_B from
        vb3, which a replica (M1r over a diode-connected M3r) makes in the block. No DC loop remains.
-     - ``make -j5 scan`` at 6cb8484: the DC-state search of ``benches/dc_states.inc`` found one DC state in each
-       of the 489 settings at each of the five corners (vs_diff at most 0.81 mV), and the best Q(2 GHz) was
-       4.25, 8.70 and 2.74 at tt, ss and ff. Not yet after extraction: the tuning and q_vl testbenches (pending
+     - ``make -j5 scan`` at 6ee8701: the DC-state search of ``benches/dc_states.inc`` found one DC state in each
+       of the 489 settings at each of the five corners (vs_diff at most 0.79 mV), and the best Q(2 GHz) was
+       6.48, 12.19 and 7.32 at tt, ss and ff. Not yet after extraction: the tuning and q_vl testbenches (pending
        rows ``active_inductor:spec:settings_valid`` and ``active_inductor:spec:q_2ghz``).
    * - T2
      - AC coupling removes the latch, but one box valid at all five corners still leaves Q low. With M3 of
@@ -325,9 +325,9 @@ extraction that are still to come.
      - critical
      - Q(2 GHz) is read at a setting whose f0 is 3 to 4.5 GHz, and V_L acts through the common-mode loop
        (T5, T12). A larger k3 g_m3/g_m1' is not the way (T14).
-     - ``make -j5 scan`` at 6cb8484: the best-Q setting has f0 of 3.27 to 3.80 GHz at tt, ss and ff, and Q of
-       4.25, 8.70 and 2.74. The row is still missed at tt and ff on the schematic (pending row
-       ``active_inductor:spec:q_2ghz``).
+     - ``make -j5 scan`` at 6ee8701: the best-Q setting has f0 of 3.28 to 3.77 GHz at tt, ss and ff, and Q of
+       6.48, 12.19 and 7.32, which meets the row on the schematic. Not yet after extraction: the q_vl testbench
+       (pending row ``active_inductor:spec:q_2ghz``).
    * - T3
      - A conducting R_B of about 1 MΩ turns the AC coupling of M3 into a capacitive band, and the first
        crossing of Im Z is false. At tt, V_G 1.0 V and V_ctrl 0.6 V, Im Z was negative from 2 to 200 MHz
@@ -336,11 +336,11 @@ extraction that are still to come.
      - critical
      - R_B is a nearly-off sg13_lv_nmos (V_GS = 0, of order GΩ). A setting is valid only if Im Z > 0 from
        100 MHz up to f0.
-     - R_B is still nearly off (V_GS = 0) and now 1 µm wide. ``make -j5 scan`` at 6cb8484 found no setting with
+     - R_B is still nearly off (V_GS = 0) and now 1 µm wide. ``make -j5 scan`` at 6ee8701 found no setting with
        Im Z at or below zero between 100 MHz and f0. The sweep from 100 Hz of ``make study`` (tt, point 2) shows
-       the band below that range: Im Z is negative from 11 kHz to 8.9 MHz (−39 Ω at 1 MHz) while Re Z at 10 MHz
-       is 39 Ω, and f0 is read from 10 MHz up, so the band gives no false f0. Not yet after extraction: the
-       tuning testbench (pending row ``active_inductor:spec:settings_valid``).
+       the band below that range: Im Z is negative from 11 kHz to 8.9 MHz (−40 Ω at 1 MHz) while Re Z at 10 MHz
+       is 40 Ω, and f0 is read from 10 MHz up, so the band gives no false f0 (row C4). Not yet after extraction:
+       the tuning testbench (pending row ``active_inductor:spec:settings_valid``).
    * - T4
      - An off or nearly-off R_G cannot carry M1's gate leakage. With M1 of 20u/0.2u ng4 at V_G 1.0 V, an
        off NMOS (gate on vss) left 414 mV of gate error at tt. A nearly-off NMOS (V_GS = 0) left 111 mV at
@@ -348,7 +348,7 @@ extraction that are still to come.
        0.04 mV.
      - critical
      - R_G is the long conducting PMOS, and the docs give its measured gate error.
-     - ``make -j5 scan`` and ``make zin`` at 6cb8484: the gate error is at most 0.04 mV at every corner. Not yet
+     - ``make -j5 scan`` and ``make zin`` at 6ee8701: the gate error is at most 0.04 mV at every corner. Not yet
        after extraction: vgate_err_mv of the tuning testbench (pending row ``active_inductor:spec:gate_bias``).
    * - T5
      - With V_L on the PMOS gates, the edge of validity moves with the PMOS against NMOS skew, because
@@ -358,9 +358,9 @@ extraction that are still to come.
      - critical
      - V_L sets the drain-to-source voltage of the loads M_S1 and M_S2 through the common-mode loop, since
        that is what tracks the edge across the corners.
-     - ``make -j5 scan`` at 6cb8484: the edge of validity lies at 90 to 110 mV of V_L drop over the five corners
-       and the four corners of the V_G × V_ctrl range, against 260 mV of V_SG here. Not yet after extraction:
-       the q_vl and tuning testbenches (pending rows ``active_inductor:spec:q_2ghz`` and
+     - ``make -j5 scan`` at 6ee8701: the edge of validity lies at 100 to 125 mV of V_L drop over the five
+       corners and the four corners of the V_G × V_ctrl range, against 260 mV of V_SG here. Not yet after
+       extraction: the q_vl and tuning testbenches (pending rows ``active_inductor:spec:q_2ghz`` and
        ``active_inductor:spec:settings_valid``).
    * - T6
      - How many settings are found latched depends on the size of the nodeset. On the first topology a
@@ -371,7 +371,7 @@ extraction that are still to come.
        setting whose states differ by 50 mV or more in ``|V(s1) − V(s2)|`` is invalid, and the testbenches
        print vs_diff_mv.
      - The nodesets gave way to the DC-state search by continuation (row N1, ``tests/test_dc_states.py``).
-       ``make -j5 scan`` at 6cb8484 found one state in every setting. Not yet after extraction: the tuning
+       ``make -j5 scan`` at 6ee8701 found one state in every setting. Not yet after extraction: the tuning
        testbench (pending row ``active_inductor:spec:settings_valid``).
    * - T7
      - A slow tail through the gate networks fails the kick row with no ringing at all. On the first
@@ -380,8 +380,8 @@ extraction that are still to come.
      - critical
      - The time constants of R_G with C_C and of R_B with C_B, or the charge they hold, are sized so that
        less than 1% of the first peak is left at 20 ns. settle_ns counts such a tail like ringing.
-     - ``make study`` at 1033892: over 15 kicks at the five corners the slow tail at 20 ns is at most 0.013% of
-       the first peak, and every kick settles within 11.6 ns. ``tests/test_transient.py`` checks the split of
+     - ``make study`` at 6ee8701: over 15 kicks at the five corners the slow tail at 20 ns is at most 0.007% of
+       the first peak, and every kick settles within 15.9 ns. ``tests/test_transient.py`` checks the split of
        tail and ringing on records of known decay. Not yet after extraction: the kick testbench (pending row
        ``active_inductor:spec:kick_settle``).
    * - T8
@@ -390,7 +390,7 @@ extraction that are still to come.
      - major
      - The hand analysis takes k1 and k3 from a small AC run and lists them as fitted values.
      - ``make hand`` reads k1 and k3 from the AC run at the model's f0 and prints the divider beside k1 (0.70 to
-       0.75 against 0.89 to 0.92 at tt, ``make hand`` at 1033892). ``test_schematic_model_matches_simulation``
+       0.75 against 0.89 to 0.92 at tt, ``make hand`` at 6ee8701). ``test_schematic_model_matches_simulation``
        holds the model with these values within 1% of the simulated f0 and Z_in at f0.
    * - T9
      - The probe's devices are too small for the mismatch row. On the AC-coupled variant, 20 samples at tt
@@ -398,8 +398,8 @@ extraction that are still to come.
      - critical
      - Each device group's share of σ(f0) is measured first, and only the groups that dominate are widened
        (R1, T18).
-     - ``analysis/shares.py`` measures the shares, and ``make study`` and ``make signoff`` at 1033892 measure
-       the spread: 1.84 to 3.28% against 1.33%. Not met (pending row
+     - ``analysis/shares.py`` measures the shares, and ``make study`` and ``make signoff`` at 6ee8701 measure
+       the spread: 1.83 to 3.28% against 1.33%. Not met (pending row
        ``active_inductor:spec:f0_mismatch/schematic``).
    * - T10
      - The plan had put another fault in place of the users' varactor fault. The users asked for the
@@ -427,9 +427,10 @@ extraction that are still to come.
        biased in proportion to M1's current, make a level shift that grows with M1's overdrive, and a
        five-transistor OTA drives the load gate vp. The 20 mV left against a 12 mV window is the first
        attempt of the core study.
-     - ``make -j5 scan`` at 6cb8484: the twenty edges lie within 90 to 110 mV. The 20 mV left is still wider
-       than the window, and q_2ghz is missed at tt and ff on the schematic (pending row
-       ``active_inductor:spec:q_2ghz``).
+     - ``make -j5 scan`` at 6ee8701: the twenty edges lie within 100 to 125 mV, with the lowest at V_G 1.08 V,
+       where Q(2 GHz) is read. The box ends 2.5 mV inside the lowest edge, and q_2ghz is met on the schematic
+       (row C5 lists what mismatch does to that margin). Not yet after extraction: the q_vl testbench (pending
+       row ``active_inductor:spec:q_2ghz``).
    * - T13
      - The common-mode loop needs compensation, and a differential kick does not excite it. Without
        compensation a 5 mV V_L step rang with a 20 ns period and threw the core into a 364 mV differential
@@ -439,10 +440,11 @@ extraction that are still to come.
      - A MOS capacitor on vp compensates the loop. The kick testbench adds two 5 mV V_L steps a corner and
        prints cm_overshoot_pct and cm_settle_ns (R4).
      - The V_L steps of ``make study`` found attempt 2's loop ringing at 15 to 20 MHz and growing at ff, sf and
-       fs, because its NMOS capacitor on vp was in depletion at low vp. The chosen design (6cb8484) has CP as a
-       PMOS capacitor to vdd and 5 µm sense devices, and its steps (``make study`` at 1033892) settle in 18 to
-       330 ns with at most 1.65% overshoot and less than 1.3 µV of differential burst at all five corners. Not
-       yet after extraction: the kick testbench (pending row ``active_inductor:spec:kick_settle``).
+       fs, because its NMOS capacitor on vp was in depletion at low vp (row C1). Since attempt 3 (6cb8484) CP is
+       a PMOS capacitor to vdd and the sense devices are 5 µm long, and the steps of the chosen design (``make
+       study`` at 6ee8701) settle in 42 to 292 ns with at most 0.22% overshoot and less than 2.7 µV of
+       differential burst at all five corners. Not yet after extraction: the kick testbench (pending row
+       ``active_inductor:spec:kick_settle``).
    * - T14
      - Pushing k3 g_m3/g_m1' toward 1 makes Re Z negative at low frequency, though the one-node estimate
        stays below 1. A 4 times larger C_B (k3 from 0.83 to 0.95, estimate 0.87 to 0.91) gave Re Z(10 MHz)
@@ -451,8 +453,8 @@ extraction that are still to come.
      - major
      - The core is sized by its measured validity and Q, not by the one-node estimate, and Re Z at 10 MHz
        stays in the validity test.
-     - ``make -j5 scan`` at 6cb8484 found Re Z at 10 MHz positive in every setting, though ``make hand`` puts k3
-       g_m3 at g_m1' at point 2 (Re Z at 10 MHz is 39 Ω there). The attempt-3 variants with a larger k3 g_m3
+     - ``make -j5 scan`` at 6ee8701 found Re Z at 10 MHz positive in every setting, though ``make hand`` puts k3
+       g_m3 at g_m1' at point 2 (Re Z at 10 MHz is 40 Ω there). The attempt-3 variants with a larger k3 g_m3
        lost validity this way at ff (``docs/sizing.md``). Not yet after extraction: the tuning testbench
        (pending row ``active_inductor:spec:settings_valid``).
    * - T15
@@ -462,25 +464,26 @@ extraction that are still to come.
      - critical
      - The followers, their sinks and the OTA's input devices are sized for mismatch, and the mismatch run
        checks every sample's validity (S2).
-     - FA is 2.6 µm² and FB 24 µm². The share study at 1033892 gives every loop device less than 0.2% of the f0
-       variance at point 2. Of the 20 samples of ``make study`` at the best-Q setting at ss, 3 are invalid,
-       because that setting is 5 mV from the edge. Not met: pending row ``active_inductor:spec:f0_mismatch``.
-       The Q of mismatch samples is not measured yet.
+     - FA is 2.1 µm² and FB 64 µm². The share study at 6ee8701 gives every loop device less than 0.2% of the f0
+       variance at point 2. Of the 20 samples of ``make study`` at the best-Q setting, 1 (tt), 7 (ss) and 5 (ff)
+       are invalid, because that setting is 2.5 to 7.5 mV from the edge (row C5). Not met: pending row
+       ``active_inductor:spec:f0_mismatch``. The Q of mismatch samples is not measured yet.
    * - T16
      - A level shift that needs V_L above the supply is no usable control. The probe's box needed V_L of
        VDD + 85 to 130 mV, and a variant with a shorter follower centred it near VDD but spread by 25 mV.
      - critical
      - Every control range in ``benches/controls.inc`` lies inside the supply at every corner, and a V_L
        referred to vdd stays below it (R2).
-     - ``benches/controls.inc`` at 6cb8484: V_L runs from VDD − 90 to VDD − 30 mV, and V_G and V_ctrl stay at or
-       below 1.08 V. Not yet after extraction: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
+     - ``benches/controls.inc`` at 6ee8701: V_L runs from VDD − 100 to VDD − 40 mV, and V_G and V_ctrl stay at
+       or below 1.08 V. Not yet after extraction: the q_vl testbench (pending row
+       ``active_inductor:spec:q_2ghz``).
    * - T17
      - The kick settles close to the 20 ns row at ss. The tracked design took 9.9, 18.3 and 22.1 ns at its
        three least damped settings at ss.
      - critical
      - The core study reports kicks at every corner and keeps margin. Widening the box toward the edge is
        checked against the kick, not only against Q.
-     - ``make study`` at 1033892: the three least damped picks settle within 4.4 ns at ss and 11.6 ns at worst
+     - ``make study`` at 6ee8701: the three least damped picks settle within 8.6 ns at ss and 15.9 ns at worst
        (ff, phase-slope pick). Not yet after extraction: the kick testbench (pending row
        ``active_inductor:spec:kick_settle``).
    * - T18
@@ -498,10 +501,10 @@ extraction that are still to come.
        the instance, so a share study shifts devices through a copy of the wrapper with added shift
        parameters, in the analysis only.
      - ``analysis/shares.py`` shifts a device's threshold with a voltage source in series with its gate and its
-       length through ``l``, in a copy of the netlist, rather than through a copy of the wrapper. At 1033892 its
-       root sum of squares of 2.26 to 2.46% compares with 1.84 to 2.35% from 20 samples, and the replica mirror
-       (M1R, M3R, M3, M4) holds more than 85%. The self-biased M3 of attempt 3 reached 1.05 to 1.13% but lost f0
-       (``docs/sizing.md``). Not met: pending row ``active_inductor:spec:f0_mismatch/schematic``.
+       length through ``l``, in a copy of the netlist, rather than through a copy of the wrapper. At 6ee8701 its
+       root sum of squares of 2.24 to 2.45% compares with 1.84 to 2.35% from 20 samples, and the replica mirror
+       (M1R, M3R, M3, M4) holds more than 85%. The self-biased M3 tried in attempt 3 reached 1.05 to 1.13% but
+       lost f0 (``docs/sizing.md``). Not met: pending row ``active_inductor:spec:f0_mismatch/schematic``.
    * - T19
      - The level shift the loop needs is not proportional to the edge. With the edge placed at
        V_L = VDD − c, ΔV must rise by 79 to 93 mV from V_G 0.80 to 1.08 V at every corner, and a scaled
@@ -514,11 +517,13 @@ extraction that are still to come.
      - The follower pair keeps its slope against V_G and takes its offset from length steps. ff at high
        current (20 mV off) and a V_ctrl term are the next attempts, and the OTA's input devices are sized
        for mismatch.
-     - Attempt 1 of the core study (a16af6c) set FA to 20 µm/0.13 µm and FB to 12 µm/2 µm, which put every edge
-       at 90 to 110 mV. The chosen design gives Q(2 GHz) of 4.25, 8.70 and 2.74, f0 at ss up to 3.79 GHz and
-       kicks within 11.6 ns on the schematic, with σ/mean of 1.84 to 3.28%. Not met: pending rows
-       ``active_inductor:spec:q_2ghz`` and ``active_inductor:spec:f0_mismatch``. Met on the schematic but
-       pending until extraction: ``active_inductor:spec:f0_high`` and ``active_inductor:spec:kick_settle``.
+     - Attempts 1 and 4 of the core study (a16af6c, 6ee8701) retuned the followers, the last to FA 16 µm/0.13
+       µm, FB 16 µm/4 µm and 0.7 µm long sinks, which puts every edge at 100 to 125 mV with the lowest at V_G
+       1.08 V. The chosen design gives Q(2 GHz) of 6.48, 12.19 and 7.32, f0 at ss up to 3.79 GHz and kicks
+       within 15.9 ns on the schematic, with σ/mean of 1.83 to 3.28%. Not met: pending row
+       ``active_inductor:spec:f0_mismatch``. Met on the schematic but pending until extraction:
+       ``active_inductor:spec:q_2ghz``, ``active_inductor:spec:f0_high`` and
+       ``active_inductor:spec:kick_settle``.
 
 Review of the changed plan
 ==========================
@@ -547,7 +552,7 @@ case was taken except R6.
        I ∝ f0·A. The replica stays full size, and mismatch is measured at tt, ss and ff.
      - The share study and attempts 2 and 3 of ``docs/sizing.md``. Widening only the dominant groups (a long
        replica, M3 at 0.2 µm) lost f0, and the self-biased M3 met the spread with f0 of only 3.0 GHz at tt.
-       ``make -j5 scan`` at 6cb8484 gives at most 1.63 mA at tt, ss and ff (2.12 mA at fs). Not met: pending row
+       ``make -j5 scan`` at 6ee8701 gives at most 1.62 mA at tt, ss and ff (2.09 mA at fs). Not met: pending row
        ``active_inductor:spec:f0_mismatch/schematic``. The current row waits for extraction (pending row
        ``active_inductor:spec:supply_current``).
    * - R2
@@ -557,8 +562,8 @@ case was taken except R6.
      - critical
      - ΔV = V_SD* − c, with unit slope and c of 40 to 50 mV. The core study passes only with V_L,max at
        most VDD − 10 mV at ss.
-     - ``benches/controls.inc`` at 6cb8484: V_L,max is VDD − 30 mV at every corner, ss included. The edges lie
-       at 90 to 110 mV, so c came out near 100 mV rather than 40 to 50 mV, which the loads' V_SD at the edge
+     - ``benches/controls.inc`` at 6ee8701: V_L,max is VDD − 40 mV at every corner, ss included. The edges lie
+       at 100 to 125 mV, so c came out near 100 mV rather than 40 to 50 mV, which the loads' V_SD at the edge
        needs. Not yet after extraction: the q_vl testbench (pending row ``active_inductor:spec:q_2ghz``).
    * - R3
      - A negative G_p makes Re Z negative above f0, and Im/Re of two negatives reads as a large false Q. At
@@ -581,7 +586,7 @@ case was taken except R6.
        it with an error.
      - ``make study`` steps V_L at the best-Q setting and at the lowest V_G of each corner, and
        ``analysis/transient.py`` stops with an error on a growing envelope (``tests/test_transient.py``). It
-       caught the ringing loop of attempt 2 (T13). Not yet after extraction: the kick testbench (pending row
+       caught the ringing loop of attempt 2 (T13, C1). Not yet after extraction: the kick testbench (pending row
        ``active_inductor:spec:kick_settle``).
    * - R5
      - The users' acceptance asks for R and C extraction, while signoff extracts C only unless a cell sets
@@ -706,40 +711,42 @@ at every corner. Its runs found the cases C1 to C6.
      - critical
      - CP is a PMOS capacitor of 40 µm/2 µm from vp to vdd, in inversion at every vp, and R_S is 5 µm long
        (6cb8484).
-     - ``make study`` at 1033892: every step at the five corners settles in 18 to 330 ns with at most
-       1.65% overshoot. ``tests/test_transient.py`` holds the growing-envelope error.
+     - ``make study`` on attempt 3 (1033892) and on the chosen design (6ee8701): every step at the five
+       corners settles in 18 to 330 ns with at most 1.65% overshoot. ``tests/test_transient.py`` holds the
+       growing-envelope error.
    * - C2
      - Halving both loads M_S does not make the block oscillate or lose validity. At tt and the best-Q
-       setting f0 moves from 3.73 to 3.86 GHz and the kick settles in 1.9 ns, because the common-mode loop
+       setting f0 moves from 3.75 to 3.83 GHz and the kick settles in 2.7 ns, because the common-mode loop
        lowers vp until the narrower loads carry the stack current at the same V_SD. The planned fault
        ``fault:ms_halved`` can therefore not fail the kick row on this design.
      - major
      - None yet. The fault needs another target or another change that the design cannot absorb. The
        pending row ``fault:ms_halved`` says so.
-     - ``make study`` at 1033892, part ms_halved.
+     - ``make study`` at 6ee8701, part ms_halved (and at 1033892 on attempt 3).
    * - C3
      - R_B of 0.15 µm, nearly off, carried the gate leakage of M3 and C_B with 21 mV (tt) to 46 mV (ff) of
        drop between vb3 and g3. The drop cut the stack current, and through R_B's own 10 mV threshold
        mismatch it was the largest share of the f0 spread: 63 to 84% at tt and ff.
      - major
      - R_B is 1 µm wide (attempt 2, 340450e). It stays nearly off (V_GS = 0), so C3 does not bring T3 back.
-     - ``analysis/shares.py`` at 1033892: RB1 and RB2 hold 10% at tt and 35% at ff of a smaller spread.
+     - ``analysis/shares.py`` at 6ee8701: RB1 and RB2 hold 11% at tt and 35% at ff of a smaller spread.
        ``make -j5 scan`` found no setting with Im Z at or below zero from 100 MHz to f0 (T3).
    * - C4
      - Below 100 MHz Z_in is capacitive in a band. At tt and point 2, Im Z is negative from 11 kHz to
-       8.9 MHz (−39 Ω at 1 MHz), where the coupling through C_B hands over to the bias through R_B.
+       8.9 MHz (−40 Ω at 1 MHz), where the coupling through C_B hands over to the bias through R_B.
      - minor
      - None. The validity test starts at 100 MHz, f0 is read from 10 MHz up, and ``docs/sizing.md`` tells
        the user about the band.
-     - ``make study`` at 1033892, part lowfreq.
+     - ``make study`` at 6ee8701, part lowfreq.
    * - C5
-     - The best-Q setting sits close to the edge of validity, so mismatch can make it oscillate. At ss, 3 of
-       20 samples at V_G 1.08 V, V_ctrl 0 and a 90 mV drop (5 mV from the ss edge) have Re Z at f0 below
-       zero.
+     - The best-Q setting sits close to the edge of validity, so mismatch can make it oscillate. On the chosen
+       design (6ee8701) 1 of 20 samples at tt, 7 at ss and 5 at ff have Re Z at f0 below zero at the best-Q
+       setting, which lies 2.5 to 7.5 mV from the edge. On attempt 3 it was 3 of 20 at ss, 5 mV from the
+       edge.
      - major
      - None yet. The signoff mismatch row samples points 1 to 3 only, which lie 30 to 50 mV from the edge.
        A wider Q window or a flatter edge is the design change that would close it.
-     - ``make study`` at 1033892, part mismatch. Pending rows ``active_inductor:spec:q_2ghz`` and
+     - ``make study`` at 6ee8701, part mismatch. Pending rows ``active_inductor:spec:q_2ghz`` and
        ``active_inductor:spec:f0_mismatch``.
    * - C6
      - The kick measure first took the first peak as the first turn of \|v\| after the pulse end. At an
@@ -749,7 +756,7 @@ at every corner. Its runs found the cases C1 to C6.
      - The first peak is the largest swing from the pulse start up to the first turn after the pulse end,
        which a 50 ps pulse puts at or just before the pulse end.
      - ``tests/test_transient.py::test_overdamped_kick_peaks_at_the_pulse_end``. ``make study`` at 1033892
-       kicks every pick at the five corners without an error.
+       and at 6ee8701 kicks every pick at the five corners without an error.
 
 Known gaps of the own layout check
 ==================================

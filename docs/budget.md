@@ -16,6 +16,7 @@ adds runs.
 | `.ci/run` on a fresh clone of commit 8291a06, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 14 s | pytest 36 s (168 passed, 2 expected failures), spec 131 s |
 | `.ci/run` on a fresh clone of commit 12e03aa, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 57 s | pytest 47 s (261 passed, 3 expected failures), spec 156 s, faults 8 s |
 | `.ci/run` on a fresh clone of commit e3353dd, empty HOME, under `taskset -c 0,1` | 2 cores | 2 min 44 s | pytest 37 s (298 passed, 2 expected failures), spec 104 s with the DC-state search, faults 4 s |
+| `.ci/run` on a fresh clone of commit c53a0e1, empty HOME, under `taskset -c 0,1` | 2 cores | 2 min 55 s | pytest 44 s (415 passed, 2 expected failures), spec 101 s, faults 7 s |
 
 ## Counts of the signoff run
 
@@ -61,8 +62,8 @@ so replacing `alterparam` and `reset` would save about 35 ms a setting where the
 ## Count for the finer V_L step
 
 Case S1 of the design review (`doc/design_review.rst`) requires V_L steps of at most 5 mV in tuning and in
-kick's scan, as in q_vl. The box of `benches/controls.inc` at commit 6cb8484 has 5 V_G × 5 V_ctrl × 13 V_L
-drops (30 to 90 mV), which is 325 settings for each corner and testbench.
+kick's scan, as in q_vl. The box of `benches/controls.inc` at commit 6ee8701 has 5 V_G × 5 V_ctrl × 13 V_L
+drops (40 to 100 mV), which is 325 settings for each corner and testbench.
 
 | part | corners | settings |
 |---|---|---|
@@ -84,9 +85,9 @@ the M_S-halved fault makes another 60.
 
 ## What the testbenches can afford
 
-On the chosen design's schematic one kick of `analysis/kick.py` (25 ns after the pulse, 2,932 time points)
-took 1.1 s and one V_L step of 500 ns took 0.5 s, each a single ngspice run on one core with its start-up, at
-commit 1033892.
+On the schematic of attempt 3 of `docs/sizing.md` (commit 1033892) one kick of `analysis/kick.py` (25 ns after
+the pulse, 2,932 time points) took 1.1 s and one V_L step of 500 ns took 0.5 s, each a single ngspice run on
+one core with its start-up.
 
 The CI run of e3353dd took under 3 minutes on 2 cores, which leaves about 57 minutes, or 6,800 core-seconds.
 The review measured 21 s for a 45 ns kick on a netlist of extracted size, so 120 transients of 25 ns after the

@@ -110,9 +110,9 @@ higher net of an NMOS, and `analysis/op_values.py` turns the values back to the 
 | C_s1, C_sg1, C_ds1, C_sd1 | op of XM1 | 20.9, 14.7, −2.22, 0.005 fF |
 | C_d3, C_dg3, C_gg3 | op of XM3 | 34.6, 27.6, 62.1 fF |
 | k1, k3 | AC run of the block, at the model's f0 | 0.727 − 0.027j, 0.863 + 0.000j |
-| G_MS, C_dMS | op of XMS1 (triode), and a fit | 5.046 mS, 32.2 fF |
+| G_MS, C_dMS | op of XMS1 (triode), and a fit | 4.874 mS, 32.1 fF |
 | G_RS, C_RS | op of XRS1, and a fit | 2.89 µS, 3.2 fF |
-| C_C | op of XCC2 at its bias, and a fit | 262.4 fF |
+| C_C | op of XCC2 at its bias, and a fit | 262.2 fF |
 | C_B | op of XCB2 at its bias, and a fit | 569.7 fF |
 | C_v | op of XCV1 at its bias, and a fit | 16.5 fF |
 | n-well of C_B on s1 | estimate of `analysis/wells.py` in `benches/wells.inc` | 92.91 fF |
@@ -132,52 +132,52 @@ Some values of eq. (4) are not an op value of one device. Each one is fitted or 
 | n-well capacitance | PSP has no well junction and Magic's extraction leaves it out | 0.07 fF/µm² and 0.82 fF/µm, `analysis/wells.py` (`docs/sizing.md`) |
 
 Each fit places the device alone with its terminals on DC sources at the op's node voltages, drives its node
-with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run at 1033892
+with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run at 6ee8701
 are listed against the op sums.
 
 | value | point 1, op / fit | point 2, op / fit | point 3, op / fit |
 |---|---|---|---|
-| C_dMS (fF) | 32.277 / 32.279 | 32.240 / 32.244 | 32.266 / 32.272 |
-| G_MS (mS) | 3.9396 / 3.9396 | 5.0462 / 5.0462 | 7.2428 / 7.2428 |
-| C_RS (fF) | 3.179 / 3.179 | 3.175 / 3.175 | 3.168 / 3.168 |
-| C_C (fF) | 284.21 / 284.38 | 262.40 / 262.57 | 242.23 / 242.40 |
-| C_B (fF) | 566.27 / 566.40 | 569.75 / 569.88 | 573.91 / 574.04 |
-| C_v (fF) | 134.18 / 134.18 | 16.549 / 16.549 | 130.78 / 130.78 |
+| C_dMS (fF) | 32.383 / 32.385 | 32.149 / 32.153 | 31.989 / 31.996 |
+| G_MS (mS) | 4.1288 / 4.1289 | 4.8742 / 4.8742 | 6.6068 / 6.6068 |
+| C_RS (fF) | 3.179 / 3.179 | 3.174 / 3.174 | 3.167 / 3.167 |
+| C_C (fF) | 284.39 / 284.56 | 262.23 / 262.40 | 241.74 / 241.92 |
+| C_B (fF) | 566.28 / 566.41 | 569.76 / 569.89 | 574.02 / 574.15 |
+| C_v (fF) | 134.18 / 134.18 | 16.551 / 16.551 | 130.80 / 130.80 |
 
 The fits agree with the op sums within 0.1%. The fits also see a conductance of 0.03 to 6.6 µS through the
-capacitors, which the op sums leave out. The largest, 6.6 µS through the varactor at point 3, is 1.5% of G_S
+capacitors, which the op sums leave out. The largest, 6.7 µS through the varactor at point 3, is 1.5% of G_S
 there. The n-well capacitance is the one
 value that is estimated rather than fitted, because the kit gives no figure for it.
 
 ## Results at tt
 
-These figures come from `make hand` at commit 1033892, on the chosen design of `docs/sizing.md`. The
+These figures come from `make hand` at commit 6ee8701, on the chosen design of `docs/sizing.md`. The
 simulated f0 is the first falling crossing of Im Z_in in the same run's sweep. `docs/sizing.md` has 0.980,
-2.038 and 3.086 GHz from the zin testbench.
+2.039 and 3.089 GHz from the zin testbench.
 
 | | point 1 | point 2 | point 3 |
 |---|---|---|---|
-| V_G, V_ctrl, V_L below vdd (V) | 0.85, 1.08, 0.060 | 0.95, 0.54, 0.060 | 1.08, 1.08, 0.060 |
-| k1 | 0.749 − 0.018j | 0.727 − 0.027j | 0.703 − 0.027j |
+| V_G, V_ctrl, V_L below vdd (V) | 0.85, 1.08, 0.070 | 0.95, 0.54, 0.070 | 1.08, 1.08, 0.070 |
+| k1 | 0.749 − 0.018j | 0.727 − 0.027j | 0.703 − 0.026j |
 | k1 as the divider C_C/(C_C + C_gg1) | 0.918 | 0.903 | 0.888 |
 | k3 | 0.868 | 0.863 | 0.858 |
-| C_D, C_S (fF) | 143.7, 378.1 | 146.2, 266.9 | 148.7, 387.6 |
-| G_D, G_S (mS) | 2.779, 0.312 | 3.026, 0.270 | 3.624, 0.429 |
-| L_S (nH) | 360.0 | 82.57 | 35.41 |
-| first-order L = 2 C_S/(k1 g_m1²) (nH) | 379.9 | 86.96 | 37.48 |
-| r_S (Ω) | 296.8 | 83.58 | 39.17 |
-| r_P (Ω) | 714.3 | 652.0 | 546.9 |
-| C_P (fF) | 71.85 | 73.08 | 74.33 |
-| f0 of the model (GHz) | 0.9809 | 2.0424 | 3.0974 |
-| f0 simulated (GHz) | 0.9798 | 2.0383 | 3.0867 |
-| error of the model's f0 | +0.11% | +0.20% | +0.35% |
-| Re Z_in at f0, model / simulated (Ω) | 685.3 / 685.5 | 622.0 / 623.1 | 523.3 / 524.9 |
+| C_D, C_S (fF) | 143.8, 378.1 | 146.1, 266.9 | 148.4, 387.7 |
+| G_D, G_S (mS) | 2.967, 0.312 | 2.855, 0.271 | 2.984, 0.445 |
+| L_S (nH) | 359.4 | 82.60 | 35.29 |
+| first-order L = 2 C_S/(k1 g_m1²) (nH) | 379.3 | 86.99 | 37.36 |
+| r_S (Ω) | 296.8 | 83.73 | 40.47 |
+| r_P (Ω) | 669.4 | 690.5 | 662.9 |
+| C_P (fF) | 71.90 | 73.03 | 74.18 |
+| f0 of the model (GHz) | 0.9813 | 2.0428 | 3.1053 |
+| f0 simulated (GHz) | 0.9804 | 2.0388 | 3.0943 |
+| error of the model's f0 | +0.10% | +0.20% | +0.35% |
+| Re Z_in at f0, model / simulated (Ω) | 643.8 / 644.0 | 656.9 / 658.2 | 627.5 / 629.6 |
 
 The model is a quasi-static two-node reduction with measured k1 and k3, so it tracks the simulation closely
 on the schematic. The first-order inductance, with the whole source capacitance C_S in place of C_v, is 5 to
 6% above L_S. C_P stays near 73 fF over the range, while V_ctrl moves C_v from 17 to 134 fF and V_G moves
 g_m1. Against the first attempt (commit 3841ceb, r_S 249 to 748 Ω), the larger k3 of the chosen design
-brings r_S down to 39 to 297 Ω, which is the series loss that sets Q(2 GHz) near the edge.
+brings r_S down to 40 to 297 Ω, which is the series loss that sets Q(2 GHz) near the edge.
 
 The spec row `rlc_f0_error` (at most 15% at tt, ss and ff) is judged on the extracted layout. It stays in
 `signoff/pending` until the inductor has a layout and an rlc testbench.

@@ -133,7 +133,7 @@ f0 stays below 2 GHz, are not drawn.
 
 `make zin` runs `signoff sim signoff/active_inductor.toml zin --schematic --samples 0` at each corner and
 point. The table is from `make zin` at commit 6ee8701. Every run was valid, with a gate error of at most
-0.035 mV and a vs_diff of at most 0.35 mV.
+0.035 mV and a vs_diff of at most 0.37 mV.
 
 | corner | point | f0 (GHz) | idd (mA) | L at 100 MHz (nH) | peak \|Z\| (Ω) | peak Q | Q(2 GHz) |
 |---|---|---|---|---|---|---|---|

@@ -243,9 +243,9 @@ def mismatch(netlist, wells, corner_name, setting, folder, samples, seed=shares.
 # Low frequency
 
 def low_deck(netlist, corner, setting, wells):
-    lines = kick.circuit("low-frequency sweep", netlist, corner, setting, wells, "vvl vl 0 {vdd_v-vl_drop}")
+    lines = scan.bench(f"low-frequency sweep of the active inductor at {corner[0]}", netlist, corner, setting,
+                       wells)
     lines += [
-        "iin inn inp dc 0 ac 1",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

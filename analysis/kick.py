@@ -48,24 +48,9 @@ def spice(value):
 
 
 def circuit(title, netlist, corner, setting, wells, vl_source):
-    """Title and circuit lines shared by the kick and the step."""
-    process, vdd, temp = corner
-    vg, vctrl, drop = setting
-    return [
-        f"{title} of the active inductor at {process}",
-        f".lib cornerMOSlv.lib mos_{process}",
-        f".include {Path(netlist).resolve()}",
-        f".include {Path(wells).resolve()}",
-        f".temp {temp}",
-        f".param vdd_v={vdd} vg={vg} vctrl={vctrl} vl_drop={drop}",
-        "vdd vdd 0 {vdd_v}",
-        "vvg vg 0 {vg}",
-        "vvctrl vctrl 0 {vctrl}",
-        vl_source,
-        f"xdut {scan.PORTS.replace('vss', '0')} active_inductor",
-        f"cload_inp inp 0 {spice(scan.PORT_LOAD_F)}",
-        f"cload_inn inn 0 {spice(scan.PORT_LOAD_F)}",
-    ]
+    """Title and circuit lines shared by the kick and the step, with no AC drive."""
+    return scan.bench(f"{title} of the active inductor at {corner[0]}", netlist, corner, setting, wells,
+                      vl_source=vl_source, drive=False)
 
 
 def kick_deck(netlist, corner, setting, wells=scan.WELLS, pulse_ua=PULSE_UA, after=KICK_AFTER):
@@ -73,7 +58,7 @@ def kick_deck(netlist, corner, setting, wells=scan.WELLS, pulse_ua=PULSE_UA, aft
     pulse = " ".join(spice(value) for value in (PULSE_START, PULSE_EDGE, PULSE_EDGE, PULSE_WIDTH))
     times = [k * FINE_STEP for k in range(round(FINE_UNTIL / FINE_STEP) + 1)]
     points = [f"{spice(time)} 0" for time in times]
-    lines = circuit("kick", netlist, corner, setting, wells, "vvl vl 0 {vdd_v-vl_drop}")
+    lines = circuit("kick", netlist, corner, setting, wells, scan.VL_SOURCE)
     lines.append(f"ikick inn inp pulse(0 {pulse_ua:g}u {pulse} 1)")
 
     # Force a time point every 5 ps through the pulse with a dummy PWL source, because tran takes one

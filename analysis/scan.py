@@ -27,6 +27,10 @@ PORTS = "inp inn vg vctrl vl vdd vss"
 VL_STEP = 0.005
 MIN_POINTS = 5
 PORT_LOAD_F = 10e-15
+VL_SOURCE = "vvl vl 0 {vdd_v-vl_drop}"
+
+# Controls of the deck before the first alterparam
+START_SETTING = (1.0, 0.5, 0.02)
 EDGE_DROP_MAX = 0.200
 CONTROL_NAMES = ("vg_min", "vg_max", "vctrl_min", "vctrl_max", "vl_drop_min", "vl_drop_max")
 DC_FIELDS = ("vs_diff_v", "idd_a", "vg1_v", "vg2_v", "vs1_v", "vs2_v", "vinp_v", "vinn_v", "vcm_v", "vvp_v")
@@ -151,25 +155,37 @@ def dc_search(path=DC_SEARCH):
     return elements, commands
 
 
-def deck(netlist, corner, settings, wells=WELLS, fine=None, search=DC_SEARCH):
-    """One ngspice deck that loops over the settings and writes one sweep file each."""
+def bench(title, netlist, corner, setting, wells=WELLS, section=None, vl_source=VL_SOURCE, drive=True):
+    """Circuit lines of the testbench around the block, which the scan, the kick and the share study share.
+
+    The controls are parameters (vdd_v, vg, vctrl, vl_drop), so that alterparam can move them. section is the
+    model section of cornerMOSlv.lib (mos_PROCESS by default), and drive adds the 1 A AC current.
+    """
     process, vdd, temp = corner
-    elements, commands = dc_search(search)
+    vg, vctrl, drop = setting
     lines = [
-        f"scan of the active inductor at {process}",
-        f".lib cornerMOSlv.lib mos_{process}",
+        title,
+        f".lib cornerMOSlv.lib {section or f'mos_{process}'}",
         f".include {Path(netlist).resolve()}",
         f".include {Path(wells).resolve()}",
         f".temp {temp}",
-        f".param vdd_v={vdd} vg=1.0 vctrl=0.5 vl_drop=0.02",
+        f".param vdd_v={vdd} vg={vg} vctrl={vctrl} vl_drop={drop}",
         "vdd vdd 0 {vdd_v}",
         "vvg vg 0 {vg}",
         "vvctrl vctrl 0 {vctrl}",
-        "vvl vl 0 {vdd_v-vl_drop}",
+        vl_source,
         f"xdut {PORTS.replace('vss', '0')} active_inductor",
-        "iin inn inp dc 0 ac 1",
-        f"cload_inp inp 0 {PORT_LOAD_F}",
-        f"cload_inn inn 0 {PORT_LOAD_F}",
+    ]
+    if drive:
+        lines.append("iin inn inp dc 0 ac 1")
+    return lines + [f"cload_inp inp 0 {PORT_LOAD_F:g}", f"cload_inn inn 0 {PORT_LOAD_F:g}"]
+
+
+def deck(netlist, corner, settings, wells=WELLS, fine=None, search=DC_SEARCH):
+    """One ngspice deck that loops over the settings and writes one sweep file each."""
+    elements, commands = dc_search(search)
+    lines = [
+        *bench(f"scan of the active inductor at {corner[0]}", netlist, corner, START_SETTING, wells),
         *elements,
         ".control",
         "set num_threads=1",

@@ -277,27 +277,9 @@ def sample_sigma_pct(values):
 # Deck
 
 def header(title, section, netlist, wells, corner, setting):
-    _, vdd, temp = corner
-    vg, vctrl, drop = setting
-    return [
-        title,
-        f".lib cornerMOSlv.lib {section}",
-        f".include {Path(netlist).resolve()}",
-        f".include {Path(wells).resolve()}",
-        f".temp {temp}",
-        # Tighten reltol to 1e-4, because the gates of M3 and M4 hang on a few pA through RB1 and RB2. At
-        # the default 1e-3 the op at ff stops up to 0.07% off in f0, which swamps the smaller devices.
-        f".option reltol={RELTOL}",
-        f".param vdd_v={vdd} vg={vg} vctrl={vctrl} vl_drop={drop}",
-        "vdd vdd 0 {vdd_v}",
-        "vvg vg 0 {vg}",
-        "vvctrl vctrl 0 {vctrl}",
-        "vvl vl 0 {vdd_v-vl_drop}",
-        f"xdut {scan.PORTS.replace('vss', '0')} active_inductor",
-        "iin inn inp dc 0 ac 1",
-        f"cload_inp inp 0 {scan.PORT_LOAD_F}",
-        f"cload_inn inn 0 {scan.PORT_LOAD_F}",
-    ]
+    # Tighten reltol to 1e-4, because the gates of M3 and M4 hang on a few pA through RB1 and RB2. At the
+    # default 1e-3 the op at ff stops up to 0.07% off in f0, which swamps the smaller devices.
+    return scan.bench(title, netlist, corner, setting, wells, section=section) + [f".option reltol={RELTOL}"]
 
 
 def measure_lines(index):

@@ -41,17 +41,7 @@ def read_wave(path):
     the first is read as pairs.
     """
     name = str(path)
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise TransientError(f"{name}: no such file") from None
-    except IsADirectoryError:
-        raise TransientError(f"{name}: not a file") from None
-    except UnicodeDecodeError:
-        raise TransientError(f"{name}: not a text file") from None
-    except OSError as err:
-        raise TransientError(f"{name}: cannot read ({err.strerror})") from None
+    lines = zin.read_lines(path, TransientError)
 
     # Parse the lines
     rows, numbers = [], []

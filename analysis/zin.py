@@ -54,6 +54,22 @@ def parse_number(word, where):
     return value
 
 
+def read_lines(path, error=None):
+    """The lines of a text file, or error (ZinError unless given) naming the file."""
+    error = error or ZinError
+    try:
+        with open(path) as handle:
+            return handle.read().splitlines()
+    except FileNotFoundError:
+        raise error(f"{path}: no such file") from None
+    except IsADirectoryError:
+        raise error(f"{path}: not a file") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: not a text file") from None
+    except OSError as err:
+        raise error(f"{path}: cannot read ({err.strerror})") from None
+
+
 def read_sweep(path):
     """Frequencies (Hz) and Z (ohm) from a file of `wrdata FILE z`.
 
@@ -61,17 +77,7 @@ def read_sweep(path):
     and each must rise in frequency. They are merged and sorted.
     """
     name = str(path)
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except FileNotFoundError:
-        raise ZinError(f"{name}: no such file") from None
-    except IsADirectoryError:
-        raise ZinError(f"{name}: not a file") from None
-    except UnicodeDecodeError:
-        raise ZinError(f"{name}: not a text file") from None
-    except OSError as err:
-        raise ZinError(f"{name}: cannot read ({err.strerror})") from None
+    lines = read_lines(path)
 
     # Parse the lines block by block
     points = []

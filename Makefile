@@ -13,7 +13,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := quad_m12 quad_m34 quad_pload
+CELLS := quad_m12 quad_m34 quad_ota mirror_ms mirror_load mirror_rs mirror_rg mirror_rb mirror_m1r mirror_m3r \
+	mirror_fa mirror_fb mirror_sink mirror_tail var_cv var_cc var_cb var_cp
 # active_inductor has a schematic but no layout yet
 SCHEMATICS := $(CELLS) active_inductor
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -21,7 +22,7 @@ NETLISTS := $(SCHEMATICS:%=cells/%.spice)
 LIBTCL := $(wildcard lib/*.tcl)
 CONFIG := signoff/active_inductor.toml
 
-.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin hand study
+.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin hand study cv
 
 # Build the layout, sign off and list what is pending
 all: setup
@@ -83,6 +84,8 @@ check-layout: layout setup
 tcltest:
 	tclsh lib/tests/quad_cc.test
 	tclsh lib/tests/guard_ring.test
+	tclsh lib/tests/mirror.test
+	tclsh lib/tests/varactor_array.test
 	mkdir -p build
 	$(MAGIC) lib/tests/magic_test.tcl > build/magic_test.out 2>&1 || true
 	grep -E 'Total|Failed|^====|MAGIC TESTS' build/magic_test.out || true
@@ -136,6 +139,12 @@ zin:
 hand: setup
 	mkdir -p build/hand
 	$(PY) analysis/rlc_model.py --corner tt --points 1 2 3 --out build/hand | tee build/hand/tt.out
+
+# Measure the capacitor cells, schematic against extracted
+cv: layout setup
+	mkdir -p build/cv
+	signoff extract $(CONFIG) var_cv var_cc var_cb var_cp
+	$(PY) analysis/cv.py --out build/cv | tee build/cv.out
 
 # Remove the build
 clean:

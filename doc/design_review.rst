@@ -147,10 +147,10 @@ The second reader of the first round looked at limits, error cases and mode chan
        ``signoff/active_inductor.toml`` patch the generators and expect the check to fail. The fault with M3
        and M4 on their own drains aims at the q_2ghz row instead of the kick.
      - Partly. ``tests/test_check_layout.py`` runs the check on the drawn cases of
-       ``tests/cases/check_layout.toml``, and ``make check-layout`` runs it on quad_m12, quad_m34 and
-       quad_pload. signoff's faults check planted ring_opened and dummy_removed and both were caught. The
-       other two faults are not planted yet (pending rows ``fault:quad_off_centroid`` and
-       ``fault:m34_gates_on_drains``).
+       ``tests/cases/check_layout.toml``, and ``make check-layout`` runs it on the 18 cells of
+       ``layout/cells.tcl``. signoff's faults check plants ring_opened, dummy_removed, mirror_unit_moved and
+       varactor_row_moved. The other two faults are not planted yet (pending rows
+       ``fault:quad_off_centroid`` and ``fault:m34_gates_on_drains``).
    * - L5
      - A planted fault whose target row is still unmet cannot be caught, so signoff's faults check fails,
        and the open list had no row to hold it. When the kick testbench arrives with its M_S-halved fault
@@ -594,7 +594,7 @@ case was taken except R6.
      - major
      - Every cell of the sign-off configurations sets ``parasitics = "rc"``.
      - ``signoff/active_inductor.toml`` sets it for every cell of its library, and signoff's pex check
-       extracted wire resistance in quad_m12, quad_m34 and quad_pload in ``make test``. The inductor has no
+       extracted wire resistance in the 18 cells of ``layout/cells.tcl`` in ``make test``. The inductor has no
        layout yet, and ``signoff/ctle.toml`` does not exist yet.
    * - R6
      - The stretch rows (RLC accuracy, noise, CTLE) are locked as binding, so the first release waits for the
@@ -680,13 +680,92 @@ and ended ``SIGNOFF OPEN``, yet one check could pass what it exists to catch (ca
        M3 and M4 to the opposite sources, which the AC coupling replaced, and the widths and fingers differ
        from the schematic. Nothing said so.
      - major
-     - A row of ``signoff/pending`` says so until the cells are redrawn at the block's sizes.
-     - Pending row ``primitive:quad_cc``.
+     - The cells are redrawn at the block's sizes. quad_m34 has its gates on the ports g3 and g4, and
+       quad_pload is replaced by the mirror mirror_ms (row P1).
+     - signoff's lvs passes on each cell against its own schematic in ``make test``, and the cells' devices
+       are those of ``cells/active_inductor.spice`` (row P2).
    * - N8
      - ``analysis/plot_scan.py`` drew a valid setting without Q(2 GHz) as Q = 0, a value never measured.
      - minor
      - Such a setting leaves a gap in the line.
      - ``test_missing_q_leaves_gap`` in ``tests/test_plot_scan.py``.
+
+Findings of the primitive cells
+===============================
+
+Drawing mirror and varactor_array and a cell for every device group of the block found the cases P1 to P8.
+The figures come from ``make layout``, ``make cv`` and ``signoff run --only drc,lvs,pex`` on the tree of this
+change, and from ``make -j5 scan`` on its schematic (``docs/sizing.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - case
+     - failing case
+     - severity
+     - what the project does
+     - test or run
+   * - P1
+     - quad_cc needed an even number of fingers a group, so M1 (6 fingers) and M3 (14) could not be drawn at
+       their sizes, and a row ending on a drain would have put its end dummy between drain and source, which
+       LVS counts as an extra device.
+     - major
+     - A group of an odd number of fingers is allowed in rows with an even number of groups. The groups turn
+       in turn, so every row ends on a source. M1/M2 and M3/M4 are drawn AB over BA.
+     - ``quad_cc.test``, and lvs of quad_m12 and quad_m34.
+   * - P2
+     - Some device groups could not be drawn at the schematic's finger counts: a quad needs two groups a
+       device, and interleaved varactor rows need four units a half.
+     - major
+     - The schematic takes the layout's finger counts at equal W and L: OA and OB 2 fingers (was 1), CV1 and
+       CV2 4 fingers (was 2). The rescan is in ``docs/sizing.md``. CC and CB keep 2 fingers, because 8 and 16
+       fingers cut C_B by 13.5% in the model and the rescan with them lost Q(2 GHz) (2.7 at tt).
+     - ``make -j5 scan`` on this change, ``docs/sizing.md``.
+   * - P3
+     - An end dummy tied to the end strip's net adds its gate capacitance to that net. On var_cv it added
+       19.2 fF to s1 (C_v min 13 fF), and on mirror_rg it would add about 13 fF to g1.
+     - major
+     - mirror takes ``dummy_net``, which puts the dummies on diffusion of their own on a quiet net. var_cv
+       ties them to vss, mirror_rg to vg, mirror_rs to vdd and mirror_rb to vss.
+     - ``make cv``: dummies 0 fF on every capacitor cell (``docs/hand-analysis.md``).
+   * - P4
+     - C_C and C_B are PMOS capacitors whose body is their own signal net (g1, g2, s1, s2). Interleaving the
+       halves in rows put a well on every row, 142 fF of n-well on g1 against 89 fF on g2, and wells of
+       different nets must stand 3.2 µm apart (NBL.c).
+     - major
+     - var_cc and var_cb put their halves side by side, one well and n+ ring each. The own check takes two
+       halves side by side as placed when they are alike and level, and interleaved halves only when their
+       centroids coincide.
+     - ``tests/test_check_layout.py`` (var cases), signoff drc of var_cc and var_cb.
+   * - P5
+     - The drawn n-wells are larger than the schematic's estimate in ``benches/wells.inc``: 80.9 against
+       51.7 fF on g1 and g2, 124.8 against 92.9 fF on s1 and s2. Magic's extraction leaves them out.
+     - major
+     - Listed in ``docs/hand-analysis.md``. The testbenches after extraction must add the drawn figures.
+     - None yet: the assembled layout (pending row ``active_inductor:spec:area``).
+   * - P6
+     - var_cv's wiring adds about 23 fF to s1, so C_v tunes 3.9 to 1 after extraction instead of 9.9 to 1,
+       and the wire resistance of var_cb shows as 0.9 mS at 2 GHz, more than the hand model's G_S at point 2.
+     - major
+     - Listed in ``docs/hand-analysis.md``. The f0 range and Q after extraction are measured in the
+       assembled block.
+     - None yet: the tuning and q_vl testbenches after extraction (pending rows
+       ``active_inductor:spec:f0_high`` and ``active_inductor:spec:q_2ghz``).
+   * - P7
+     - The 18 cells take 4,700 µm² inside their rings before any routing between them, against the block's
+       5,000 µm². var_cb (1,417 µm²) and var_cc (788 µm²) are the largest, and their end dummies are full
+       units.
+     - major
+     - Stated here and in ``docs/budget.md``. The assembly must share rings and shrink the capacitor cells.
+     - None yet: pending row ``active_inductor:spec:area``.
+   * - P8
+     - A single-finger pair in one row (AB) sits exactly half a pitch from the row centre, the limit of the
+       mirror rule.
+     - minor
+     - Accepted, because one finger a device can do no better. A pair that must match closely is drawn with
+       more fingers.
+     - ``test_mirror_offsets_in_pitches`` in ``tests/test_check_layout.py``.
 
 Findings of the core study
 ==========================

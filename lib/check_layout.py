@@ -305,7 +305,7 @@ def extract_fingers(layout, top, regs):
         fingers.append({
             "x": cx, "y": cy, "area": area, "kind": dev.device_class().name,
             "island": island.bbox(), "island_box": island.count() == 1 and next(island.each()).is_box(),
-            "size": (gbox.height(), gbox.width()), "gbox": gbox,
+            "size": (gbox.height(), gbox.width()), "gbox": gbox, "gspan": (gbox.bottom, gbox.top),
             "g": keys["G"], "sd": frozenset((keys["S"], keys["D"])), "net": nets["G"],
             "names": {k: net_name(n) for k, n in nets.items()},
             "dummy": keys["G"] == keys["S"] == keys["D"],
@@ -367,6 +367,17 @@ def rows_of(fingers, dbu):
     return sorted(rows, key=lambda r: (min(f["island"].bottom for f in r), r[0]["x"]))
 
 
+def dogbone(finger, row, dbu):
+    """True when the finger's diffusion piece is a dogbone: every gate on it spans one y range, narrower than
+    the piece and centred on it, as a finger too narrow for its contacts is drawn."""
+    b = finger["island"]
+    spans = {f["gspan"] for f in row if f["island"] == b}
+    if len(spans) != 1:
+        return False
+    low, high = spans.pop()
+    return high - low < b.height() and abs((low + high) - (b.bottom + b.top)) <= 2 * GRID_UM / dbu
+
+
 def describe(f):
     n = f["names"]
     return f"gate {n['G']}, source/drain {n['S']}/{n['D']}"
@@ -386,7 +397,7 @@ def check_rows(fingers, dbu):
             heights = ", ".join(f"{a * dbu:.3f} to {b * dbu:.3f}" for a, b in spans)
             faults.append(f"row not aligned: {name} holds diffusion at y {heights} um")
         for f in row:
-            if not f["island_box"]:
+            if not f["island_box"] and not dogbone(f, row, dbu):
                 faults.append(f"row not straight: the diffusion of {name} at {where(f['island'], dbu)} "
                               f"is no rectangle")
                 break
@@ -472,6 +483,88 @@ def check_matching(fingers, dbu):
     return f"{float(np.hypot(dx, dy)):.3f} (dx {dx:.3f}, dy {dy:.3f})", faults
 
 
+def row_pitch(row):
+    """The least centre-to-centre step between neighbouring fingers of a row (dbu)."""
+    xs = sorted(f["x"] for f in row)
+    steps = [b - a for a, b in zip(xs, xs[1:]) if b - a > 0]
+    return min(steps) if steps else None
+
+
+def check_mirror_rows(fingers, dbu):
+    """Every device of every row of a mirror: its centroid within half a finger pitch of the centre of the
+    row's working fingers; the figure is the worst offset in pitches."""
+    faults, worst = [], None
+    rows = rows_of(fingers, dbu)
+    for i, row in enumerate(rows, 1):
+        working = [f for f in row if not f["dummy"]]
+        pitch = row_pitch(row)
+        if not working or pitch is None:
+            faults.append(f"row without working fingers: row {i} of {len(rows)} holds no device beside its dummies")
+            continue
+        centre = (min(f["x"] for f in working) + max(f["x"] for f in working)) / 2.0
+        devices = {}
+        for f in working:
+            devices.setdefault((f["g"], f["sd"]), []).append(f)
+        for members in devices.values():
+            w = np.array([f["area"] for f in members])
+            x = float((w * np.array([f["x"] for f in members])).sum() / w.sum())
+            off = abs(x - centre) / pitch
+            worst = off if worst is None else max(worst, off)
+            if abs(x - centre) > pitch / 2.0 + 1e-6:
+                faults.append(f"off the row centre: in row {i} of {len(rows)} the device on "
+                              f"{describe(members[0])} ({len(members)} fingers) has its centroid at x "
+                              f"{x * dbu:.3f} um, {abs(x - centre) * dbu:.3f} um from the row centre "
+                              f"{centre * dbu:.3f} um (limit half a pitch, {pitch * dbu / 2.0:.3f} um)")
+    return ("none" if worst is None else f"{worst:.3f}"), faults
+
+
+def check_halves(fingers, dbu):
+    """The halves of a varactor array: one half passes alone; two interleaved halves must share their
+    centroid within one grid step; two halves side by side (each in a well of its own) must be alike and
+    level, with their centroids within one grid step in y. Figures are the right half less the left."""
+    groups = {}
+    for f in fingers:
+        if not f["dummy"]:
+            groups.setdefault((f["kind"], f["g"], f["sd"]), []).append(f)
+    if len(groups) == 1:
+        return "one half", []
+    if len(groups) != 2:
+        return "none", [f"not two halves: the array holds {len(groups)} groups of working fingers"]
+    (a, b) = sorted(groups.values(), key=lambda g: (min(f["gbox"].left for f in g), min(f["gbox"].bottom for f in g)))
+    box = [db.Box(), db.Box()]
+    centre = []
+    for k, members in enumerate((a, b)):
+        for f in members:
+            box[k] += f["gbox"]
+        w = np.array([f["area"] for f in members])
+        centre.append((w[:, None] * np.array([(f["x"], f["y"]) for f in members])).sum(axis=0) / w.sum() * dbu)
+    dx, dy = centre[1] - centre[0]
+    if sorted(f["size"] for f in a) != sorted(f["size"] for f in b):
+        return "none", [f"halves unlike: the halves hold {len(a)} and {len(b)} fingers of unequal sizes"]
+    if box[0].overlaps(box[1]):
+        figure = f"{float(np.hypot(dx, dy)):.3f} (dx {dx:.3f}, dy {dy:.3f})"
+        if max(abs(dx), abs(dy)) > GRID_UM + 1e-9:
+            return figure, [f"centroids apart: the interleaved halves' centroids are {float(np.hypot(dx, dy)):.3f} um "
+                            f"apart (dx {dx:.3f} um, dy {dy:.3f} um; limit {GRID_UM} um in x and y)"]
+        return figure, []
+    figure = f"side by side (dx {dx:.3f}, dy {dy:.3f})"
+    if abs(dy) > GRID_UM + 1e-9:
+        return figure, [f"centroids apart: the halves side by side are not level (dy {dy:.3f} um; limit {GRID_UM} um)"]
+    return figure, []
+
+
+# Each cell family's placement check, by the top cell's name
+FAMILIES = {"quad_": ("centroid_apart_um", check_matching), "mirror_": ("row_offset_pitch", check_mirror_rows),
+            "var_": ("halves_apart_um", check_halves)}
+
+
+def family(name):
+    for prefix, rule in FAMILIES.items():
+        if name.startswith(prefix):
+            return rule
+    raise CannotCheck(f"top cell {name} is of no known family (its name must begin {', '.join(FAMILIES)})")
+
+
 def check_file(path):
     """All checks of one file: returns (lines, passed); CannotCheck when it cannot run."""
     layout, top = read_top(path)
@@ -484,9 +577,10 @@ def check_file(path):
         raise CannotCheck(f"no devices extracted in top cell {top.name}")
     if regs["activ"].not_interacting(regs["gatpoly"]).is_empty():
         raise CannotCheck(f"no ring: no tie diffusion (Activ without gates) in top cell {top.name}")
+    label, placement = family(top.name)
     rings = find_rings(regs)
     results = (("rings", check_rings(rings, regs, dbu)), ("ring_gap_um", check_contacts(rings, regs, dbu)),
-               ("rows", check_rows(fingers, dbu)), ("centroid_apart_um", check_matching(fingers, dbu)))
+               ("rows", check_rows(fingers, dbu)), (label, placement(fingers, dbu)))
     lines, ok = [], True
     for name, (figure, faults) in results:
         verdict = "pass" if not faults else "FAIL: " + "; ".join(faults)

@@ -107,3 +107,100 @@ proc balind::emit {cell shapes labels} {
     select clear
     return $cell
 }
+
+# Draw metal2 buses, their labels and the metal3 verticals that join a net's buses
+# bus is a dict of net to the y of its buses. Each net of vert gets a vertical at both sides, the k-th
+# one k pitches out from xa on the left and from xb on the right. The label is an M2.a square at the left.
+proc balind::buses {bus vert xl xr xa xb wbus} {
+    set wv [balind::line_width 2]
+    set pv [expr {$wv + [balind::rule M3.b]}]
+    set shapes {}
+    set labels {}
+    dict for {net ys} $bus {
+        foreach y $ys {
+            lappend shapes [balind::rect metal2 $xl [expr {$y - $wbus / 2.0}] $xr [expr {$y + $wbus / 2.0}]]
+        }
+        set lx [expr {$xa - $pv / 2.0}]
+        set ly [lindex $ys 0]
+        set h [expr {[balind::rule M2.a] / 2.0}]
+        lappend labels [list $net metal2 [balind::snap [expr {$lx - $h}]] [balind::snap [expr {$ly - $h}]] \
+            [balind::snap [expr {$lx + $h}]] [balind::snap [expr {$ly + $h}]] 0]
+    }
+
+    # Join each listed net's buses at both sides
+    set k 0
+    foreach net $vert {
+        incr k
+        set ys [dict get $bus $net]
+        set y0 [tcl::mathfunc::min {*}$ys]
+        set y1 [tcl::mathfunc::max {*}$ys]
+        foreach x [list [expr {$xa - $k * $pv}] [expr {$xb + $k * $pv}]] {
+            set x [balind::snap $x]
+            lappend shapes [balind::rect metal3 [expr {$x - $wv / 2.0}] [expr {$y0 - $wbus / 2.0}] \
+                [expr {$x + $wv / 2.0}] [expr {$y1 + $wbus / 2.0}]]
+            foreach y $ys { lappend shapes {*}[balind::via 2 $x $y] }
+        }
+    }
+    return [list $shapes $labels]
+}
+
+# Find the bounding box of shapes
+proc balind::bbox {shapes} {
+    set x0 [tcl::mathfunc::min {*}[lmap s $shapes {lindex $s 1}]]
+    set y0 [tcl::mathfunc::min {*}[lmap s $shapes {lindex $s 2}]]
+    set x1 [tcl::mathfunc::max {*}[lmap s $shapes {lindex $s 3}]]
+    set y1 [tcl::mathfunc::max {*}[lmap s $shapes {lindex $s 4}]]
+    return [list [balind::snap $x0] [balind::snap $y0] [balind::snap $x1] [balind::snap $y1]]
+}
+
+# Move shapes by dx, dy
+proc balind::shift {shapes dx dy} {
+    return [lmap s $shapes {
+        lassign $s layer x0 y0 x1 y1
+        balind::rect $layer [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
+    }]
+}
+
+# Place a row's tokens along x
+# Tokens are {strip net}, {gate ...} and {break}. A strip at the start of an island sits Cnt.c inside its
+# edge, and the next gate gc beyond the strip. After a gate, the strip sits gc from it and the next gate gc
+# beyond the strip. A finger is {x ...} with the gate token's fields, and a strip {x net}.
+proc balind::place_row {tok l gc} {
+    set cA [balind::rule Cnt.a]
+    set endx [expr {[balind::rule Cnt.c] + $cA + $gc}]
+    set sd [expr {2 * $gc + $cA}]
+    set x0 0.0
+    set islands {}
+    set fingers {}
+    set strips {}
+    set xr ""
+    foreach t $tok {
+        switch [lindex $t 0] {
+            strip {
+                if {$xr eq ""} {
+                    set xc [expr {$x0 + [balind::rule Cnt.c] + $cA / 2.0}]
+                    set next [expr {$x0 + $endx}]
+                } else {
+                    set xc [expr {$xr + $gc + $cA / 2.0}]
+                    set next [expr {$xr + $sd}]
+                }
+                lappend strips [list [balind::snap $xc] [lindex $t 1]]
+            }
+            gate {
+                lappend fingers [list [balind::snap $next] {*}[lrange $t 1 end]]
+                set xr [expr {$next + $l}]
+            }
+            break {
+                set x1 [expr {$xr + $endx}]
+                lappend islands [list [balind::snap $x0] [balind::snap $x1]]
+                set x0 [expr {$x1 + [balind::rule Act.b]}]
+                set xr ""
+            }
+        }
+    }
+
+    # Close the last island
+    set x1 [expr {$xr + $endx}]
+    lappend islands [list [balind::snap $x0] [balind::snap $x1]]
+    return [dict create islands $islands fingers $fingers strips $strips length [balind::snap $x1]]
+}

@@ -46,8 +46,15 @@ proc balind::quad_cc_check {given} {
     set na [regexp -all A $all]
     set nb [regexp -all B $all]
     if {$na == 0 || $na != $nb} { error "balind::quad_cc: rows '$rows' must hold A and B equally often" }
-    if {$nf % $na != 0 || ($nf / $na) % 2 != 0} {
-        error "balind::quad_cc: nf = $nf must split into $na groups of an even number of fingers (rows '$rows')"
+    if {$nf % $na != 0} {
+        error "balind::quad_cc: nf = $nf must split into $na equal groups (rows '$rows')"
+    }
+    if {($nf / $na) % 2 != 0} {
+        foreach r $rows {
+            if {[string length $r] % 2 != 0} {
+                error "balind::quad_cc: nf = $nf splits into groups of [expr {$nf / $na}] fingers, an odd number, so row '$r' needs pairs of groups to end on sources"
+            }
+        }
     }
 
     # Check the nets, buses and name
@@ -74,77 +81,39 @@ proc balind::quad_role {p what dev} {
 # and the contact strips with their roles.
 proc balind::quad_row_x {p pattern} {
     set l [dict get $p l]
-    set cA [balind::rule Cnt.a]
-    set endx [expr {[balind::rule Cnt.c] + $cA + [balind::rule Cnt.f]}]
-    set sd [expr {2 * [balind::rule Cnt.f] + $cA}]
     set all [join [dict get $p rows] ""]
     set k [expr {[dict get $p nf] / [regexp -all A $all]}]
     set groups [split $pattern ""]
     set d [dict get $p dummies]
 
     # List the tokens {strip role}, {gate dev group} and {break}
-    # The dummies form group -1 at the left end and group -2 at the right end.
+    # The dummies form group -1 at the left end and group -2 at the right end. A group of an even number
+    # of fingers starts and ends on its source. With an odd number the groups turn in turn, source first
+    # and then drain first, so each row still ends on a source. Neighbouring strips on one net are shared,
+    # and the diffusion breaks between any others.
     set tok {}
     set srole_first [balind::quad_role $p s [lindex $groups 0]]
     for {set i 0} {$i < $d} {incr i} { lappend tok [list strip $srole_first] [list gate D -1] }
     set prev ""
     set gi 0
     foreach g $groups {
-        set srole [balind::quad_role $p s $g]
-
-        # Break the diffusion where A meets B, unless the source is common
-        if {$prev ne ""} {
-            if {$prev ne $g && ![dict get $p common_source]} { lappend tok [list break] }
-        }
-        if {$prev eq "" || [lindex $tok end 0] eq "break"} { lappend tok [list strip $srole] }
+        set ends [list [balind::quad_role $p s $g] [balind::quad_role $p d $g]]
+        set turn [expr {$k % 2 == 1 && $gi % 2 == 1}]
+        set first [lindex $ends $turn]
+        if {$prev ne "" && $prev ne $first} { lappend tok [list break] }
+        if {$prev ne $first} { lappend tok [list strip $first] }
         for {set f 0} {$f < $k} {incr f} {
             lappend tok [list gate $g $gi]
-            lappend tok [list strip [expr {$f % 2 == 0 ? [balind::quad_role $p d $g] : $srole}]]
+            lappend tok [list strip [lindex $ends [expr {($f + 1 + $turn) % 2}]]]
         }
-        set prev $g
+        set prev [lindex $tok end 1]
         incr gi
     }
 
-    set srole_last [balind::quad_role $p s [lindex $groups end]]
+    set srole_last $prev
     for {set i 0} {$i < $d} {incr i} { lappend tok [list gate D -2] [list strip $srole_last] }
 
-    # Place the tokens
-    # A strip at the start of an island sits Cnt.c inside its edge, and the next gate endx inside it.
-    # After a gate, the strip sits Cnt.f from it and the next gate sd further on.
-    set x0 0.0
-    set islands {}
-    set fingers {}
-    set strips {}
-    set xr ""
-    foreach t $tok {
-        switch [lindex $t 0] {
-            strip {
-                if {$xr eq ""} {
-                    set xc [expr {$x0 + [balind::rule Cnt.c] + $cA / 2.0}]
-                    set next [expr {$x0 + $endx}]
-                } else {
-                    set xc [expr {$xr + [balind::rule Cnt.f] + $cA / 2.0}]
-                    set next [expr {$xr + $sd}]
-                }
-                lappend strips [list [balind::snap $xc] [lindex $t 1]]
-            }
-            gate {
-                lappend fingers [list [balind::snap $next] [lindex $t 1] [lindex $t 2]]
-                set xr [expr {$next + $l}]
-            }
-            break {
-                set x1 [expr {$xr + $endx}]
-                lappend islands [list [balind::snap $x0] [balind::snap $x1]]
-                set x0 [expr {$x1 + [balind::rule Act.b]}]
-                set xr ""
-            }
-        }
-    }
-
-    # Close the last island
-    set x1 [expr {$xr + $endx}]
-    lappend islands [list [balind::snap $x0] [balind::snap $x1]]
-    return [dict create islands $islands fingers $fingers strips $strips length [balind::snap $x1]]
+    return [balind::place_row $tok $l [balind::rule Cnt.f]]
 }
 
 # List the source and drain buses outward from a row that meets A's first

@@ -8,10 +8,12 @@ namespace eval balind {
         grid    0.005
         NW.a    0.62
         NW.b    0.62
+        NW.b1   1.80
         NW.c    0.31
         NW.d    0.31
         NW.e    0.24
         NW.f    0.24
+        NBL.c   3.20
         Act.a   0.15
         Act.b   0.21
         Act.c   0.23
@@ -64,7 +66,7 @@ namespace eval balind {
 
     # Name the document section of each rule family
     variable sections {
-        NW 5.1 Act 5.5 Gat 5.8 pSD 5.10 Cnt 5.14 M1 5.16 M2 5.17 M3 5.17 V1 5.19 V2 5.20 LU 7.2
+        NW 5.1 NBL 5.3 Act 5.5 Gat 5.8 pSD 5.10 Cnt 5.14 M1 5.16 M2 5.17 M3 5.17 V1 5.19 V2 5.20 LU 7.2
     }
 }
 

@@ -140,3 +140,95 @@ def test_rules_read_from_rules_tcl(tmp_path):
         check_layout.rule_um("Cnt.b1", str(garbled))
     with pytest.raises(KeyError, match="no rule named Nope.a"):
         check_layout.rule_um("Nope.a")
+
+
+# Placement rules on fingers given directly (positions in nm, database unit 1 nm)
+
+def placement_rules():
+    sys.path.insert(0, str(ROOT / "lib"))
+    import check_layout
+    return check_layout
+
+
+def finger(x, dev, y=500, island=(0, 0, 10000, 1000), dummy=False):
+    box = db.Box(*island)
+    gate = db.Box(x - 65, y - 500, x + 65, y + 500)
+    net = "s" if dummy else dev
+    return {"x": float(x), "y": float(y), "area": 130.0 * 1000.0, "kind": "NMOS", "island": box,
+            "island_box": True, "size": (1000, 130), "gbox": gate, "gspan": (gate.bottom, gate.top),
+            "g": "g" + net, "sd": frozenset(("s", "d" + net)) if not dummy else frozenset(("s",)),
+            "names": {"G": "g" + net, "S": "s", "D": "d" + net}, "dummy": dummy}
+
+
+def mirror_row(xs_a, xs_b, pitch=500):
+    """A row with a dummy at each end and devices A and B at the given finger places (in pitches)."""
+    places = xs_a + xs_b
+    left, right = min(places) - 1, max(places) + 1
+    return ([finger(left * pitch, "D", dummy=True), finger(right * pitch, "D", dummy=True)] +
+            [finger(round(x * pitch), "a") for x in xs_a] + [finger(round(x * pitch), "b") for x in xs_b])
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_mirror_offsets_in_pitches(swap):
+    check = placement_rules()
+    cases = (([1, 4], [2, 3], "0.000", 0), ([1], [2], "0.500", 0), ([1, 2], [3, 4], "1.000", 2))
+    for a, b, figure_expected, count in cases:
+        figure, faults = check.check_mirror_rows(mirror_row(b, a) if swap else mirror_row(a, b), 0.001)
+        assert figure == figure_expected and len(faults) == count, (a, b, figure, faults)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_mirror_just_past_half_pitch_fails(swap):
+    check = placement_rules()
+    # Stand the two fingers 1.02 pitches apart, so each is 0.51 pitch from the row centre
+    first, second = ("a", "b") if not swap else ("b", "a")
+    row = [finger(0, "D", dummy=True), finger(500, first), finger(1010, second), finger(1510, "D", dummy=True)]
+    figure, faults = check.check_mirror_rows(row, 0.001)
+    assert figure == "0.510" and len(faults) == 2 and "off the row centre" in faults[0], (figure, faults)
+
+
+def test_mirror_row_of_dummies_only_fails():
+    check = placement_rules()
+    figure, faults = check.check_mirror_rows([finger(0, "D", dummy=True), finger(500, "D", dummy=True)], 0.001)
+    assert figure == "none" and faults and "row without working fingers" in faults[0]
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_halves_side_by_side_just_past_level_fails(swap):
+    check = placement_rules()
+    left = [finger(x, "a", y=500) for x in (500, 1000)]
+    for dy, ok in ((5, True), (6, False)):
+        right = [finger(x, "b", y=500 + dy) for x in (3000, 3500)]
+        figure, faults = check.check_halves(right + left if swap else left + right, 0.001)
+        assert (faults == []) == ok, (dy, figure, faults)
+        assert figure.startswith("side by side (dx 2.500")
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_interleaved_halves_just_past_grid_step_fail(swap):
+    check = placement_rules()
+    for dx, ok in ((5, True), (6, False)):
+        a = [finger(x, "a") for x in (500, 2000)]
+        b = [finger(x + dx, "b") for x in (1000, 1500)]
+        figure, faults = check.check_halves(b + a if swap else a + b, 0.001)
+        assert (faults == []) == ok, (dx, figure, faults)
+
+
+def test_unknown_family_cannot_check(tmp_path):
+    rc, out = run(draw_case(tmp_path / "other.gds", {"cell": "other_test"}))
+    assert rc == 2 and "cannot check: top cell other_test is of no known family" in out, out
+
+
+def test_dogbone_needs_one_centred_gate_span():
+    check = placement_rules()
+    island = (0, 0, 3000, 300)
+    centred = [finger(x, "a", y=150, island=island) for x in (500, 1000)]
+    for f in centred:
+        f["gspan"] = (75, 225)
+    assert check.dogbone(centred[0], centred, 0.001)
+    off = [dict(f, gspan=(60, 210)) for f in centred]
+    assert not check.dogbone(off[0], off, 0.001)
+    mixed = [centred[0], dict(centred[1], gspan=(50, 250))]
+    assert not check.dogbone(mixed[0], mixed, 0.001)
+    full = [dict(f, gspan=(0, 300)) for f in centred]
+    assert not check.dogbone(full[0], full, 0.001)

@@ -258,7 +258,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -100 0 0 {name=CV1
 l=1u
 w=10u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -266,7 +266,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -100 0 1 {name=CV2
 l=1u
 w=10u
-ng=2
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -338,7 +338,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=OA
 l=0.5u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -346,7 +346,7 @@ spiceprefix=X
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 500 0 1 {name=OB
 l=0.5u
 w=4u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

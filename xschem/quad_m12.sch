@@ -23,16 +23,16 @@ N 120 0 120 120 {lab=vss}
 N -60 120 120 120 {lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1
 l=0.13u
-w=48u
-ng=8
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 1 {name=M2
 l=0.13u
-w=48u
-ng=8
+w=24u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -4,47 +4,53 @@ K {}
 V {}
 S {}
 E {}
-T {quad_m34: cross-coupled pair M3/M4 of the balind active inductor quad (IHP SG13G2).
+T {quad_m34: pair M3/M4 of the balind active inductor quad (IHP SG13G2).
 Reads the kit symbols sg13g2_pr/sg13_lv_nmos.sym; xschem/netlist.sh writes
-cells/quad_m34.spice from it. Port order (sim_pinnumber): s1 s2 vss.} -100 -180 0 0 0.2 0.2 {}
-N 20 -60 20 -30 {lab=s1}
-N 20 -80 20 -60 {lab=s1}
-N -100 -80 20 -80 {lab=s1}
-N 220 -50 220 -30 {lab=s2}
-N 220 -80 220 -50 {lab=s2}
-N 220 -80 340 -80 {lab=s2}
-N 60 0 100 0 {lab=s2}
-N 100 -50 100 0 {lab=s2}
-N 100 -50 220 -50 {lab=s2}
-N 140 0 180 0 {lab=s1}
-N 140 -60 140 0 {lab=s1}
-N 20 -60 140 -60 {lab=s1}
-N 20 30 20 120 {lab=vss}
-N 220 30 220 120 {lab=vss}
-N -100 120 -60 120 {lab=vss}
-N -60 0 20 0 {lab=vss}
-N -60 0 -60 120 {lab=vss}
-N 220 0 300 0 {lab=vss}
-N 300 0 300 120 {lab=vss}
-N -60 120 20 120 {lab=vss}
-N 20 120 220 120 {lab=vss}
-N 220 120 300 120 {lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 40 0 0 1 {name=M3
+cells/quad_m34.spice from it. Port order (sim_pinnumber): s1 s2 g3 g4 vss.} -300 -340 0 0 0.2 0.2 {}
+N -20 0 -40 0 {lab=g3}
+N 20 -30 20 -50 {lab=s1}
+N 20 30 20 50 {lab=vss}
+N 20 0 80 0 {lab=vss}
+N 340 0 360 0 {lab=g4}
+N 300 -30 300 -50 {lab=s2}
+N 300 30 300 50 {lab=vss}
+N 300 0 240 0 {lab=vss}
+N -300 -120 -240 -120 {lab=s1}
+N -300 -60 -240 -60 {lab=s2}
+N -300 0 -240 0 {lab=g3}
+N -300 60 -240 60 {lab=g4}
+N -300 120 -240 120 {lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M3
 l=0.13u
-w=48u
-ng=8
+w=56u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M4
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 1 {name=M4
 l=0.13u
-w=48u
-ng=8
+w=56u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {iopin.sym} -100 -80 0 1 {name=p1 lab=s1 sim_pinnumber=1}
-C {iopin.sym} 340 -80 0 0 {name=p2 lab=s2 sim_pinnumber=2}
-C {iopin.sym} -100 120 0 1 {name=p3 lab=vss sim_pinnumber=3}
+C {iopin.sym} -300 -120 0 1 {name=p1 lab=s1 sim_pinnumber=1}
+C {iopin.sym} -300 -60 0 1 {name=p2 lab=s2 sim_pinnumber=2}
+C {iopin.sym} -300 0 0 1 {name=p3 lab=g3 sim_pinnumber=3}
+C {iopin.sym} -300 60 0 1 {name=p4 lab=g4 sim_pinnumber=4}
+C {iopin.sym} -300 120 0 1 {name=p5 lab=vss sim_pinnumber=5}
+C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 20 -50 2 0 {name=l2 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 20 50 2 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 80 0 2 0 {name=l4 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 360 0 2 0 {name=l5 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 300 -50 0 0 {name=l6 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 300 50 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 240 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -240 -120 2 0 {name=l9 sig_type=std_logic lab=s1}
+C {lab_pin.sym} -240 -60 2 0 {name=l10 sig_type=std_logic lab=s2}
+C {lab_pin.sym} -240 0 2 0 {name=l11 sig_type=std_logic lab=g3}
+C {lab_pin.sym} -240 60 2 0 {name=l12 sig_type=std_logic lab=g4}
+C {lab_pin.sym} -240 120 2 0 {name=l13 sig_type=std_logic lab=vss}

@@ -114,7 +114,7 @@ test off-grid "a width off the grid is refused" -body {
 
 test odd-groups "nf that does not split into even groups is refused" -body {
     balind::quad_cc_plan {nf 6}
-} -returnCodes error -match glob -result {*nf = 6 must split into 4 groups*}
+} -returnCodes error -match glob -result {*nf = 6 must split into 4 equal groups*}
 
 test unequal-rows "rows with A and B unequally often are refused" -body {
     balind::quad_cc_plan {rows {ABBA BAAA}}

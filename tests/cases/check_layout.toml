@@ -354,3 +354,80 @@ draw = {rows = ["DAABBBBAAD", "DBBAAAABBD", "DCCCCEEEED"]}
 expect = "fail"
 says = ["centroids apart: A (gate gc, 4 fingers)"]
 miss = "the check pairs two devices only where their fingers interleave, so equal devices C and E side by side, beside the matched A and B, are never compared"
+
+# Mirror rows: every device within half a finger pitch of the row centre
+
+[[case]]
+name = "mirror_clean"
+draw = {cell = "mirror_test", rows = ["DAABBBBAAD"]}
+expect = "pass"
+says = ["mirror_test row_offset_pitch = 0.000  pass"]
+
+[[case]]
+name = "mirror_unit_moved"
+draw = {cell = "mirror_test", rows = ["DAAAABBBBD"]}
+expect = "fail"
+says = ["off the row centre: in row 1 of 1", "(4 fingers)"]
+
+[[case]]
+name = "mirror_interleaved_not_symmetric"
+draw = {cell = "mirror_test", rows = ["DAABBAABBD"]}
+expect = "fail"
+says = ["row_offset_pitch = 1.000  FAIL", "off the row centre"]
+
+[[case]]
+name = "mirror_two_rows_second_off"
+draw = {cell = "mirror_test", rows = ["DAABBBBAAD", "DCCCCEEEED"]}
+expect = "fail"
+says = ["off the row centre: in row 2 of 2"]
+not_says = ["in row 1 of 2"]
+
+[[case]]
+name = "mirror_dummy_removed"
+draw = {cell = "mirror_test", rows = ["DAABBBBAAD"], drop = [[0, "right"]]}
+expect = "fail"
+says = ["no dummy at row end"]
+
+# Varactor halves: interleaved halves share their centroid, halves side by side are level
+
+[[case]]
+name = "var_interleaved_clean"
+draw = {cell = "var_test"}
+expect = "pass"
+says = ["var_test halves_apart_um = 0.000 (dx 0.000, dy 0.000)  pass"]
+
+[[case]]
+name = "var_interleaved_apart"
+draw = {cell = "var_test", rows = ["DAABBBBAAD", "DAABBAABBD"]}
+expect = "fail"
+says = ["centroids apart: the interleaved halves' centroids are 0.490 um apart"]
+
+[[case]]
+name = "var_side_by_side_level"
+draw = {cell = "var_test", rows = ["DAAAABBBBD"]}
+expect = "pass"
+says = ["halves_apart_um = side by side (dx 1.960, dy 0.000)  pass"]
+
+[[case]]
+name = "var_side_by_side_not_level"
+draw = {cell = "var_test", rows = ["DAAAA|BBBBD"], offset = {row = 0, island = 1, dy_um = 0.010}}
+expect = "fail"
+says = ["centroids apart: the halves side by side are not level (dy 0.010 um"]
+
+[[case]]
+name = "var_one_half"
+draw = {cell = "var_test", rows = ["DAAAAD"]}
+expect = "pass"
+says = ["var_test halves_apart_um = one half  pass"]
+
+[[case]]
+name = "var_three_groups"
+draw = {cell = "var_test", rows = ["DAABBCCD"]}
+expect = "fail"
+says = ["not two halves: the array holds 3 groups"]
+
+[[case]]
+name = "var_halves_unlike"
+draw = {cell = "var_test", rows = ["DAAAABBD"]}
+expect = "fail"
+says = ["halves unlike: the halves hold 4 and 2 fingers"]

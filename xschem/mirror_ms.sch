@@ -1,0 +1,53 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {mirror_ms: PMOS loads MS1/MS2 of the balind active inductor (IHP SG13G2).
+Reads the kit symbols sg13g2_pr/sg13_lv_pmos.sym; xschem/netlist.sh writes
+cells/mirror_ms.spice from it. Port order (sim_pinnumber): inp inn vp vdd.} -300 -300 0 0 0.2 0.2 {}
+N -20 0 -40 0 {lab=vp}
+N 20 -30 20 -50 {lab=vdd}
+N 20 30 20 50 {lab=inp}
+N 20 0 80 0 {lab=vdd}
+N 340 0 360 0 {lab=vp}
+N 300 -30 300 -50 {lab=vdd}
+N 300 30 300 50 {lab=inn}
+N 300 0 240 0 {lab=vdd}
+N -300 -90 -240 -90 {lab=inp}
+N -300 -30 -240 -30 {lab=inn}
+N -300 30 -240 30 {lab=vp}
+N -300 90 -240 90 {lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MS1
+l=0.13u
+w=40u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 1 {name=MS2
+l=0.13u
+w=40u
+ng=10
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {iopin.sym} -300 -90 0 1 {name=p1 lab=inp sim_pinnumber=1}
+C {iopin.sym} -300 -30 0 1 {name=p2 lab=inn sim_pinnumber=2}
+C {iopin.sym} -300 30 0 1 {name=p3 lab=vp sim_pinnumber=3}
+C {iopin.sym} -300 90 0 1 {name=p4 lab=vdd sim_pinnumber=4}
+C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 20 -50 2 0 {name=l2 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 50 2 0 {name=l3 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 80 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 0 2 0 {name=l5 sig_type=std_logic lab=vp}
+C {lab_pin.sym} 300 -50 0 0 {name=l6 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 300 50 0 0 {name=l7 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 240 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -240 -90 2 0 {name=l9 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -240 -30 2 0 {name=l10 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -240 30 2 0 {name=l11 sig_type=std_logic lab=vp}
+C {lab_pin.sym} -240 90 2 0 {name=l12 sig_type=std_logic lab=vdd}

@@ -13,9 +13,11 @@ cover them, are listed in `doc/design_review.rst`.
 |---|---|---|
 | rules | `lib/rules.tcl` | every value under its rule name in the kit's "SG13G2 Layout Rules" |
 | shared pieces | `lib/draw.tcl` | grid, parameter checks, via, emit into Magic |
-| quad_cc | `lib/quad_cc.tcl` | common-centroid quad with rows ABBA over BAAB, end dummies and optional cross-coupling (A and B see equal wiring in two rows only) |
+| quad_cc | `lib/quad_cc.tcl` | common-centroid quad with rows ABBA over BAAB (or AB over BA for odd finger groups), end dummies and optional cross-coupling (A and B see equal wiring in two rows only) |
+| mirror | `lib/mirror.tcl` | devices interdigitated in one row from a pattern (one letter a finger), each with its own drain, gate and source nets, turned to share diffusion, with end dummies; a dogbone for fingers under 0.30 µm |
+| varactor_array | `lib/varactor_array.tcl` | rows of MOS-capacitor units with end dummies, two halves in rows ABBA or side by side, each half in its own n-well and ring where its body is its own net |
 | guard_ring | `lib/guard_ring.tcl` | closed p+ substrate ring or n+ n-well ring, contacted all round |
-| own layout check | `lib/check_layout.py` | closed and contacted rings, dummies at row ends, matched centroids |
+| own layout check | `lib/check_layout.py` | closed and contacted rings, dummies at row ends, matched centroids, mirror rows centred, varactor halves placed |
 | Z_in measurement | `analysis/zin.py` | f0, Q, L and the validity test of one setting, read from an AC sweep |
 | DC-state search | `benches/dc_states.inc` | the operating point and the search for a second DC state, shared by every testbench and the scan |
 | zin testbench | `benches/zin.sp`, `benches/zin_post.py`, `benches/controls.inc` | Z_in at the three tuning points, for the f0_mismatch row |
@@ -24,8 +26,9 @@ cover them, are listed in `doc/design_review.rst`.
 | box scan and plots | `analysis/scan.py`, `analysis/plot_scan.py` | Z_in over the control box at the five corners, and the plots of f0 and Q(2 GHz) |
 | hand analysis | `analysis/op_values.py`, `analysis/rlc_model.py`, `docs/hand-analysis.md` | op values of every device, a, b, c, d of the RLC paper's eq. (4) and the RLC model at the tuning points |
 | core study | `analysis/core_study.py`, `analysis/kick.py`, `analysis/transient.py`, `analysis/shares.py` | kicks, V_L steps and mismatch samples at the settings that the scan picks, and each device's share of the f0 spread |
-| cells | `layout/cells.tcl`, `xschem/`, `cells/` | quad_m12, quad_m34 (cross-coupled) and quad_pload, at provisional sizes |
-| mirror, varactor_array, the inductor's layout, the other testbenches, views | | not built yet (`signoff/pending`) |
+| cells | `layout/cells.tcl`, `xschem/`, `cells/` | one signed-off cell for every device group of the inductor, at the sizes of `cells/active_inductor.spice` (table below) |
+| C–V of the capacitor cells | `analysis/cv.py` | C of each capacitor cell at three biases, schematic against extracted (`docs/hand-analysis.md`) |
+| the inductor's layout, the other testbenches, views | | not built yet (`signoff/pending`) |
 
 ## Running the flow
 
@@ -73,6 +76,7 @@ The single steps have targets of their own.
 | `make plots` | draws `docs/scan_f0.png` and `docs/scan_q_vl.png` from the scan |
 | `make zin` | runs the zin testbench on the schematic at every corner and point, without mismatch |
 | `make hand` | runs the hand model at tt at the three tuning points into `build/hand` (`docs/hand-analysis.md`) |
+| `make cv` | extracts the four capacitor cells and measures their C against the schematic into `build/cv/report.txt` |
 | `make study` | kicks, V_L steps, mismatch samples, a sweep from 100 Hz and the M_S-halved case at the settings that the scan picks, into `build/study/report.txt` |
 
 ## Using the primitives
@@ -81,13 +85,56 @@ Start Magic with the kit's setup (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp
 and source the primitives.
 
     source lib/quad_cc.tcl
+    source lib/mirror.tcl
+    source lib/varactor_array.tcl
     source lib/guard_ring.tcl
-    set q [balind::quad_cc_plan {name m12 kind n w 6.0 l 0.13 nf 8 rows {ABBA BAAB}}]
-    balind::quad_cc {name m12 kind n w 6.0 l 0.13 nf 8 rows {ABBA BAAB}}
+    set q [balind::quad_cc_plan {name m12 kind n w 4.0 l 0.13 nf 6 rows {AB BA}}]
+    balind::quad_cc {name m12 kind n w 4.0 l 0.13 nf 6 rows {AB BA}}
     balind::guard_ring [list name m12_ring kind p box [dict get $q bbox]]
+    balind::mirror {name ms kind p w 4.0 pattern AABBBBAA nets {A {d inp g vp s vdd} B {d inn g vp s vdd}}}
+    balind::varactor_array {name cv kind n w 2.5 l 1.0 rows 4 cols 2 nets {ga vctrl sa s1 gb vctrl sb s2}}
 
-Parameters are dicts with defaults (`balind::quad_cc_defaults`, `balind::guard_ring_defaults`). A bad or
-missing parameter stops the generator with a message that names it, before anything is drawn.
+Parameters are dicts with defaults (`balind::quad_cc_defaults`, `balind::mirror_defaults`,
+`balind::varactor_array_defaults`, `balind::guard_ring_defaults`). A bad or missing parameter stops the
+generator with a message that names it, before anything is drawn.
+
+In a mirror each letter of the pattern is one finger. The generator turns every finger so that neighbouring
+strips on one net share diffusion, and it breaks the diffusion elsewhere. An even palindrome is drawn
+mirror-symmetric. The end dummies share the end strip and tie to its net, unless you give `dummy_net`, which
+puts them on diffusion of their own with every terminal on that net. Use it where the end strip is a
+high-impedance node, because a dummy on that net adds its gate capacitance there.
+
+A varactor array puts its two halves in whole rows in the order ABBA, so their centroids coincide, or with
+`interleave none` side by side. With `body half` each half of a p array sits in its own n-well, tied to its
+source and drain net by an n+ ring. Interleaved rows would then need one well a row, and every well adds
+n-well capacitance to its half's node, so C_C and C_B are drawn side by side.
+
+### The cells
+
+`layout/cells.tcl` draws one cell for every device group of `cells/active_inductor.spice`, each inside a guard
+ring, and each has its own schematic in `xschem/` and netlist in `cells/`. signoff's drc, lvs and pex pass on
+all of them (see `docs/budget.md` for the run).
+
+| cell | primitive | devices | pattern | ring |
+|---|---|---|---|---|
+| quad_m12 | quad_cc | M1, M2: 24/0.13 µm, 6 fingers | AB over BA | p+ to vss |
+| quad_m34 | quad_cc | M3, M4: 56/0.13 µm, 14 fingers | AB over BA, common source | p+ to vss |
+| quad_ota | quad_cc | OA, OB: 4/0.5 µm, 2 fingers | ABBA, common tail | p+ to vss |
+| mirror_ms | mirror | M_S1, M_S2: 40/0.13 µm, 10 fingers | AABBAABBAABBBBAABBAA | n+ to vdd |
+| mirror_load | mirror | LA, LB: 2/0.5 µm | AB | n+ to vdd |
+| mirror_rs | mirror | RS1, RS2: 0.15/5 µm, dogbone | AB, dummies on vdd | n+ to vdd |
+| mirror_rg | mirror | RG1, RG2: 0.15/10 µm, dogbone | AB, dummies on vg | n+ to vg |
+| mirror_rb | mirror | RB1, RB2: 1/1 µm | AB, dummies on vss | p+ to vss |
+| mirror_m1r | mirror | M1R: 24/0.13 µm, 6 fingers | AAAAAA | p+ to vss |
+| mirror_m3r | mirror | M3R: 9/0.13 µm, 3 fingers | AAA | p+ to vss |
+| mirror_fa | mirror | FA: 16/0.13 µm | A | p+ to vss |
+| mirror_fb | mirror | FB: 16/4 µm | A | p+ to vss |
+| mirror_sink | mirror | SA, SB: 2/0.7 µm | AB | p+ to vss |
+| mirror_tail | mirror | OT: 4/0.5 µm | A | p+ to vss |
+| var_cv | varactor_array | CV1, CV2: 10/1 µm, 4 units of 2.5 µm | rows ABBA, dummies on vss | p+ to vss |
+| var_cc | varactor_array | CC1, CC2: 24/4 µm, 2 units of 12 µm | side by side, a well and n+ ring each | p+ to vss |
+| var_cb | varactor_array | CB1, CB2: 64/3 µm, 2 units of 32 µm | side by side, a well and n+ ring each | p+ to vss |
+| var_cp | varactor_array | CP: 40/2 µm, 4 units of 10 µm | 2 rows of 2 | n+ to vdd |
 
 ## The own layout check
 
@@ -100,10 +147,16 @@ itself.
 | closed rings | Every guard ring is a closed loop of tie diffusion and metal1. Every NMOS gate lies inside a closed p+ ring outside the n-well, and every PMOS gate inside a closed n+ ring in the n-well. |
 | ring contacts | Neighbouring ring contacts stand at most Cnt.b1 (0.20 µm) apart, edge to edge and measured in any direction, so a gap across a corner counts. |
 | end dummies | Every device row (its diffusion pieces at one height) is straight and ends in a dummy at both ends. A dummy's gate, source and drain share one net, and that net reaches a rail, a port or another device. |
-| matched centroids | Every pair of interleaved matched devices (equal finger count and finger size) has its centroids within one grid step (5 nm) in x and in y, and the same number of finger sides at a diffusion end. |
+| matched centroids (quad_ cells) | Every pair of interleaved matched devices (equal finger count and finger size) has its centroids within one grid step (5 nm) in x and in y, and the same number of finger sides at a diffusion end. |
+| centred mirrors (mirror_ cells) | In every row, each device's centroid lies within half a finger pitch of the centre of the row's working fingers. |
+| placed halves (var_ cells) | Two interleaved halves have their centroids within one grid step in x and in y. Two halves side by side hold alike fingers and are level (centroids within one grid step in y). One half passes alone. |
 
-The command faults ring_opened and dummy_removed in `signoff/active_inductor.toml` apply a patch from
-`tests/faults/` to the generators, and signoff expects the check to fail on the result.
+A dogbone (a finger narrower than its contacted strips, centred on them) counts as a straight row. The cell
+family comes from the top cell's name, and a cell of no known family cannot be checked, which fails.
+
+The command faults ring_opened, dummy_removed, mirror_unit_moved and varactor_row_moved in
+`signoff/active_inductor.toml` apply a patch from `tests/faults/` to the generators, and signoff expects the
+check to fail on the result.
 
 The users also asked that two of the kit's rules, the latch-up tie distance LU.b and the wide-metal spacing,
 be measured by an own script as well. This is not built, because signoff's DRC runs the kit's whole rule deck

@@ -207,3 +207,183 @@ The model is quasi-static, as PSP is in these runs. It reads a netlist of device
 extracted netlist with wire resistance stops it with a message, because a resistor splits a node of the half
 circuit. The roles are found by net name, so an extracted netlist must carry the labels g1, g2, g3, g4, s1,
 s2, vp, cm and vb3 besides the ports. Only tt has been run for this page.
+
+## Capacitor cells after extraction
+
+The block's capacitors are drawn as the cells var_cv (C_v), var_cc (C_C), var_cb (C_B) and var_cp (the loop's
+compensation capacitor on `vp`), each with its own schematic netlist in `cells/`. `analysis/cv.py` measures one
+half of each cell on the schematic netlist and on the netlist that `signoff extract` writes from the layout,
+and compares the two. You run both steps with
+
+    make cv
+
+which extracts the four cells into `build/extracted`, prints one line a case to `build/cv.out` and writes the
+table `build/cv/report.txt`. It takes a few seconds.
+
+| cell | schematic device | as drawn |
+|---|---|---|
+| var_cv | NMOS w=10u l=1u ng=4 a side | units of 2.5 µm by 1 µm in rows ABBA, with the end dummies on islands of their own and every dummy terminal on vss |
+| var_cc | PMOS w=24u l=4u ng=2 a side | the two halves side by side, each in one n-well with its own n+ ring on its source net (g1, g2) |
+| var_cb | PMOS w=64u l=3u ng=2 a side | as var_cc, with the wells on s2 and s1 |
+| var_cp | PMOS w=40u l=2u ng=4 | 2 by 2 units of 10 µm in one n-well on vdd |
+
+Each case places the cell with every port on a DC source and drives one port with 1 V AC at 2 GHz. C = Im I/ω
+and G = Re I are read from the current of the driven source. The DC voltages come from an op of
+`cells/active_inductor.spice` at tt, which the script runs itself in the testbench of `make hand`.
+
+| cell | half | driven port | held ports | biases |
+|---|---|---|---|---|
+| var_cv | XCV1 | s1 | s2, vctrl, vss | V_ctrl = 0, 0.54 and 1.08 V, with V_G and V_L of point 2 (s1 at 0.401 V) |
+| var_cc | XCC2 | inp, its gate | g1, g2, inn, vss | the op of points 1, 2 and 3 |
+| var_cb | XCB2 | s1 | s2, g3, g4, vss | the op of points 1, 2 and 3 |
+| var_cp | XCP | vp, its gate | vdd | the op of points 1, 2 and 3 |
+
+The driven port is the one that the hand model's fit drives, so the schematic figures compare directly with
+the fits table above. All cases of one netlist run in one ngspice deck, in one thread, in a folder under
+`build/cv`. A difference over 10% is flagged. A missing netlist, a netlist without the cell's subcircuit,
+extracted ports in another order, or an ngspice output without a value or with a garbled one stops the script
+with exit code 1, and no report is left.
+
+To show where a difference comes from, the extracted deck also runs four variants of each extracted cell,
+each one step closer to the schematic. The shares in the tables below are the steps between them, in fF, and
+they add up to the difference.
+
+| share | the step |
+|---|---|
+| wire C | the wiring capacitors are removed |
+| wire R | every wire resistor is set to 1 mΩ |
+| dummies | the dummies whose drain, gate and source share one net are removed |
+| overlap | the devices get `pre_layout=1`, the overlap length of the schematic, in place of the shorter one that the kit's card gives extracted devices |
+| rest | what the last variant still differs from the schematic |
+
+The rest comes from the devices themselves. The extracted cell has separate one-finger devices with Magic's
+diffusion areas, where the schematic has one device of ng fingers whose areas the kit's wrapper computes.
+
+### Results at tt
+
+The figures come from `make cv` at commit 527b0e7, run on a tree with uncommitted changes (among them the
+cells, their layout and `analysis/cv.py` itself).
+
+var_cv, C_v from s1:
+
+| V_ctrl (V) | C schematic (fF) | C extracted (fF) | difference | wire C | wire R | dummies | overlap | rest |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 13.25 | 39.34 | +196.9% | +23.11 | −0.00 | 0.00 | −2.33 | +5.30 |
+| 0.54 | 14.56 | 40.43 | +177.7% | +23.11 | −0.00 | 0.00 | −2.55 | +5.30 |
+| 1.08 | 131.34 | 154.46 | +17.6% | +23.09 | −0.09 | 0.00 | −5.19 | +5.30 |
+
+var_cc, C_C from inp:
+
+| point | C schematic (fF) | C extracted (fF) | difference | wire C | wire R | dummies | overlap | rest |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 284.54 | 291.89 | +2.58% | +14.24 | −1.28 | 0.00 | −8.02 | +2.40 |
+| 2 | 262.34 | 269.99 | +2.92% | +14.27 | −0.99 | 0.00 | −8.03 | +2.40 |
+| 3 | 241.76 | 249.59 | +3.24% | +14.29 | −0.77 | 0.00 | −8.09 | +2.40 |
+
+var_cb, C_B from s1:
+
+| point | C schematic (fF) | C extracted (fF) | difference | wire C | wire R | dummies | overlap | rest |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 566.42 | 565.02 | −0.25% | +23.33 | −8.86 | 0.00 | −22.27 | +6.40 |
+| 2 | 569.89 | 568.33 | −0.27% | +23.32 | −9.03 | 0.00 | −22.25 | +6.40 |
+| 3 | 574.16 | 572.39 | −0.31% | +23.30 | −9.24 | 0.00 | −22.24 | +6.40 |
+
+var_cp, from vp:
+
+| point | C schematic (fF) | C extracted (fF) | difference | wire C | wire R | dummies | overlap | rest |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 931.75 | 902.24 | −3.17% | +17.66 | −27.62 | 0.00 | −25.55 | +6.01 |
+| 2 | 947.15 | 915.87 | −3.30% | +17.63 | −29.09 | 0.00 | −25.83 | +6.01 |
+| 3 | 964.72 | 931.31 | −3.46% | +17.59 | −30.83 | 0.00 | −26.18 | +6.01 |
+
+Only var_cv differs by more than 10%, at all three biases. The wiring makes the difference.
+
+- The wiring adds 23.1 fF, the capacitor cards on s1 in `build/extracted/var_cv.spice`: 14.9 fF to vss,
+  8.2 fF to vctrl and 0.1 fF to s2.
+- The dummies add nothing, because every terminal of theirs is on vss. In the earlier run of this
+  section, with the dummies on s, they added 19.2 fF and the wiring from s1 to vss was 3.8 fF. Which shapes
+  make the larger share to vss now was not traced, so that growth of 11 fF is unexplained.
+- The overlap (−2.3 to −5.2 fF) and the rest (+5.3 fF) together add 0.1 to 3.0 fF.
+
+These 23 fF do not tune, and at V_ctrl of 0.54 V and below they are more than C_v itself. C_v of the extracted
+cell therefore moves from 39.3 to 154.5 fF over V_ctrl (a ratio of 3.9), where the schematic's moves from
+13.3 to 131.3 fF (a ratio of 9.9).
+
+In the other three cells the wiring sits mostly across the capacitor (13.4 fF from inp to g2, 24.1 fF from s1
+to g4, 17.1 fF from vp to vdd). The shorter overlap length of the extracted devices takes off 8 to 26 fF, and
+in var_cp the wire resistance takes off another 28 to 31 fF, so these cells stay within 3.5%. The extracted var_cp also couples vp by 1.6 fF to a substrate net that the
+cell leaves untied, which counts for nothing here.
+
+### Loss of the extracted cells
+
+The extracted cells are lossy where the schematic cells are not. With every wire resistor at 1 mΩ (the wire R
+variant of the same run, in `build/cv/extracted/cv.sp.log`) G falls to within 0.1 µS of the schematic's, so
+the loss is the wire resistance. Taken as a resistor in series with the capacitor, R = G/(ωC)², it is 7 to
+19 Ω, and it takes up to 31 fF off C (the wire R share).
+
+| cell | bias | G schematic (µS) | G extracted (µS) | series R (Ω) | G extracted / G_S at point 2 |
+|---|---|---|---|---|---|
+| var_cv | V_ctrl 0.54 V | 0.020 | 1.79 | 6.9 | 0.7% |
+| var_cv | V_ctrl 1.08 V | 2.79 | 45.3 | 12.0 | 17% |
+| var_cc | point 2 | 0.111 | 214.6 | 18.6 | 79% |
+| var_cb | point 2 | 0.259 | 922.6 | 18.1 | 340% |
+| var_cp | point 2 | 1.69 | 1910 | 14.4 | 705% |
+
+G_S is 0.271 mS at point 2 (table of results at tt above), and it sets r_S through b = 2 G_S/Δ. How much of
+each cell's G reaches it depends on where the cell sits.
+
+- var_cv goes from s1 to vctrl, an AC ground, so its G adds to G_S whole. At point 2 that is 0.7%. At V_ctrl
+  of 1.08 V its 45 µS is 15% and 10% of G_S at points 1 and 3 (0.312 and 0.445 mS).
+- var_cb goes from s1 to g4, which follows s1. If its admittance is weighted by (1 − k3) = 0.137 as the model
+  weights C_B, it adds about 0.13 mS to G_S at point 2, near half of it.
+- var_cc loads the drain node in the same way, weighted by 1 − k1. Its share is about 0.06 mS, 2% of G_D.
+- var_cp sits on vp, an AC ground under a differential drive, so its 1.9 mS does not enter the half circuit.
+
+These weightings are estimates from k1 and k3 of the schematic. The block has not been run on the extracted
+cells, so the effect on r_S and Q(2 GHz) is not known.
+
+### n-well of the PMOS cells
+
+Magic's IHP extraction leaves the n-well capacitance out, and PSP has no well junction, so the extracted
+netlists above hold none. The block's testbenches add the estimate of `benches/wells.inc`, which
+`analysis/wells.py` makes from each device's w, l and ng with 0.07 fF/µm² and 0.82 fF/µm. The drawn wells
+were measured with the same coefficients from `build/gds` of the run above, as the area and perimeter of each
+merged n-well (layer 31/0) from KLayout's Python module.
+
+| cell | well net | drawn well (µm², µm) | drawn (fF) | estimate (µm², µm) | wells.inc (fF) | difference |
+|---|---|---|---|---|---|---|
+| var_cc | g1 and g2, one well each | 315.5, 71.7 | 80.9 | 154.6, 49.8 | 51.69 | +56.5% |
+| var_cb | s2 and s1, one well each | 573.3, 103.2 | 124.8 | 321.8, 85.8 | 92.91 | +34.3% |
+| var_cp | vdd, an AC ground | 355.9, 78.7 | 89.5 | 142.1, 47.8 | 49.11 | +82.2% |
+
+The drawn wells are larger than the estimate because they also hold the end dummies, the buses inside the ring
+and the n+ ring itself, where the estimate covers the fingers and one tap. var_cv is an NMOS cell and has no
+n-well. On s1 the drawn well is 31.9 fF above the 92.91 fF that the hand model carries, which is 12% of C_S at
+point 2. The benches after extraction must therefore add the drawn figures in place of `benches/wells.inc`.
+That is the next step and has not been done here.
+
+### Against the fits table
+
+C_C and C_B of the schematic cells agree with the fits table above within 0.07% at all three points, although
+the fits were taken at the model's own f0 and these at 2 GHz. C_v at point 2 is 14.56 fF against the fit's
+16.551 fF (−12.0%), because the block now carries XCV1 and XCV2 at ng=4 and the fits were made at ng=2. With a
+copy of `cells/var_cv.spice` set to ng=2, `analysis/cv.py --schematic-only --cells` on that copy gives 16.55 fF
+at point 2 in the same tree, so the change comes from the finger count alone.
+
+### Checks and what was not run
+
+`tests/test_cv.py` checks the reading of the ngspice output (a garbled or missing value fails), the 10% flag
+at 9.99% and 10.01% in both orders, the shares, the variants, and a missing netlist or subcircuit. Two cases
+run ngspice. Ideal 100 fF capacitors in place of the varactors read back as 100.0002 fF. The schematic varactor
+with s at 0 V and V_ctrl at 1.08 V, in strong inversion, reads 143.01 fF against C_ox W L = 154.13 fF (toxo
+2.2404 nm of the kit's card, 10 µm by 1 µm), and the test allows 15%. In accumulation (V_ctrl at −0.5 V) it
+reads 13.84 fF, the overlap and junction alone. All 27 tests pass on the tree of the run above.
+
+The following was not run.
+
+- Any corner but tt, and any frequency but 2 GHz.
+- The block on extracted cells or with the drawn n-well figures, so the effect on f0 and Q(2 GHz) is not known.
+- `make hand` with C_v at ng=4. The fits table and the results at tt above are still those of ng=2.
+- var_cv at the s voltages of points 1 and 3 (0.369 and 0.441 V). Its three biases all hold s1 at point 2's
+  0.401 V.
+- The other half of each cell (XCV2, XCC1, XCB1).

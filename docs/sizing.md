@@ -358,6 +358,32 @@ that had ended attempt 3's box. Its scan, kicks, steps and mismatch are given ab
 box ending at 97.5 mV gave Q(2 GHz) of 5.18, 9.38 and 4.93 at tt, ss and ff, so the 2.5 mV of validity margin
 at the box top cannot grow without losing q_2ghz at ff.
 
+## Finger counts of the drawn cells
+
+The layout cells take the finger counts that their primitives can draw, at equal W and L. OA and OB now have
+2 fingers (a quad needs two groups a device) and CV1 and CV2 have 4 (the varactor array puts its halves in
+rows ABBA, one unit a row). C_C and C_B keep 2 fingers. A trial with C_C at 8 fingers and C_B at 16, which
+smaller capacitor units would need, cut C_B by 13.5% in the model (`make cv`) and brought Q(2 GHz) at tt down
+to 2.74 in a scan that also took the larger well estimate of those finger counts, so it was not kept. The
+scan of the kept counts is below, from `make -j5 scan` on the tree of the commit that drew the cells
+(`git log -- layout/cells.tcl`). The earlier table above is at 6ee8701.
+
+| corner | bad settings | f0 min (GHz) | f0 max (GHz) | best Q(2 GHz) at V_G, V_ctrl, drop (f0) | idd max (mA) | gate error max (mV) | vs_diff max (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.689 | 3.720 | 7.30 at 1.08, 0.0, 100 mV (3.720 GHz) | 1.419 | 0.03 | 0.25 |
+| ss | 0 | 0.834 | 3.802 | 14.47 at 1.08, 0.81, 100 mV (3.317 GHz) | 1.615 | 0.02 | 0.32 |
+| ff | 0 | 0.630 | 3.285 | 10.31 at 1.08, 0.0, 100 mV (3.290 GHz) | 1.305 | 0.03 | 0.80 |
+| sf | 0 | 0.325 | 2.587 | 2.06 at 1.08, 0.0, 100 mV (2.587 GHz) | 0.862 | 0.04 | 0.32 |
+| fs | 0 | 1.092 | 4.863 | 8.96 at 1.08, 0.0, 100 mV (4.876 GHz) | 2.093 | 0.03 | 0.16 |
+
+f0 moves by less than 0.5% and the current by less than 0.2%. Q(2 GHz) at the box top rises at every corner,
+by 13% at tt and 41% at ff, because the 4-finger varactor has 12% less C_v at point 2 in the model
+(`docs/hand-analysis.md`), so the same V_L drop lies nearer its edge. At the scan's 5 mV steps the lowest edge
+is still 100 mV. The 2.5 mV scratch run that found the 2.5 mV margin was not repeated, so the margin of the
+kept counts is not known, and a rise of Q at the box top may mean that it shrank. `make hand`, `make study`
+and the zin testbench were not run again for the new counts. Their figures in this file and in
+`docs/hand-analysis.md` stay those of 6ee8701.
+
 ## What limits the chosen design
 
 - f0_mismatch misses at every corner and point: 1.83 to 3.28% against 1.33%. The mirror from the replica to

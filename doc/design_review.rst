@@ -694,8 +694,9 @@ Findings of the primitive cells
 ===============================
 
 Drawing mirror and varactor_array and a cell for every device group of the block found the cases P1 to P8.
-The figures come from ``make layout``, ``make cv`` and ``signoff run --only drc,lvs,pex`` on the tree of this
-change, and from ``make -j5 scan`` on its schematic (``docs/sizing.md``).
+The figures come from ``make layout``, ``make cv`` and ``signoff run --only drc,lvs,pex`` at commit e47cd48,
+and from ``make -j5 scan`` on its schematic (``docs/sizing.md``). The trials named in P2 and P4 (C_C and C_B
+at 8 and 16 fingers, and in wells a row) ran on the tree before that commit and were not kept.
 
 .. list-table::
    :header-rows: 1
@@ -753,9 +754,9 @@ change, and from ``make -j5 scan`` on its schematic (``docs/sizing.md``).
      - None yet: the tuning and q_vl testbenches after extraction (pending rows
        ``active_inductor:spec:f0_high`` and ``active_inductor:spec:q_2ghz``).
    * - P7
-     - The 18 cells take 4,700 µm² inside their rings before any routing between them, against the block's
-       5,000 µm². var_cb (1,417 µm²) and var_cc (788 µm²) are the largest, and their end dummies are full
-       units.
+     - The 18 cells take 4,407 µm² with their rings (signoff's area figures) before any routing between
+       them, against the block's 5,000 µm². var_cb (1,416 µm²) and var_cc (789 µm²) are the largest, and
+       their end dummies are full units.
      - major
      - Stated here and in ``docs/budget.md``. The assembly must share rings and shrink the capacitor cells.
      - None yet: pending row ``active_inductor:spec:area``.

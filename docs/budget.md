@@ -17,6 +17,7 @@ adds runs.
 | `.ci/run` on a fresh clone of commit 12e03aa, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 57 s | pytest 47 s (261 passed, 3 expected failures), spec 156 s, faults 8 s |
 | `.ci/run` on a fresh clone of commit e3353dd, empty HOME, under `taskset -c 0,1` | 2 cores | 2 min 44 s | pytest 37 s (298 passed, 2 expected failures), spec 104 s with the DC-state search, faults 4 s |
 | `.ci/run` on a fresh clone of commit c53a0e1, empty HOME, under `taskset -c 0,1` | 2 cores | 2 min 55 s | pytest 44 s (415 passed, 2 expected failures), spec 101 s, faults 7 s |
+| `.ci/run` on a fresh clone of commit e47cd48, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 22 s | pytest 58 s (465 passed, 2 expected failures), tcltest of four primitives, 18 cells in drc 16 s, lvs 9 s and pex 11 s, spec 106 s, faults 13 s |
 
 ## Counts of the signoff run
 
@@ -25,10 +26,10 @@ These counts are from `signoff run signoff/active_inductor.toml` in the 2-core r
 
 | check | items | time (2 cores) |
 |---|---|---|
-| drc | 3 cells (quad_m12, quad_m34, quad_pload) | 10 s, then 9 s |
-| lvs | 3 cells | 1 s, then 1 s |
-| pex | 3 cells (C only, then R and C) | 1 s, then 2 s |
-| faults | 2 command faults (ring_opened, dummy_removed), each a layout rebuild and `make check-layout`, and from 12e03aa rlc_cp_rp_swapped, the round-trip pytest of the RLC mapping, with no simulation | 4 s, then 4 s, then 8 s for all three |
+| drc | 3 cells (quad_m12, quad_m34, quad_pload), then the 18 cells of `layout/cells.tcl` from e47cd48 | 10 s, then 9 s, then 16 s |
+| lvs | 3 cells, then 18 | 1 s, then 1 s, then 9 s |
+| pex | 3 cells (C only, then R and C), then 18 (R and C) | 1 s, then 2 s, then 11 s |
+| faults | 2 command faults (ring_opened, dummy_removed), each a layout rebuild and `make check-layout`, and from 12e03aa rlc_cp_rp_swapped, the round-trip pytest of the RLC mapping, with no simulation; from e47cd48 also mirror_unit_moved and varactor_row_moved, two more layout rebuilds | 4 s, then 4 s, then 8 s for all three, then 13 s for all five |
 | spec | the zin testbench on the schematic for f0_mismatch: 40 mismatch samples at each of tt, ss and ff and points 1, 2 and 3 | 131 s at 8291a06, 104 s at e3353dd |
 
 Op+AC settings: 360 of 9,000 at 8291a06. Transients: 0 of 120.

@@ -261,8 +261,7 @@ diffusion areas, where the schematic has one device of ng fingers whose areas th
 
 ### Results at tt
 
-The figures come from `make cv` at commit 527b0e7, run on a tree with uncommitted changes (among them the
-cells, their layout and `analysis/cv.py` itself).
+The figures come from `make cv` at commit e47cd48.
 
 var_cv, C_v from s1:
 

@@ -365,8 +365,8 @@ The layout cells take the finger counts that their primitives can draw, at equal
 rows ABBA, one unit a row). C_C and C_B keep 2 fingers. A trial with C_C at 8 fingers and C_B at 16, which
 smaller capacitor units would need, cut C_B by 13.5% in the model (`make cv`) and brought Q(2 GHz) at tt down
 to 2.74 in a scan that also took the larger well estimate of those finger counts, so it was not kept. The
-scan of the kept counts is below, from `make -j5 scan` on the tree of the commit that drew the cells
-(`git log -- layout/cells.tcl`). The earlier table above is at 6ee8701.
+scan of the kept counts is below, from `make -j5 scan` on the schematic of commit e47cd48 (run on its
+netlist before the commit). The earlier table above is at 6ee8701.
 
 | corner | bad settings | f0 min (GHz) | f0 max (GHz) | best Q(2 GHz) at V_G, V_ctrl, drop (f0) | idd max (mA) | gate error max (mV) | vs_diff max (mV) |
 |---|---|---|---|---|---|---|---|

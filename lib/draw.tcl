@@ -50,6 +50,15 @@ proc balind::on_grid {who pname value} {
     }
 }
 
+# Refuse a bus too narrow for its vias, or a name that is no cell name
+proc balind::bus_and_name {who wbus name} {
+    if {$wbus < [balind::line_width 1] - 1e-9} {
+        error "balind::$who: wbus = $wbus is under V1.a + 2 M2.c1 ([balind::line_width 1] um)"
+    }
+    balind::on_grid $who wbus $wbus
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { error "balind::$who: name '$name' is not a cell name" }
+}
+
 # Make one shape {layer x0 y0 x1 y1} on the grid
 proc balind::rect {layer x0 y0 x1 y1} {
     return [list $layer [balind::snap $x0] [balind::snap $y0] [balind::snap $x1] [balind::snap $y1]]

@@ -54,11 +54,7 @@ proc balind::mirror_check {given} {
     }
 
     # Check the bus width and the name
-    if {$wbus < [balind::line_width 1] - 1e-9} {
-        error "balind::mirror: wbus = $wbus is under V1.a + 2 M2.c1 ([balind::line_width 1] um)"
-    }
-    balind::on_grid mirror wbus $wbus
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { error "balind::mirror: name '$name' is not a cell name" }
+    balind::bus_and_name mirror $wbus $name
     return $p
 }
 

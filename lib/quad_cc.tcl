@@ -62,11 +62,7 @@ proc balind::quad_cc_check {given} {
     foreach k {da db ga gb sa sb} {
         if {![dict exists $nets $k] || [dict get $nets $k] eq ""} { error "balind::quad_cc: nets has no name for '$k'" }
     }
-    if {$wbus < [balind::line_width 1] - 1e-9} {
-        error "balind::quad_cc: wbus = $wbus is under V1.a + 2 M2.c1 ([balind::line_width 1] um)"
-    }
-    balind::on_grid quad_cc wbus $wbus
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} { error "balind::quad_cc: name '$name' is not a cell name" }
+    balind::bus_and_name quad_cc $wbus $name
     return $p
 }
 

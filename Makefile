@@ -22,7 +22,7 @@ NETLISTS := $(SCHEMATICS:%=cells/%.spice)
 LIBTCL := $(wildcard lib/*.tcl)
 CONFIG := signoff/active_inductor.toml
 
-.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin hand study cv
+.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin hand study cv crossings
 
 # Build the layout, sign off and list what is pending
 all: setup
@@ -116,6 +116,14 @@ build/scan/%/summary.json: cells/active_inductor.spice benches/controls.inc benc
 	mkdir -p build/scan
 	$(PY) analysis/scan.py --corner $* --out build/scan/$* > build/scan.$*.out
 	cat build/scan.$*.out
+
+# Scan the box at the crossings of process, supply and temperature
+# The eleven scans take about 5 minutes of one core each. make crossings LABEL=... NOTE=... records them under that label.
+LABEL ?= $(shell git rev-parse --short HEAD)
+NOTE ?=
+crossings: setup
+	mkdir -p build
+	$(PY) analysis/crossings.py run --label "$(LABEL)" --note "$(NOTE)" --netlist cells/active_inductor.spice --out build/crossings -j $(or $(JOBS),5) | tee build/crossings.out
 
 # Kick, step and sample the core at the settings that the scans pick
 # The report is build/study/report.txt. It takes about 20 s with four workers.

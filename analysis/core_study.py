@@ -575,7 +575,8 @@ def main(argv=None):
 
     # Check the inputs and pick the settings
     try:
-        corners = split_list(args.corners, CORNERS, "--corners")
+        known = tuple(corner["name"] for corner in scan.read_corners(scan.LIMITS) + scan.read_corners(scan.CROSSINGS))
+        corners = split_list(args.corners, known, "--corners")
         parts = split_list(args.part, PARTS, "--part")
         for path in (args.netlist, args.wells):
             if not Path(path).is_file():

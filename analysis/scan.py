@@ -19,6 +19,7 @@ from zin import ZinError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "active_inductor.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 CONTROLS = ROOT / "benches" / "controls.inc"
 WELLS = ROOT / "benches" / "wells.inc"
 DC_SEARCH = ROOT / "benches" / "dc_states.inc"
@@ -33,7 +34,8 @@ VL_SOURCE = "vvl vl 0 {vdd_v-vl_drop}"
 START_SETTING = (1.0, 0.5, 0.02)
 EDGE_DROP_MAX = 0.200
 CONTROL_NAMES = ("vg_min", "vg_max", "vctrl_min", "vctrl_max", "vl_drop_min", "vl_drop_max")
-DC_FIELDS = ("vs_diff_v", "idd_a", "vg1_v", "vg2_v", "vs1_v", "vs2_v", "vinp_v", "vinn_v", "vcm_v", "vvp_v")
+DC_FIELDS = ("vs_diff_v", "idd_a", "vg1_v", "vg2_v", "vs1_v", "vs2_v", "vinp_v", "vinn_v", "vcm_v", "vvp_v",
+             "vg3_v", "vg4_v", "vvb3_v")
 
 # Fine sweep around the coarse crossing
 # The coarse grid has 20 points a decade (12% apart), so 1.13 either side holds the bracket.
@@ -86,18 +88,31 @@ def read_controls(path=CONTROLS):
     return values
 
 
-def read_corner(name, path=LIMITS):
-    """Process, supply and temperature of a corner of the specification."""
+def read_corners(path):
+    """The [[corner]] tables of a TOML file."""
     try:
         with open(path, "rb") as handle:
             corners = tomllib.load(handle).get("corner", [])
     except (OSError, tomllib.TOMLDecodeError) as err:
         raise ScanError(f"{path}: cannot read the corners ({err})") from None
     for corner in corners:
-        if corner.get("name") == name:
+        for key in ("name", "process", "vdd", "temp"):
+            if key not in corner:
+                raise ScanError(f"{path}: a corner has no {key}")
+    return corners
+
+
+def read_corner(name, path=LIMITS, crossings=CROSSINGS):
+    """Process, supply and temperature of a corner of the specification or of the crossings."""
+    corners = read_corners(path)
+    if crossings is not None:
+        corners += read_corners(crossings)
+    for corner in corners:
+        if corner["name"] == name:
             return corner["process"], float(corner["vdd"]), float(corner["temp"])
-    known = " ".join(corner.get("name", "?") for corner in corners)
-    raise ScanError(f"corner {name} is not in {path} (it has {known})")
+    known = " ".join(corner["name"] for corner in corners)
+    where = f"{path}" if crossings is None else f"{path} or {crossings}"
+    raise ScanError(f"corner {name} is not in {where} (it has {known})")
 
 
 def axis(low, high, points):
@@ -194,8 +209,9 @@ def deck(netlist, corner, settings, wells=WELLS, fine=None, search=DC_SEARCH):
     ]
     probes = ["let vs_diff = v(xdut.s1)-v(xdut.s2)", "let idd = -i(vdd)", "let vg1 = v(xdut.g1)",
               "let vg2 = v(xdut.g2)", "let vs1 = v(xdut.s1)", "let vs2 = v(xdut.s2)", "let vinp = v(inp)",
-              "let vinn = v(inn)", "let vcm = v(xdut.cm)", "let vvp = v(xdut.vp)"]
-    shown = "$&vs_diff $&idd $&vg1 $&vg2 $&vs1 $&vs2 $&vinp $&vinn $&vcm $&vvp"
+              "let vinn = v(inn)", "let vcm = v(xdut.cm)", "let vvp = v(xdut.vp)", "let vg3 = v(xdut.g3)",
+              "let vg4 = v(xdut.g4)", "let vvb3 = v(xdut.vb3)"]
+    shown = "$&vs_diff $&idd $&vg1 $&vg2 $&vs1 $&vs2 $&vinp $&vinn $&vcm $&vvp $&vg3 $&vg4 $&vvb3"
     for index, (vg, vctrl, drop) in enumerate(settings):
         lines += [f"alterparam vg={vg}", f"alterparam vctrl={vctrl}", f"alterparam vl_drop={drop}", "reset"]
         sweep = f"sweep_{index:05d}.txt"
@@ -266,6 +282,7 @@ def record(setting, f, z, symmetric, dc_states):
         idd_ma=symmetric["idd_a"] * 1e3,
         vgate_err_mv=max(abs(symmetric["vg1_v"] - vg), abs(symmetric["vg2_v"] - vg)) * 1e3,
         vds1_v=min(symmetric["vinp_v"] - symmetric["vs1_v"], symmetric["vinn_v"] - symmetric["vs2_v"]),
+        g3_sag_mv=max(symmetric["vvb3_v"] - symmetric["vg3_v"], symmetric["vvb3_v"] - symmetric["vg4_v"]) * 1e3,
     )
     return figures
 
@@ -291,7 +308,8 @@ def summary(records):
     """Figures over the box: extremes over valid settings only."""
     f0 = zin.extremes(records, "f0_hz")
     worst = {name: max((item[name] for item in records), default=None)
-             for name in ("idd_ma", "vgate_err_mv", "vs_diff_mv")}
+             for name in ("idd_ma", "vgate_err_mv", "vs_diff_mv", "g3_sag_mv")}
+    bands = [item["band_top_hz"] for item in records if item["band_top_hz"] is not None]
     return {
         "settings": f0["settings"],
         "bad_settings": f0["bad_settings"],
@@ -302,6 +320,8 @@ def summary(records):
         "vgate_err_max_mv": worst["vgate_err_mv"],
         "vs_diff_max_mv": worst["vs_diff_mv"],
         "vds1_min_v": min((item["vds1_v"] for item in records), default=None),
+        "g3_sag_max_mv": worst["g3_sag_mv"],
+        "band_top_max_hz": max(bands, default=None),
     }
 
 
@@ -402,7 +422,9 @@ def show(total):
              f"q_2ghz_best_setting = {total['q_2ghz_best_setting']}",
              f"q_2ghz_best_f0_ghz = {ghz(total.get('q_2ghz_best_f0_refined_hz'))}",
              f"idd_max_ma = {total['idd_max_ma']:.4f}", f"vgate_err_max_mv = {total['vgate_err_max_mv']:.3f}",
-             f"vs_diff_max_mv = {total['vs_diff_max_mv']:.3f}"]
+             f"vs_diff_max_mv = {total['vs_diff_max_mv']:.3f}",
+             f"g3_sag_max_mv = {total['g3_sag_max_mv']:.3f}",
+             f"band_top_max_mhz = {'none' if total['band_top_max_hz'] is None else round(total['band_top_max_hz'] / 1e6, 2)}"]
     for key, edge in total.get("edges_vl_drop_v", {}).items():
         lines.append(f"edge_vl_drop_mv {key} = {'none' if edge is None else round(edge * 1e3, 1)}")
     return "\n".join(lines)

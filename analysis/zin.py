@@ -255,6 +255,17 @@ def f_re_neg(f, z, f0):
     return float(f[below[0]]) if below.size else None
 
 
+def band_top(f, z, f0):
+    """Highest swept frequency below f0 with Im Z <= 0 (Hz), the top of a capacitive band, or None.
+
+    Without f0 the whole sweep counts. None means Im Z > 0 from the first swept frequency up to f0.
+    """
+    f, z = check_sweep(f, z)
+    end = np.inf if f0 is None else f0
+    inside = np.nonzero((f < end) & (z.imag <= 0))[0]
+    return float(f[inside[-1]]) if inside.size else None
+
+
 def zpeak(f, z):
     """Largest |Z| over the sweep, in ohm."""
     f, z = check_sweep(f, z)
@@ -419,6 +430,7 @@ def measure(f, z, dc_states):
         "q_peak": None if peak is None else peak[0],
         "fq_peak_hz": None if peak is None else peak[1],
         "f_re_neg_hz": f_re_neg(f, z, f0),
+        "band_top_hz": band_top(f, z, f0),
         "zpeak_ohm": zpeak(f, z),
         "re_10mhz_ohm": re_10mhz(f, z),
         "vs_diff_mv": None if dc_states is None else vs_diff_mv(dc_states),

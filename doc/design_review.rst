@@ -838,6 +838,165 @@ at every corner. Its runs found the cases C1 to C6.
      - ``tests/test_transient.py::test_overdamped_kick_peaks_at_the_pulse_end``. ``make study`` at 1033892
        and at 6ee8701 kicks every pick at the five corners without an error.
 
+Bias over temperature
+=====================
+
+A review of main at f6dd5ff scanned the box at the crossings of process, supply and temperature (cases X1 to
+X4), and a reading of the changed plan worked cases through it (Y1 to Y5). The bias of attempt 5 in
+``docs/sizing.md`` answers them. One fresh reviewer then got the requirements and the change and worked
+concrete cases through it with schematic probes (cases V1 to V7). The figures of the last column come from
+``make -j5 scan`` and ``make crossings`` on attempt 5 (``docs/sizing.md``, ``docs/crossings.md``). The
+reviewer's own figures come from scratch probes without the DC-state search, and its mismatch figures from 30
+samples of the kit's mismatch models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix (or reason for none)
+     - test or run that covers it
+   * - X1
+     - Slow and cold, the block stopped working. At ss, −40 °C and 1.08 V, 130 of 325 settings were invalid,
+       f0 0.13 to 0.64 GHz and the current at most 0.17 mA, because the replica's current followed V_G less
+       two thresholds (M1R over M3R).
+     - critical
+     - ss_cold is a locked corner. The reference is MR (0.48/0.13 µm) and MRL (0.4/2 µm) with their gates on
+       V_G, into a PMOS mirror that feeds the diode M3R, so one threshold sets the stack current. The V_G
+       range is 0.55 to 1.08 V.
+     - ``make crossings`` on attempt 5: ss_cold 0 of 325 invalid, f0 0.20 to 4.16 GHz, 1.49 mA, 0.72 times
+       tt. The rows f0_low, f0_high, q_2ghz and supply_current at ss_cold stay pending until the tuning and
+       q_vl benches run after extraction.
+   * - X2
+     - Fast and hot at low supply, the block drew 4.80 mA, tuned from 2.78 to 5.69 GHz and had no valid V_L
+       drop at V_G 1.08 V (ff, 125 °C, 1.08 V, 110 of 325 invalid).
+     - critical
+     - As X1. The short MR sits near its temperature-flat point at V_G 1.08 V, so the current at the top of
+       the V_G range moves little with temperature.
+     - ``make crossings`` on attempt 5: ff_hot 0 of 325 invalid, f0 0.996 to 4.77 GHz, 2.29 mA, 1.11 times
+       tt. Pending rows as for X1.
+   * - X3
+     - The box top is not safe under mismatch. At V_G 1.08 V and a 100 mV drop, 4, 12 and 9 of 40 samples
+       (tt, ss, ff) had Re Z < 0 at f0.
+     - critical
+     - Taken by the mismatch issue: points 4 to 7 in the zin bench and the edge of validity under mismatch
+       as a study figure. The box top of attempt 5 is 80 mV, which lies 5 mV inside the lowest edge
+       (ff_hot) and 20 to 60 mV inside the others.
+     - Pending rows ``active_inductor:spec:box_top_mismatch`` and ``box_top_mismatch/schematic``.
+   * - X4
+     - The f0 spread missed with seeds that the design was never run on: σ/mean 1.50 to 2.78% against
+       1.333%, and 1.83 to 3.28% with signoff's seeds.
+     - critical
+     - M1R has left the stack current, but the new reference devices are small and the spread grew (V1).
+       The mismatch issue sizes the reference, M3R and M3 for it.
+     - ``make signoff`` on attempt 5: 3.33 to 6.38% (``docs/sizing.md``). Pending row
+       ``f0_mismatch/schematic``.
+   * - Y1
+     - R_B at V_GS = 0 could not hold g3 at ss_cold (1.15 TΩ, 87 to 113 mV of sag) and stay nearly open at
+       ff_hot at once. A wider R_B traded the sag against a capacitive band up to 88 MHz.
+     - critical
+     - R_B is 0.3/4 µm with its gate on vbr. vbr is the gate of the diode MX (4/1 µm, source on vb3), which
+       carries the current of MP2 (0.15/8 µm), a small fixed fraction of the reference current. R_B's
+       conductance then follows that current and not a threshold. C_B is 52 µm, because at 64 µm k3 g_m3
+       exceeded g_m1' at cold and Re Z at 10 MHz fell below zero at V_G 1.08 V (ss_cold and ff).
+     - ``make crossings`` and ``make -j5 scan`` on attempt 5: the largest g3 sag is 0.89 mV (ss_cold) and
+       1.75 mV (sf), and the capacitive band ends below 36 MHz at every corner (22.4 MHz at ff_hot, 35.5 MHz
+       at ff). R_B is checked again at the M3 size that the mismatch issue sets.
+   * - Y2
+     - Neither a constant-g_m cell nor I = V_G/R can be tuned by V_G, and an offset from one V_GS follows
+       process.
+     - critical
+     - The V_G range and the transfer were chosen together. The short MR dominates at the top of the range,
+       where it is nearly flat in temperature, and the long MRL adds current at the bottom, where it is
+       flatter than the short device. At V_G 0.55 V the current is still 4.8 times larger at ff_hot than at
+       ss_cold, which sets both ends of the range (V4).
+     - ``make crossings`` and ``make -j5 scan`` on attempt 5: every setting valid at all fifteen corners and
+       crossings, f0 max at least 3.45 GHz (ss) and f0 min at most 0.996 GHz (ff_hot). The current spans 7.4
+       times (ff_hot) to 23.6 times (ss_cold_hv) over the V_G range in the reviewer's probe.
+   * - Y3
+     - A kit resistor in the bias would have no primitive to draw it.
+     - major
+     - The bias holds sg13_lv devices only, which the mirror primitive can draw.
+     - The cells are redrawn by the mismatch issue. Pending row ``primitive:mirror``.
+   * - Y4
+     - With seven corners the settings come to 12,300 to 12,950 and 168 transients, about 64 to 80 minutes
+       on 2 cores.
+     - major
+     - The budget is kept in core-seconds against 45 minutes on 2 cores, with the DC-state search in tuning
+       and in zin's samples only, and varactor_shorted aimed at f0_high.
+     - ``docs/budget.md``: about 3,640 of 5,400 core-seconds at the schematic's cost a setting. The cost on
+       the extracted netlist is measured with the layout (issue 14).
+   * - Y5
+     - Two box-top points miss least-damped settings: at ff the setting at V_G min and V_ctrl max has an edge
+       as low as point 5's.
+     - major
+     - Points 4 to 7 at all four corners of the V_G × V_ctrl range, built by the mismatch issue. On attempt 5
+       the lowest edge of ff_hot is at V_G 0.55 V and V_ctrl 1.08 V (85 mV).
+     - Pending rows ``box_top_mismatch`` and ``box_top_mismatch/schematic``.
+   * - V1
+     - The new reference makes the f0 spread larger. 30 samples at tt point 1 gave σ/mean 8.59% against 3.58%
+       for the design of f6dd5ff with the same script. MR (0.48 × 0.13 µm, σV_T 15.6 mV) moves f0 by 3.0 to
+       5.7% for one sigma, and M3R, now fed a fixed current, by 2.7 to 4.1% (0.9 to 1.4% before).
+     - critical
+     - None in this issue. The mismatch issue sizes MR, MRL, M3R and M3 for matching, with the current and
+       temperature behaviour checked again at the crossings.
+     - ``make signoff`` on attempt 5: σ/mean 3.33 to 6.38% at tt, ss and ff and points 1 to 3, against 1.83
+       to 3.28% for attempt 4. ``analysis/shares.py`` at point 2: MR 45 to 47%, M3R 42 to 43%. Pending row
+       ``f0_mismatch/schematic``.
+   * - V2
+     - Q(2 GHz) at the box top falls to 2.14, 1.70 and 1.98 at tt, ss and ff (0.95 at ss_cold), because one
+       V_L range valid at every corner must end below ff_hot's edge (85 mV) while ss_cold's edge is at 135 mV.
+       The common-mode loop also saturates at ss_cold: OT is in triode at V_G 1.08 V and the loads' V_SD
+       moves only from 43 to 54 mV over the V_L range, and OB is in triode at a 20 mV drop at every corner.
+       The followers' level shift follows temperature about 1.7 times faster than the loads' V_SD at the
+       edge.
+     - critical
+     - None in this issue. The follower pair and the amplifier's input range are resized for temperature
+       (the mismatch issue sizes the followers, T15). A scratch probe with FB at 32 µm put the edges at
+       V_G 0.55 V within 170 to 195 mV at ss_cold, tt and ff_hot, against 85 to 140 mV, but moved the edges
+       at V_G 1.08 V past 200 mV.
+     - ``make -j5 scan`` and ``make crossings`` on attempt 5 (edges and best Q). Pending row ``q_2ghz``
+       with the figures.
+   * - V3
+     - The supply current at ff is 2.917 mA at V_G 1.08 V, 2.8% inside the limit. It rises 1.7 mA/V with
+       VDD, because MR's drain follows VDD − V_SG(MP0) and MR and MRL reach triode at 1.08 V. In 30
+       mismatch samples at ff the mean was 2.882 mA with σ 0.163 mA.
+     - major
+     - None yet. A cascode on MR's drain would take out the supply term. Lowering the top current costs
+       f0 max at ss (3.45 GHz).
+     - ``make -j5 scan`` on attempt 5 (idd max). The supply_current row holds the nominal part.
+   * - V4
+     - f0_low at ff_hot has 0.4% of margin: 0.9963 GHz at V_G 0.55 V, V_ctrl 1.08 V and a 20 mV drop.
+     - major
+     - None yet. The lower end of V_G cannot move down because M3 is at the edge of saturation at ss_cold
+       there (V5). Extraction adds capacitance, which lowers f0.
+     - ``make crossings`` on attempt 5, ff_hot row.
+   * - V5
+     - At ss_cold and V_G 0.55 V, M3's V_DS is 88 mV against a V_DSAT of 93 mV, and its g_ds/g_m is 0.094.
+     - minor
+     - None. The setting is valid (f0 0.20 to 0.25 GHz, Re Z at 10 MHz 161 Ω). It leaves no room below
+       V_G 0.55 V.
+     - ``make crossings`` on attempt 5, ss_cold row (every setting valid).
+   * - V6
+     - After power-up at ss_cold and V_G 0.55 V, g3 needs 1.09 ms to come within 1 mV of its final value,
+       because R_B's conductance follows MP2's current of about 2 nA there. At ff_hot and V_G 1.08 V it takes
+       15 µs.
+     - minor
+     - None. No row covers start-up time. The datasheet, not written yet (pending row
+       ``view:cace_datasheet``), is to state it.
+     - The reviewer's transient probe (a 1 µs supply ramp). Not a project test yet.
+   * - V7
+     - MP2 is in triode at ss_cold and V_G 1.08 V (V_SD 0.135 V against a V_DSAT of 0.201 V).
+     - minor
+     - None. Its current then falls, which raises R_B, and the g3 sag there is 0.06 mV.
+     - ``make crossings`` on attempt 5: g3 sag at most 0.89 mV at ss_cold.
+
+The reviewer found no second operating point of the reference. An op from bad nodesets (nref at vdd, vb3,
+vbr and g3 at 0, vp at either rail), a DC sweep of VDD from 0 to 1.32 V and a supply ramp each gave one
+state at ss_cold and ff_hot, because the reference has no loop and MR's gate is V_G.
+
 Known gaps of the own layout check
 ==================================
 

@@ -299,3 +299,18 @@ def test_step_against_two_operating_points(tmp_path):
     print(f"case: tt at {settings[0]}: step moves cm by {figures['cm_step_v'] * 1e3:.3f} mV, the two ops by "
           f"{(cm[1] - cm[0]) * 1e3:.3f} mV")
     assert figures["cm_step_v"] == pytest.approx(cm[1] - cm[0], rel=0.05)
+
+
+def test_unknown_corner_fails(tmp_path, capsys):
+    print("case: --corners nokit, which neither the specification nor the crossings hold")
+    code = core_study.main(["--scan", str(tmp_path), "--out", str(tmp_path / "out"), "--corners", "nokit"])
+    assert code == 1
+    assert "--corners 'nokit'" in capsys.readouterr().err
+
+
+def test_crossing_corner_is_known(tmp_path, capsys):
+    print("case: --corners tt_cold is a crossing, so the study looks for its scan")
+    code = core_study.main(["--scan", str(tmp_path), "--out", str(tmp_path / "out"), "--corners", "tt_cold"])
+    assert code == 1
+    err = capsys.readouterr().err
+    assert "--corners" not in err and "tt_cold" in err

@@ -13,9 +13,10 @@ import scan  # noqa: E402
 from scan import ScanError  # noqa: E402
 
 
-def item(setting, valid=True, f0=2e9, q=None, idd=1.0, gate=0.1, vs_diff=0.0, vds1=0.5):
+def item(setting, valid=True, f0=2e9, q=None, idd=1.0, gate=0.1, vs_diff=0.0, vds1=0.5, sag=0.5, band=None):
     return {"setting": list(setting), "valid": valid, "f0_hz": f0, "q_2ghz": q, "idd_ma": idd,
-            "vgate_err_mv": gate, "vs_diff_mv": vs_diff, "vds1_v": vds1, "reasons": []}
+            "vgate_err_mv": gate, "vs_diff_mv": vs_diff, "vds1_v": vds1, "g3_sag_mv": sag, "band_top_hz": band,
+            "reasons": []}
 
 
 # Control ranges
@@ -111,6 +112,36 @@ def test_summary_takes_extremes_over_valid_settings_only(order):
     assert total["q_2ghz_best"] == 4.0 and total["q_2ghz_best_setting"] == [1.08, 0.0, 0.01]
     assert total["idd_max_ma"] == 1.3 and total["vgate_err_max_mv"] == 0.4 and total["vs_diff_max_mv"] == 1.0
     assert total["vds1_min_v"] == 0.3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_takes_the_largest_sag_and_band_over_every_setting(order):
+    print(f"case: g3 sag and band top are the largest of all settings, invalid ones too, order {order}")
+    records = [item((0.8, 0.0, 0.01), sag=2.0, band=5e6),
+               item((1.08, 0.0, 0.01), sag=-1.0, band=None),
+               item((1.08, 1.08, 0.01), valid=False, sag=30.0, band=1.2e8)]
+    total = scan.summary(records[::order])
+    assert total["g3_sag_max_mv"] == 30.0 and total["band_top_max_hz"] == 1.2e8
+
+
+def test_summary_band_none_when_no_setting_has_a_band():
+    print("case: no capacitive band at any setting gives none")
+    total = scan.summary([item((0.8, 0.0, 0.01)), item((1.0, 0.0, 0.01))])
+    assert total["band_top_max_hz"] is None
+    assert "band_top_max_mhz = none" in scan.show(dict(total, corner="tt", f0_min_f0_refined_hz=None,
+                                                        f0_max_f0_refined_hz=None))
+
+
+def test_record_sag_is_the_larger_of_g3_and_g4():
+    print("case: the sag of a setting is vb3 less the lower of g3 and g4")
+    f = sorted(set([10 ** (k / 20) for k in range(140, 201)] + [2e9]))
+    z = [complex(10.0, 50.0 * (1 - (x / 3e9) ** 2)) for x in f]
+    state = dict.fromkeys(scan.DC_FIELDS, 0.0)
+    state.update(vinp_v=1.1, vinn_v=1.1, vs1_v=0.4, vs2_v=0.4, vg1_v=0.8, vg2_v=0.8, vvb3_v=0.50, vg3_v=0.49,
+                 vg4_v=0.47)
+    states = {"symmetric": 0.0, "up": 0.0, "down": 0.0, "up_forced": 1.0, "down_forced": -1.0}
+    figures = scan.record((0.8, 0.0, 0.05), f, z, state, states)
+    assert figures["g3_sag_mv"] == pytest.approx(30.0)
 
 
 # ngspice output

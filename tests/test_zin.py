@@ -92,7 +92,7 @@ def test_measure_rlc():
     f, z = sweep()
     figures = zin.measure(f, z, DC_OK)
     print(f"case rlc: {figures}")
-    assert set(figures) == {"f0_hz", "q_2ghz", "l_nh", "q_peak", "fq_peak_hz", "f_re_neg_hz", "zpeak_ohm",
+    assert set(figures) == {"f0_hz", "q_2ghz", "l_nh", "q_peak", "fq_peak_hz", "f_re_neg_hz", "band_top_hz", "zpeak_ohm",
                             "re_10mhz_ohm", "vs_diff_mv", "valid", "reasons"}
     assert figures["valid"] is True and figures["reasons"] == []
     at_2ghz = rlc([2.0e9])[0]
@@ -647,3 +647,38 @@ def test_cli_fails_on_bad_input(tmp_path):
         rc, out, err = run(*args)
         print(f"case cli {[str(a) for a in args]}: rc {rc}, {err.strip().splitlines()[-1]}")
         assert rc == 1 and text in err and out == ""
+
+
+# Capacitive band below f0
+
+def band_sweep():
+    f = [1e7, 2e7, 5e7, 1e8, 3e8, 1e9, 2e9, 3e9, 5e9, 1e10]
+    im = [-4.0, -1.0, 0.0, 2.0, 4.0, 6.0, -1.0, -3.0, 2.0, -1.0]
+    return np.array(f), np.array([complex(10.0, x) for x in im])
+
+
+def test_band_top_is_the_last_non_positive_point_below_f0():
+    print("case: Im Z <= 0 up to 50 MHz, then positive up to f0 near 1.5 GHz")
+    f, z = band_sweep()
+    assert zin.band_top(f, z, 1.5e9) == 5e7
+
+
+def test_band_top_none_without_a_band():
+    print("case: Im Z > 0 from the first point to f0 gives none")
+    f, z = band_sweep()
+    z[:3] = [complex(10.0, 1.0)] * 3
+    assert zin.band_top(f, z, 1.5e9) is None
+
+
+def test_band_top_without_f0_takes_the_whole_sweep():
+    print("case: no f0, so the last point with Im Z <= 0 over the sweep")
+    f, z = band_sweep()
+    assert zin.band_top(f, z, None) == 1e10
+
+
+def test_band_top_garbled_sweep_fails():
+    print("case: a sweep with a frequency that does not rise fails")
+    f, z = band_sweep()
+    f[4] = f[3]
+    with pytest.raises(ZinError, match="does not rise"):
+        zin.band_top(f, z, 1.5e9)

@@ -98,3 +98,48 @@ def test_zin_deck_point(tmp_path, point, runs):
         assert result.returncode == 0 and "idd_ma" in result.stdout
     else:
         assert result.returncode != 0 and "point must be 1, 2 or 3" in result.stdout
+
+
+def rb_deck(corner, setting, low_hz, high_hz):
+    """An op that prints the sag across R_B, and a linear sweep around the top of the capacitive band."""
+    text = scan.deck(NETLIST, corner, [setting])
+    body = text.split(".control", 1)[0]
+    vg, vctrl, drop = setting
+    return body + "\n".join([
+        ".control", "set num_threads=1",
+        f"alterparam vg={vg}", f"alterparam vctrl={vctrl}", f"alterparam vl_drop={drop}", "reset",
+        "op",
+        "let sag_direct = (v(xdut.vb3) - v(xdut.g3)) * 1e3",
+        "echo sag_direct_mv = $&sag_direct",
+        f"ac lin 401 {low_hz:.6e} {high_hz:.6e}",
+        "let im_z = imag(v(inp)-v(inn))",
+        "meas ac band_direct when im_z=0 rise=last",
+        "echo band_direct_hz = $&band_direct",
+        ".endc", ".end"]) + "\n"
+
+
+def test_rb_figures_against_a_second_run(tmp_path):
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so ngspice has no models"
+    setting = (1.08, 0.0, 0.05)
+    corner = scan.read_corner("ff")
+    print(f"case: setting {setting} at ff, the scan's g3 sag and band top against a direct op and fine sweep")
+
+    # Measure the setting as the scan does
+    stdout = scan.run_ngspice(tmp_path / "scan", scan.deck(NETLIST, corner, [setting]))
+    figures = scan.measure_run(tmp_path / "scan", [setting], stdout)[0]
+    assert figures["valid"], figures["reasons"]
+    band = figures["band_top_hz"]
+    assert band is not None, "the case needs a setting with a capacitive band above 10 MHz"
+
+    # Run the op and a fine sweep from the band top to the next coarse point and beyond
+    direct = scan.run_ngspice(tmp_path / "direct", rb_deck(corner, setting, band * 0.9, band * 1.3), "rb.sp")
+    values = dict(re.findall(r"^(\w+) = (\S+)", direct, re.MULTILINE))
+    sag_direct = float(values["sag_direct_mv"])
+    band_direct = float(values["band_direct_hz"])
+    print(f"g3 sag: scan {figures['g3_sag_mv']:.4f} mV, direct {sag_direct:.4f} mV; "
+          f"band top: scan {band / 1e6:.3f} MHz, direct crossing {band_direct / 1e6:.3f} MHz")
+
+    # Compare the sag to 1 uV and its sign, and the band top within one coarse step (20 a decade)
+    assert sag_direct > 0
+    assert figures["g3_sag_mv"] == pytest.approx(sag_direct, abs=1e-3)
+    assert band <= band_direct < band * 10 ** (1 / 20)

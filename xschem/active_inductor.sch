@@ -14,7 +14,7 @@ T {OTA} 1340 230 0 0 0.25 0.25 {}
 T {Compensation} 2040 430 0 0 0.25 0.25 {}
 T {Ports} -520 -600 0 0 0.4 0.4 {}
 T {Core} -60 -660 0 0 0.4 0.4 {}
-T {Replica bias} -60 160 0 0 0.4 0.4 {}
+T {Bias reference} -60 160 0 0 0.4 0.4 {}
 T {Common-mode loop} 640 160 0 0 0.4 0.4 {}
 N -20 -500 -40 -500 {lab=vp}
 N 20 -470 20 -450 {lab=inp}
@@ -64,11 +64,11 @@ N 1740 -500 1760 -500 {lab=g4}
 N 1700 -470 1700 -450 {lab=s1}
 N 1700 -530 1700 -550 {lab=s1}
 N 1700 -500 1640 -500 {lab=s1}
-N 1380 -300 1360 -300 {lab=vb3}
+N 1380 -300 1360 -300 {lab=vbr}
 N 1420 -330 1420 -350 {lab=g3}
 N 1420 -270 1420 -250 {lab=vb3}
 N 1420 -300 1480 -300 {lab=vss}
-N 1740 -300 1760 -300 {lab=vb3}
+N 1740 -300 1760 -300 {lab=vbr}
 N 1700 -330 1700 -350 {lab=g4}
 N 1700 -270 1700 -250 {lab=vb3}
 N 1700 -300 1640 -300 {lab=vss}
@@ -81,8 +81,8 @@ N 1000 -130 1000 -150 {lab=s2}
 N 1000 -70 1000 -50 {lab=s2}
 N 1000 -100 940 -100 {lab=vss}
 N -20 300 -40 300 {lab=vg}
-N 20 270 20 250 {lab=vdd}
-N 20 330 20 350 {lab=vb3}
+N 20 270 20 250 {lab=nref}
+N 20 330 20 350 {lab=vss}
 N 20 300 80 300 {lab=vss}
 N -20 500 -40 500 {lab=vb3}
 N 20 470 20 450 {lab=vb3}
@@ -143,6 +143,26 @@ N -500 -320 -440 -320 {lab=vctrl}
 N -500 -260 -440 -260 {lab=vl}
 N -500 -200 -440 -200 {lab=vdd}
 N -500 -140 -440 -140 {lab=vss}
+N 180 300 160 300 {lab=vg}
+N 220 270 220 250 {lab=nref}
+N 220 330 220 350 {lab=vss}
+N 220 300 280 300 {lab=vss}
+N -20 700 -40 700 {lab=nref}
+N 20 670 20 650 {lab=vdd}
+N 20 730 20 750 {lab=nref}
+N 20 700 80 700 {lab=vdd}
+N 180 700 160 700 {lab=nref}
+N 220 670 220 650 {lab=vdd}
+N 220 730 220 750 {lab=vb3}
+N 220 700 280 700 {lab=vdd}
+N 380 700 360 700 {lab=nref}
+N 420 670 420 650 {lab=vdd}
+N 420 730 420 750 {lab=vbr}
+N 420 700 480 700 {lab=vdd}
+N 380 500 360 500 {lab=vbr}
+N 420 470 420 450 {lab=vbr}
+N 420 530 420 550 {lab=vb3}
+N 420 500 480 500 {lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MS1
 l=0.13u
 w=40u
@@ -225,7 +245,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=CB1
 l=3u
-w=64u
+w=52u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -233,23 +253,23 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -500 0 1 {name=CB2
 l=3u
-w=64u
+w=52u
 ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=RB1
-l=1u
-w=1u
+l=4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -300 0 1 {name=RB2
-l=1u
-w=1u
+l=4u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -271,10 +291,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1R
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MR
 l=0.13u
-w=24u
-ng=6
+w=0.48u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -431,11 +451,11 @@ C {lab_pin.sym} 1760 -500 2 0 {name=l45 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 1700 -450 0 0 {name=l46 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1700 -550 0 0 {name=l47 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 1640 -500 0 0 {name=l48 sig_type=std_logic lab=s1}
-C {lab_pin.sym} 1360 -300 0 0 {name=l49 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 1360 -300 0 0 {name=l49 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 1420 -350 2 0 {name=l50 sig_type=std_logic lab=g3}
 C {lab_pin.sym} 1420 -250 2 0 {name=l51 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 1480 -300 2 0 {name=l52 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1760 -300 2 0 {name=l53 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 1760 -300 2 0 {name=l53 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 1700 -350 0 0 {name=l54 sig_type=std_logic lab=g4}
 C {lab_pin.sym} 1700 -250 0 0 {name=l55 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 1640 -300 0 0 {name=l56 sig_type=std_logic lab=vss}
@@ -448,8 +468,8 @@ C {lab_pin.sym} 1000 -150 0 0 {name=l62 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1000 -50 0 0 {name=l63 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 940 -100 0 0 {name=l64 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -40 300 0 0 {name=l65 sig_type=std_logic lab=vg}
-C {lab_pin.sym} 20 250 2 0 {name=l66 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 350 2 0 {name=l67 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 20 250 2 0 {name=l66 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 20 350 2 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 300 2 0 {name=l68 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -40 500 0 0 {name=l69 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 20 450 2 0 {name=l70 sig_type=std_logic lab=vb3}
@@ -517,3 +537,63 @@ C {ipin.sym} -500 -320 0 0 {name=p4 lab=vctrl sim_pinnumber=4}
 C {ipin.sym} -500 -260 0 0 {name=p5 lab=vl sim_pinnumber=5}
 C {iopin.sym} -500 -200 0 1 {name=p6 lab=vdd sim_pinnumber=6}
 C {iopin.sym} -500 -140 0 1 {name=p7 lab=vss sim_pinnumber=7}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 300 0 0 {name=MRL
+l=2u
+w=0.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 700 0 0 {name=MP0
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 700 0 0 {name=MP1
+l=0.5u
+w=20u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=MP2
+l=8u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 500 0 0 {name=MX
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 160 300 0 0 {name=l200 sig_type=std_logic lab=vg}
+C {lab_pin.sym} 220 250 2 0 {name=l201 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 220 350 2 0 {name=l202 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 280 300 2 0 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -40 700 0 0 {name=l204 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 20 650 2 0 {name=l205 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 750 2 0 {name=l206 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 80 700 2 0 {name=l207 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 160 700 0 0 {name=l208 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 220 650 2 0 {name=l209 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 220 750 2 0 {name=l210 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 280 700 2 0 {name=l211 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 700 0 0 {name=l212 sig_type=std_logic lab=nref}
+C {lab_pin.sym} 420 650 2 0 {name=l213 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 750 2 0 {name=l214 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 480 700 2 0 {name=l215 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 360 500 0 0 {name=l216 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 420 450 2 0 {name=l217 sig_type=std_logic lab=vbr}
+C {lab_pin.sym} 420 550 2 0 {name=l218 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 480 500 2 0 {name=l219 sig_type=std_logic lab=vss}

@@ -21,9 +21,10 @@ cover them, are listed in `doc/design_review.rst`.
 | Z_in measurement | `analysis/zin.py` | f0, Q, L and the validity test of one setting, read from an AC sweep |
 | DC-state search | `benches/dc_states.inc` | the operating point and the search for a second DC state, shared by every testbench and the scan |
 | zin testbench | `benches/zin.sp`, `benches/zin_post.py`, `benches/controls.inc` | Z_in at the three tuning points, for the f0_mismatch row |
-| the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | the chosen design of the core study, with its attempts, in `docs/sizing.md` |
+| the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | the chosen design of the core study and of the bias study (attempt 5), with its attempts, in `docs/sizing.md` |
 | n-well estimate | `analysis/wells.py`, `benches/wells.inc` | the well capacitance of the PMOS capacitors, which extraction leaves out |
 | box scan and plots | `analysis/scan.py`, `analysis/plot_scan.py` | Z_in over the control box at the five corners, and the plots of f0 and Q(2 GHz) |
+| crossings | `analysis/crossings.py`, `benches/crossings.toml`, `docs/crossings.md` | the box scan at the corners that cross process, supply and temperature, for the design of f6dd5ff and each attempt of the bias |
 | hand analysis | `analysis/op_values.py`, `analysis/rlc_model.py`, `docs/hand-analysis.md` | op values of every device, a, b, c, d of the RLC paper's eq. (4) and the RLC model at the tuning points |
 | core study | `analysis/core_study.py`, `analysis/kick.py`, `analysis/transient.py`, `analysis/shares.py` | kicks, V_L steps and mismatch samples at the settings that the scan picks, and each device's share of the f0 spread |
 | cells | `layout/cells.tcl`, `xschem/`, `cells/` | one signed-off cell for every device group of the inductor, at the sizes of `cells/active_inductor.spice` (table below) |
@@ -73,6 +74,7 @@ The single steps have targets of their own.
 | `make signoff` | runs `signoff run signoff/active_inductor.toml` (with `make layout` and `make setup` first) and fails unless the verdict is PASS or OPEN |
 | `make pending` | prints `signoff/pending` |
 | `make scan` | scans the control box of the schematic at the five corners into `build/scan` (`make -j5 scan` runs the corners side by side) |
+| `make crossings LABEL=... NOTE=...` | scans the box at tt and ten crossing corners into `build/crossings` (five at a time, about 15 minutes on five cores) and records the table under LABEL in `docs/crossings.md` |
 | `make plots` | draws `docs/scan_f0.png` and `docs/scan_q_vl.png` from the scan |
 | `make zin` | runs the zin testbench on the schematic at every corner and point, without mismatch |
 | `make hand` | runs the hand model at tt at the three tuning points into `build/hand` (`docs/hand-analysis.md`) |
@@ -111,9 +113,12 @@ n-well capacitance to its half's node, so C_C and C_B are drawn side by side.
 
 ### The cells
 
-`layout/cells.tcl` draws one cell for every device group of `cells/active_inductor.spice`, each inside a guard
-ring, and each has its own schematic in `xschem/` and netlist in `cells/`. signoff's drc, lvs and pex pass on
-all of them (see `docs/budget.md` for the run).
+`layout/cells.tcl` draws one cell for every device group of `cells/active_inductor.spice` of attempt 4, each
+inside a guard ring, and each has its own schematic in `xschem/` and netlist in `cells/`. signoff's drc, lvs
+and pex pass on all of them (see `docs/budget.md` for the run). The bias of attempt 5 is not drawn yet:
+mirror_m1r holds M1R, which the block no longer has, mirror_rb and var_cb hold the R_B and C_B sizes of attempt
+4, and the new reference devices have no cell. The rows `primitive:mirror` and `primitive:varactor_array` of
+`signoff/pending` say so.
 
 | cell | primitive | devices | pattern | ring |
 |---|---|---|---|---|

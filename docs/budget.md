@@ -60,41 +60,47 @@ branch near zero forcing often falls back to gmin stepping again. The review of 
 about 6 ms for an `alter` of a source with `op` against about 40 ms for `reset` with `op` on this schematic,
 so replacing `alterparam` and `reset` would save about 35 ms a setting where the controls are sources.
 
-## Count for the finer V_L step
+## Budget in core-seconds
 
-Case S1 of the design review (`doc/design_review.rst`) requires V_L steps of at most 5 mV in tuning and in
-kick's scan, as in q_vl. The box of `benches/controls.inc` at commit 6ee8701 has 5 V_G × 5 V_ctrl × 13 V_L
-drops (40 to 100 mV), which is 325 settings for each corner and testbench.
+The two crossing corners (ss_cold and ff_hot) raise tuning and kick's scan to seven corners and q_vl to five,
+and the box_top_mismatch row adds 480 mismatch runs of zin. Counted in settings that is more than 9,000, so
+the budget is kept in core-seconds: 45 minutes on 2 cores, or 5,400 core-seconds, for the whole `.ci/run`.
+The DC-state search (305 of the 435 ms of a setting, see above) runs only where a row needs it: in tuning,
+which holds settings_valid over the whole grid at all seven corners, and in zin's mismatch samples. q_vl and
+kick's scan take the op from the symmetric start only, at about 130 ms a setting. The varactor_shorted fault
+aims at f0_high, so its re-run is the tuning bench at the five corners of that row.
 
-| part | corners | settings |
-|---|---|---|
-| tuning | 5 | 1,625 |
-| q_vl | 3 | 975 |
-| kick's scan | 5 | 1,625 |
-| the three testbenches | | 4,225 |
-| varactor_shorted, re-running tuning for its target row | up to 5 | up to 1,625 |
-| m34_gates_on_drains, re-running q_vl | 3 | 975 |
-| ms_halved, re-running kick's scan | 5 | 1,625 |
-| mismatch runs of zin (40 samples × 3 points) | 3 | 360 |
-| total | | up to 8,810 of 9,000 |
+Each bench runs 5 V_G × 5 V_ctrl × 13 V_L drops (20 to 80 mV in steps of 5 mV) = 325 settings a corner, the
+box of `benches/controls.inc` from attempt 5 of `docs/sizing.md`.
 
-The count leaves 190 settings to spare. Note that the core study found that halving M_S does not fail the
-kick row on this design (design review C2), so that fault may change, and with it its 1,625 settings.
+| part | corners | settings | DC-state search | ms a setting | core-seconds |
+|---|---|---|---|---|---|
+| tuning | 7 | 2,275 | yes | 435 | 990 |
+| q_vl | 5 | 1,625 | no | 130 | 211 |
+| kick's scan | 7 | 2,275 | no | 130 | 296 |
+| mismatch runs of zin (40 samples × points 1 to 3, and × points 4 to 7) | 3 | 840 | yes | 435 | 365 |
+| varactor_shorted, re-running tuning for f0_high | 5 | 1,625 | yes | 435 | 707 |
+| m34_gates_on_drains, re-running q_vl | 5 | 1,625 | no | 130 | 211 |
+| ms_halved, re-running kick's scan | 7 | 2,275 | no | 130 | 296 |
+| settings | | 12,540 | | | 3,076 |
+| kicks and V_L steps (10 kicks of 1.1 s and 2 steps of 0.5 s a corner, 7 corners, twice with ms_halved) | 7 | 168 transients | | | 168 |
+| the rest of `.ci/run` (pytest, layout, drc, lvs, pex, the layout faults) at e47cd48 | | | | | about 400 |
+| total | | | | | about 3,640 of 5,400 |
 
-The transients come to 120. Ten kicks and two V_L steps a corner at five corners make 60, and the re-run of
-the M_S-halved fault makes another 60.
+The costs a setting are those of the schematic, measured at 43fb53d (section above), and a kick's cost is the
+schematic's of attempt 3. On the schematic the plan fits with about 1,760 core-seconds to spare, so the
+settings and transients may cost at most about 1.5 times the schematic's figures on the extracted netlist.
+The review measured several times the schematic's cost on a netlist of extracted size, which does not fit.
+The cost of one setting and of one kick on the extracted netlist is measured when the inductor's layout is
+extracted (issue 14), before tuning, q_vl and kick are written, and the settings are made cheaper there if
+they must be (for example `alter` in place of `reset`, and fewer Newton iterations in the search). The 5 mV
+V_L step stays.
 
-## What the testbenches can afford
+The ms_halved fault may change its target (design review C2). Without its kick's-scan re-run the settings
+cost 2,780 core-seconds.
 
-On the schematic of attempt 3 of `docs/sizing.md` (commit 1033892) one kick of `analysis/kick.py` (25 ns after
-the pulse, 2,932 time points) took 1.1 s and one V_L step of 500 ns took 0.5 s, each a single ngspice run on
-one core with its start-up.
+## Scans outside CI
 
-The CI run of e3353dd took under 3 minutes on 2 cores, which leaves about 57 minutes, or 6,800 core-seconds.
-The review measured 21 s for a 45 ns kick on a netlist of extracted size, so 120 transients of 25 ns after the
-pulse take about 1,400 to 2,500 core-seconds. The remaining 4,300 to 5,400 core-seconds over 8,810 settings
-allow about 0.5 to 0.6 s a setting. On the schematic a setting cost 0.45 s at b5fa4ce, so tuning and kick
-fit there, just. The extracted netlist costs several times more per analysis, and at even 1.5 times the
-schematic's cost the settings alone use the whole budget. Before tuning and kick run after extraction, the cost of one setting
-has to be measured on the extracted netlist and brought down, for example by `alter` in place of `reset` and
-by a DC-state search with fewer Newton iterations. The 5 mV V_L step stays.
+`make -j5 scan` (five corners) and `make crossings` (eleven corners) run the box and the edge lines with the
+DC-state search at every setting, 489 settings a corner. A corner took 5 to 9 minutes of one core of this
+machine in the runs of attempt 5, depending on how many other runs shared it. They are not part of CI.

@@ -3,16 +3,19 @@
 The inductor is drawn in `xschem/active_inductor.sch` and netlisted into `cells/active_inductor.spice`. M1 and
 M2 are the source-degenerated pair. Their gates are biased at V_G through the long PMOS R_G and coupled to the
 opposite port by the PMOS capacitor C_C. M3 and M4 sit in the sources, and each gate is AC-coupled by C_B to the
-opposite source and biased at vb3 through the NMOS R_B. The replica M1R and M3R makes vb3 from V_G. One NMOS
-varactor C_V per side loads each source, and V_ctrl sets its bias. The PMOS loads M_S are driven by vp from the
+opposite source and biased at vb3 through the NMOS R_B. A reference current from MR and MRL, whose gates are
+at V_G, is mirrored by the PMOS MP0 and MP1 into the diode M3R, which makes vb3. One NMOS varactor C_V per side
+loads each source, and V_ctrl sets its bias. The PMOS loads M_S are driven by vp from the
 common-mode loop. That loop senses the drain common mode through the long PMOS R_S, compares it with V_L in
 the pair OA and OB after the source followers FA and FB, and holds the drain common mode near V_L, so the V_L
 drop below vdd sets the loads' source-drain voltage. CP, a PMOS capacitor from vp to vdd, compensates the loop.
 
-This page gives the chosen design of the core study (attempt 4, commit 6ee8701) and the attempts that led to
-it. On the schematic, the chosen design meets f0_low, f0_high, q_2ghz, supply_current, gate_bias and
-settings_valid at tt, ss and ff, has no invalid setting at any of the five corners, and settles every kick of
-the study within 16 ns. It misses f0_mismatch by a factor of 1.4 to 2.5.
+This page gives the chosen design (attempt 5, the bias over temperature) and the attempts that led to it.
+On the schematic, the chosen design has no invalid setting at the five corners, at the crossings ss_cold and
+ff_hot of the specification or at the other crossings of `docs/crossings.md`, and meets f0_low, f0_high,
+supply_current and gate_bias at all seven corners of the specification. It misses q_2ghz (Q(2 GHz) of about 2
+at the box top) and f0_mismatch. Attempt 4 (commit 6ee8701) met q_2ghz on the schematic at the five corners
+but stopped working at the crossings.
 
 ## Sizes
 
@@ -25,11 +28,15 @@ All devices are sg13_lv. W is the total width over all fingers.
 | M3, M4 | NMOS | 56 | 0.13 | 14 | source devices |
 | CC1, CC2 | PMOS capacitor | 24 | 4 | 2 | gate coupling, n-well on g1 and g2 |
 | RG1, RG2 | PMOS, gate at vss | 0.15 | 10 | 1 | gate bias resistors |
-| CB1, CB2 | PMOS capacitor | 64 | 3 | 2 | M3/M4 gate coupling, n-well on s2 and s1 |
-| RB1, RB2 | NMOS, gate at vb3 | 1 | 1 | 1 | M3/M4 gate bias resistors |
-| CV1, CV2 | NMOS varactor | 10 | 1 | 2 | tuning |
-| M1R | NMOS | 24 | 0.13 | 6 | replica of M1 |
+| CB1, CB2 | PMOS capacitor | 52 | 3 | 2 | M3/M4 gate coupling, n-well on s2 and s1 |
+| RB1, RB2 | NMOS, gate at vbr | 0.3 | 4 | 1 | M3/M4 gate bias resistors |
+| CV1, CV2 | NMOS varactor | 10 | 1 | 4 | tuning |
+| MR | NMOS, gate at vg | 0.48 | 0.13 | 1 | reference, top of the V_G range |
+| MRL | NMOS, gate at vg | 0.4 | 2 | 1 | reference, bottom of the V_G range |
+| MP0, MP1 | PMOS | 20 | 0.5 | 4 | reference mirror, diode MP0 on nref |
 | M3R | NMOS, diode | 9 | 0.13 | 3 | replica of M3, makes vb3 |
+| MP2 | PMOS | 0.15 | 8 | 1 | small copy of the reference current for MX |
+| MX | NMOS, diode, source on vb3 | 4 | 1 | 1 | makes vbr, the gate of R_B |
 | RS1, RS2 | PMOS, gate at vss | 0.15 | 5 | 1 | common-mode sense |
 | FA | NMOS follower | 16 | 0.13 | 1 | level shift of cm |
 | FB | NMOS follower | 16 | 4 | 1 | level shift of V_L |
@@ -39,21 +46,29 @@ All devices are sg13_lv. W is the total width over all fingers.
 | OT | NMOS | 4 | 0.5 | 1 | loop tail |
 | CP | PMOS capacitor | 40 | 2 | 4 | loop compensation, from vp to vdd |
 
-The three groups were sized for three different jobs:
+The groups were sized for different jobs:
 
 - The core (M1, M3, C_B, M_S) sets the loss. The damping that limits Q(2 GHz) next to the edge of validity is
   the series loss g_m1' − k3 g_m3. With M1 narrower, M3 wider and C_B 2.7 times larger than in the first
-  attempt, k3 rose from 0.69 to 0.86 and k3 g_m3 now cancels g_m1' at point 2 (`docs/hand-analysis.md`).
+  attempt, k3 rose from 0.69 to 0.86 and k3 g_m3 cancelled g_m1' at point 2 (`docs/hand-analysis.md`,
+  attempt 4). Attempt 5 took C_B back to 52 µm, because at −40 °C k3 g_m3 exceeded g_m1' at V_G 1.08 V; the
+  reviewer's probe put k3 at 0.82 at 2 GHz.
 - The followers set the level shift ΔV. FA is a wide, short device and FB a long one, so ΔV grows with the
   stack current about as fast as the loads' V_SD at the edge, and the edge of validity sits at a V_L drop of
-  100 to 125 mV at every corner and control setting. The lowest edges lie at V_G 1.08 V, where Q(2 GHz) is
-  read, so the box can end next to them.
-- R_B is 1 µm wide so that its subthreshold conduction carries the gate leakage of M3 and C_B. At 0.15 µm, in
-  the first attempt, it held g3 21 mV (tt) to 46 mV (ff) below vb3, which cut the stack current and made R_B
-  the largest share of the f0 spread.
+  100 to 125 mV at the five corners. Over temperature it follows too fast: the edges lie at 85 to 95 mV at
+  ff_hot and 135 to 140 mV at ss_cold.
+- The bias (attempt 5) sets the stack current from V_G through one threshold. MR is short, and near V_G
+  1.08 V it runs close to its temperature-flat point, so the current at the top of the range moves little
+  with temperature. MRL is long, and it carries most of the current at the bottom of the range, where a long
+  device spreads less over temperature than a short one. MP1 copies the reference 1:1 into M3R, which is
+  1/6.2 of M3.
+- R_B must carry the gate leakage of M3 and C_B at −40 °C and stay nearly open at 125 °C. Its gate is on vbr,
+  the gate of the diode MX, which carries MP2's current, a fixed fraction (about 1/2,000) of the reference.
+  R_B's conductance then follows that current and not a threshold. At V_GS = 0 (attempt 4) R_B was about
+  1 TΩ at ss_cold, and the leakage pulled g3 87 to 113 mV below vb3.
 
-The replica is not a scaled copy of the stack: M1R is as wide as M1, and M3R is 1/6.2 of M3. Its ratio was set
-for the stack current that f0 needs, and its mismatch is the largest share of the f0 spread (below).
+MR and MRL are small devices, and together with M3R they now carry most of the f0 spread (below, and
+`doc/design_review.rst`, row V1). The mismatch study sizes them.
 
 ### N-well capacitance
 
@@ -71,19 +86,23 @@ ideal element, and every bench that uses the schematic includes `benches/wells.i
 
 | control | min | max |
 |---|---|---|
-| V_G | 0.80 V | 1.08 V |
+| V_G | 0.55 V | 1.08 V |
 | V_ctrl | 0.0 V | 1.08 V |
-| V_L drop | 40 mV | 100 mV |
+| V_L drop | 20 mV | 80 mV |
 
-V_G and V_ctrl stay below 1.08 V, the lowest vdd (ss), and V_L stays at least 40 mV below vdd, so every
-control is inside the supply at every corner. The V_L range has 13 steps of 5 mV.
+V_G and V_ctrl stay below 1.08 V, the lowest vdd (ss), and V_L stays at least 20 mV below vdd, so every
+control is inside the supply at every corner. The V_L range has 13 steps of 5 mV. Both ends of the V_G range
+are set by the crossings: at 0.55 V the block at ss_cold carries 0.064 mA, just enough for f0 above 100 MHz,
+while f0 at ff_hot is 0.996 GHz, just below 1 GHz. The top of the V_L range is set by ff_hot's lowest edge
+(85 mV).
 
 | point | V_G (V) | V_ctrl (V) | V_L drop (mV) | f0 at tt (GHz) |
 |---|---|---|---|---|
-| 1 | 0.85 | 1.08 | 70 | 0.980 |
-| 2 | 0.95 | 0.54 | 70 | 2.039 |
-| 3 | 1.08 | 1.08 | 70 | 3.089 |
+| 1 | 0.65 | 1.08 | 50 | 1.014 |
+| 2 | 0.79 | 0.54 | 50 | 2.042 |
+| 3 | 0.89 | 0.54 | 50 | 3.000 |
 
+The points sit in the middle of the V_L range. Their f0 comes from `make zin` on attempt 5.
 
 ## Scan of the box
 
@@ -92,69 +111,73 @@ with the range ends and the 13 V_L drops of the box (325 settings) inside one ng
 thread, 10 fF of wiring from each port to vss and the well capacitors of `benches/wells.inc`. It then scans
 four edge lines in V_L, from a drop of 0 to 200 mV at the four corners of the V_G × V_ctrl range (164
 settings). Every setting is measured by `analysis/zin.py`, with the validity test and the DC-state search of
-`benches/dc_states.inc`, and f0 is refined by a linear sweep of 401 points across ±13%. The figures below are
-from `make -j5 scan` at commit 6ee8701.
+`benches/dc_states.inc`, and f0 is refined by a linear sweep of 401 points across ±13%. The scan also prints
+the largest g3 sag (vb3 − g3 or vb3 − g4, the gate error that the leakage leaves across R_B) and the top of
+the capacitive band (the highest frequency below f0 at which Im Z is not positive). The figures below are
+from `make -j5 scan` on attempt 5.
 
-| corner | bad settings | f0 min (GHz) at V_G, V_ctrl, drop | f0 max (GHz) at V_G, V_ctrl, drop | best Q(2 GHz) at V_G, V_ctrl, drop (f0) | idd max (mA) | gate error max (mV) | vs_diff max (mV) |
-|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.688 at 0.80, 1.08, 40 mV | 3.709 at 1.08, 0.0, 100 mV | 6.48 at 1.08, 0.0, 100 mV (3.709 GHz) | 1.421 | 0.03 | 0.33 |
-| ss | 0 | 0.832 at 0.80, 1.08, 40 mV | 3.791 at 1.08, 0.0, 75 mV | 12.19 at 1.08, 0.54, 100 mV (3.765 GHz) | 1.616 | 0.02 | 0.32 |
-| ff | 0 | 0.629 at 0.80, 1.08, 45 mV | 3.279 at 1.08, 0.0, 100 mV | 7.32 at 1.08, 0.0, 100 mV (3.279 GHz) | 1.306 | 0.03 | 0.79 |
-| sf | 0 | 0.324 at 0.80, 1.08, 45 mV | 2.577 at 1.08, 0.0, 100 mV | 1.92 at 1.08, 0.0, 100 mV (2.577 GHz) | 0.864 | 0.04 | 0.30 |
-| fs | 0 | 1.090 at 0.80, 1.08, 100 mV | 4.849 at 1.08, 0.0, 80 mV | 6.47 at 1.08, 0.0, 100 mV (4.858 GHz) | 2.094 | 0.03 | 0.14 |
+| corner | bad settings | f0 min (GHz) at V_G, V_ctrl, drop | f0 max (GHz) at V_G, V_ctrl, drop | best Q(2 GHz) at V_G, V_ctrl, drop (f0) | idd max (mA) | gate error max (mV) | vs_diff max (mV) | g3 sag max (mV) | band top (MHz) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0 | 0.519 at 0.55, 1.08, 20 mV | 4.823 at 1.08, 0.0, 80 mV | 2.14 at 1.08, 0.0, 80 mV (4.823 GHz) | 2.062 | 0.03 | 0.25 | 0.77 | 22.4 |
+| ss | 0 | 0.395 at 0.55, 1.08, 20 mV | 3.450 at 1.08, 0.0, 75 mV | 1.70 at 1.08, 0.0, 80 mV (3.452 GHz) | 1.409 | 0.02 | 0.25 | 0.76 | 14.1 |
+| ff | 0 | 0.806 at 0.55, 1.08, 20 mV | 6.242 at 1.08, 0.0, 80 mV | 1.98 at 1.08, 0.0, 80 mV (6.242 GHz) | 2.917 | 0.06 | 0.13 | 0.28 | 35.5 |
+| sf | 0 | 0.385 at 0.55, 1.08, 20 mV | 4.519 at 1.08, 0.0, 80 mV | 1.90 at 1.08, 0.0, 80 mV (4.519 GHz) | 1.849 | 0.05 | 0.41 | 1.75 | 20.0 |
+| fs | 0 | 0.677 at 0.55, 1.08, 20 mV | 5.157 at 1.08, 0.0, 80 mV | 2.15 at 1.08, 0.0, 80 mV (5.157 GHz) | 2.273 | 0.03 | 0.08 | 0.38 | 25.1 |
 
 The edge of validity is the largest V_L drop up to which every setting of an edge line is valid. Past it the
 setting fails on Re Z at f0 (the block would oscillate). Every forced branch of the DC-state search started
 at least 0.5 V from zero.
 
-| corner | V_G 0.80, V_ctrl 0 | V_G 0.80, V_ctrl 1.08 | V_G 1.08, V_ctrl 0 | V_G 1.08, V_ctrl 1.08 |
+| corner | V_G 0.55, V_ctrl 0 | V_G 0.55, V_ctrl 1.08 | V_G 1.08, V_ctrl 0 | V_G 1.08, V_ctrl 1.08 |
 |---|---|---|---|---|
-| tt | 115 mV | 110 mV | 105 mV | 105 mV |
-| ss | 120 mV | 115 mV | 100 mV | 100 mV |
-| ff | 105 mV | 100 mV | 105 mV | 100 mV |
-| sf | 125 mV | 125 mV | 110 mV | 110 mV |
-| fs | 105 mV | 105 mV | 110 mV | 110 mV |
+| tt | 110 mV | 110 mV | 115 mV | 115 mV |
+| ss | 125 mV | 120 mV | 110 mV | 110 mV |
+| ff | 105 mV | 100 mV | 125 mV | 125 mV |
+| sf | 120 mV | 120 mV | 115 mV | 115 mV |
+| fs | 100 mV | 100 mV | 115 mV | 115 mV |
 
-All twenty edges lie within 100 to 125 mV, against 55 to 155 mV in the first attempt. The box ends at 100 mV,
-the lowest edge (ss at V_G 1.08 V, and ff). A scratch run with 2.5 mV steps put those edges at 102.5 mV, so
-the margin is 2.5 mV. Q(2 GHz) is best at V_G 1.08 V and the box top at every corner. In the same scratch run
-that setting lies 7.5 mV from its edge at tt, 5 mV at ff and 2.5 mV at ss, and Q falls by about half for every
-5 mV away from the edge.
+At these five corners the edges lie within 100 to 125 mV, as in attempt 4. The crossings spread them further:
+85 to 95 mV at ff_hot and 135 to 140 mV at ss_cold (`docs/crossings.md`). The box ends at 80 mV, 5 mV inside
+ff_hot's lowest edge, so it sits 20 to 45 mV inside the edges of the five corners, and Q(2 GHz) at the box top
+is only about 2. Q falls by about half for every 5 mV away from the edge (attempt 4), so a box that ends
+within 5 mV of each corner's edge would need a level shift that tracks temperature (row V2 of
+`doc/design_review.rst`).
 
 ![f0 against V_ctrl and V_G](scan_f0.png)
 
 ![Q(2 GHz) against the V_L drop](scan_q_vl.png)
 
-`make plots` draws both figures from the scan tables with `analysis/plot_scan.py`, from the same scan at
-commit 6ee8701. A valid setting whose Q(2 GHz) does not exist leaves a gap, so the lines at V_G 0.80 V, where
+`make plots` draws both figures from the scan tables with `analysis/plot_scan.py`, from the same scan of
+attempt 5. A valid setting whose Q(2 GHz) does not exist leaves a gap, so the lines at V_G 0.55 V, where
 f0 stays below 2 GHz, are not drawn.
 
 ## The zin testbench at the points
 
 `make zin` runs `signoff sim signoff/active_inductor.toml zin --schematic --samples 0` at each corner and
-point. The table is from `make zin` at commit 6ee8701. Every run was valid, with a gate error of at most
-0.035 mV and a vs_diff of at most 0.37 mV.
+point. The table is from `make zin` on attempt 5. Every run was valid, with a gate error of at most 0.027 mV
+and a vs_diff of at most 0.25 mV.
 
 | corner | point | f0 (GHz) | idd (mA) | L at 100 MHz (nH) | peak \|Z\| (Ω) | peak Q | Q(2 GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 0.980 | 0.272 | 183 | 647 | 0.66 | none |
-| tt | 2 | 2.039 | 0.617 | 75.7 | 657 | 1.89 | 0.023 |
-| tt | 3 | 3.089 | 1.417 | 35.8 | 631 | 3.71 | 0.765 |
-| ss | 1 | 1.116 | 0.343 | 178 | 794 | 0.85 | none |
-| ss | 2 | 2.178 | 0.729 | 66.5 | 823 | 1.80 | 0.132 |
-| ss | 3 | 3.187 | 1.614 | 34.6 | 1234 | 4.90 | 1.602 |
-| ff | 1 | 0.895 | 0.274 | 244 | 790 | 0.77 | none |
-| ff | 2 | 1.823 | 0.593 | 99.5 | 791 | 2.74 | none |
-| ff | 3 | 2.713 | 1.302 | 46.2 | 491 | 4.83 | 0.372 |
-| sf | 1 | 0.539 | 0.133 | 85.6 | 345 | 0.20 | none |
-| sf | 2 | 1.314 | 0.331 | 125 | 514 | 0.85 | none |
-| sf | 3 | 2.151 | 0.859 | 73.2 | 634 | 3.09 | 0.088 |
-| fs | 1 | 1.447 | 0.477 | 137 | 777 | 1.41 | none |
-| fs | 2 | 2.905 | 1.001 | 38.6 | 531 | 2.42 | 0.516 |
-| fs | 3 | 4.046 | 2.092 | 20.9 | 512 | 4.95 | 1.387 |
+| tt | 1 | 1.014 | 0.293 | 65.6 | 307 | 0.30 | none |
+| tt | 2 | 2.042 | 0.688 | 53.9 | 334 | 0.90 | 0.013 |
+| tt | 3 | 3.000 | 1.096 | 29.9 | 331 | 1.27 | 0.357 |
+| ss | 1 | 0.781 | 0.220 | 102 | 468 | 0.28 | none |
+| ss | 2 | 1.549 | 0.498 | 79.9 | 508 | 0.70 | none |
+| ss | 3 | 2.179 | 0.775 | 54.2 | 534 | 1.07 | 0.086 |
+| ff | 1 | 1.374 | 0.456 | 65.9 | 237 | 0.51 | none |
+| ff | 2 | 2.724 | 1.019 | 32.5 | 237 | 1.10 | 0.184 |
+| ff | 3 | 4.009 | 1.583 | 15.6 | 219 | 1.27 | 0.566 |
+| sf | 1 | 0.852 | 0.231 | 37.5 | 204 | 0.18 | none |
+| sf | 2 | 1.840 | 0.575 | 55.3 | 252 | 0.73 | none |
+| sf | 3 | 2.745 | 0.943 | 35.0 | 268 | 1.22 | 0.209 |
+| fs | 1 | 1.200 | 0.370 | 89.5 | 424 | 0.49 | none |
+| fs | 2 | 2.304 | 0.822 | 46.8 | 384 | 1.06 | 0.111 |
+| fs | 3 | 3.323 | 1.269 | 24.9 | 371 | 1.34 | 0.546 |
 
-Q(2 GHz) is `none` where Im Z or Re Z at 2.0 GHz is not positive. The points sit in the middle of the V_L
-range, 30 to 55 mV from the edge, so their Q is far below the box's best.
+Q(2 GHz) is `none` where Im Z or Re Z at 2.0 GHz is not positive. The points sit 30 to 75 mV from the edge,
+so their Q is far below the box's best. A point moves more over the corners than in attempt 4 (1.55 to
+2.72 GHz for point 2), because at low V_G the reference current still follows one threshold.
 
 ## Kicks, V_L steps and mismatch samples
 
@@ -162,7 +185,7 @@ range, 30 to 55 mV from the edge, so their Q is far below the box's best.
 of the box (the largest phase slope |dφ/dω| of Z at f0, the best Q(2 GHz) and the lowest f0) and kicks each
 with a 50 ps differential current pulse, scaled so that the first peak is 12 mV. It then steps V_L by 5 mV at
 the best-Q setting and at the lowest V_G, and at tt, ss and ff it runs 20 mismatch samples at point 2 and at
-the best-Q setting. The figures are from `make study` at commit 6ee8701.
+the best-Q setting. The figures are from `make study` on attempt 5.
 
 settle is the last time at which the difference voltage is more than 1% of the first peak away from its
 value before the kick, counted from the pulse end. The tail is the part of the response left after a moving
@@ -170,96 +193,102 @@ average over one ringing period, given at 20 ns in % of the first peak.
 
 | corner | pick | V_G, V_ctrl, drop | settle (ns) | ringing settle (ns) | tail at 20 ns (%) |
 |---|---|---|---|---|---|
-| tt | phase slope | 0.80, 1.08, 100 mV | 2.86 | 2.89 | 0.007 |
-| tt | best Q | 1.08, 0.0, 100 mV | 2.69 | 2.69 | 0.002 |
-| tt | lowest f0 | 0.80, 1.08, 40 mV | 0.73 | 0 | 0.003 |
-| ss | phase slope | 1.08, 0.81, 100 mV | 8.64 | 8.64 | 0.001 |
-| ss | best Q | 1.08, 0.54, 100 mV | 7.57 | 7.57 | 0.001 |
-| ss | lowest f0 | 0.80, 1.08, 40 mV | 1.14 | 0 | 0.003 |
-| ff | phase slope | 0.87, 0.81, 100 mV | 15.94 | 15.94 | 0.002 |
-| ff | best Q | 1.08, 0.0, 100 mV | 3.66 | 3.66 | 0.002 |
-| ff | lowest f0 | 0.80, 1.08, 45 mV | 0.27 | 0 | 0.003 |
-| sf | phase slope | 1.08, 1.08, 100 mV | 2.33 | 2.33 | 0.003 |
-| sf | best Q | 1.08, 0.0, 100 mV | 2.33 | 2.32 | 0.001 |
-| sf | lowest f0 | 0.80, 1.08, 45 mV | 0.05 | 0 | 0.001 |
-| fs | phase slope and lowest f0 | 0.80, 1.08, 100 mV | 6.42 | 6.41 | 0.004 |
-| fs | best Q | 1.08, 0.0, 100 mV | 1.23 | 1.23 | 0.001 |
+| tt | phase slope | 0.68, 0.81, 80 mV | 0.86 | 0.97 | 0.004 |
+| tt | best Q | 1.08, 0.0, 80 mV | 0.51 | 0.51 | 0.006 |
+| tt | lowest f0 | 0.55, 1.08, 20 mV | 0.06 | 0 | 0.001 |
+| ss | phase slope | 0.68, 0.54, 80 mV | 0.73 | 1.14 | 0.003 |
+| ss | best Q | 1.08, 0.0, 80 mV | 0.86 | 0.86 | 0.003 |
+| ss | lowest f0 | 0.55, 1.08, 20 mV | 0.10 | 0 | 0.000 |
+| ff | phase slope | 0.55, 0.54, 80 mV | 0.91 | 0 | 0.004 |
+| ff | best Q | 1.08, 0.0, 80 mV | 0.25 | 0.25 | 0.015 |
+| ff | lowest f0 | 0.55, 1.08, 20 mV | 0.46 | 0 | 0.002 |
+| sf | phase slope | 0.68, 0.54, 80 mV | 0.81 | 0 | 0.004 |
+| sf | best Q | 1.08, 0.0, 80 mV | 0.45 | 0.45 | 0.006 |
+| sf | lowest f0 | 0.55, 1.08, 20 mV | 0.05 | 0 | 0.000 |
+| fs | phase slope | 0.55, 1.08, 80 mV | 1.51 | 1.61 | 0.002 |
+| fs | best Q | 1.08, 0.0, 80 mV | 0.47 | 0.47 | 0.007 |
+| fs | lowest f0 | 0.55, 1.08, 20 mV | 0.74 | 0 | 0.001 |
 
-Every kick settles within 16 ns, against the limit of 20 ns, and the slow tail through the gate networks
-stays below 0.01% of the first peak at 20 ns. A ringing settle of 0 means that the response does not ring.
-The slowest kick is the ff phase-slope pick (f0 1.06 GHz), which leaves 4 ns of margin for the wiring that
-extraction will add.
+Every kick settles within 1.6 ns, against the limit of 20 ns, because the box now ends 20 to 45 mV inside the
+edges and every setting is well damped. A ringing settle of 0 means that the response does not ring. The
+slow tail through the gate networks stays below 0.02% of the first peak at 20 ns.
 
 | corner | V_G, V_ctrl, drop | common-mode step (mV) | overshoot (%) | settle to 2% (ns) | differential burst (µV) |
 |---|---|---|---|---|---|
-| tt | 1.08, 0.0, 100 mV | 4.98 | 0.08 | 140 | 0.50 |
-| tt | 0.80, 0.54, 100 mV | 4.44 | 0.08 | 81 | 0.13 |
-| ss | 1.08, 0.54, 100 mV | 4.36 | 0.17 | 243 | 0.01 |
-| ss | 0.80, 0.54, 100 mV | 4.26 | 0.10 | 106 | 0.03 |
-| ff | 1.08, 0.0, 100 mV | 5.52 | 0.05 | 126 | 0.57 |
-| ff | 0.80, 0.54, 100 mV | 4.75 | 0.06 | 42 | 0.02 |
-| sf | 1.08, 0.0, 100 mV | 4.73 | 0.10 | 88 | 0.90 |
-| sf | 0.80, 0.54, 100 mV | 3.60 | 0.07 | 171 | 2.63 |
-| fs | 1.08, 0.0, 100 mV | 5.81 | 0.22 | 292 | 0.09 |
-| fs | 0.80, 0.54, 100 mV | 4.74 | 0.09 | 81 | 0.25 |
+| tt | 1.08, 0.0, 80 mV | 4.23 | 0.13 | 229 | 0.02 |
+| tt | 0.55, 0.54, 80 mV | 3.17 | 0.07 | 160 | 0.01 |
+| ss | 1.08, 0.0, 80 mV | 3.80 | 0.21 | 275 | 0.05 |
+| ss | 0.55, 0.54, 80 mV | 2.48 | 0.07 | 235 | 0.05 |
+| ff | 1.08, 0.0, 80 mV | 4.25 | 0.12 | 235 | 0.01 |
+| ff | 0.55, 0.54, 80 mV | 3.82 | 0.09 | 103 | 0.01 |
+| sf | 1.08, 0.0, 80 mV | 4.24 | 0.09 | 172 | 0.01 |
+| sf | 0.55, 0.54, 80 mV | 1.62 | 0.10 | 276 | 0.00 |
+| fs | 1.08, 0.0, 80 mV | 2.95 | 0.36 | 344 | 0.00 |
+| fs | 0.55, 0.54, 80 mV | 3.96 | 0.07 | 89 | 0.03 |
 
-The common-mode loop settles in 42 to 292 ns with at most 0.22% overshoot, and the differential voltage
-moves by less than 2.7 µV, far below 1% of a kick's first peak. The same steps on attempt 2, before CP and
-R_S were changed, rang at 15 to 20 MHz and grew at ff, sf and fs (see attempt 2 below).
+The common-mode loop settles in 89 to 344 ns with at most 0.36% overshoot, and the differential voltage moves
+by less than 0.1 µV. The common-mode step is smaller than the 5 mV of V_L where the loop runs near the end of
+its range (1.62 mV at sf and V_G 0.55 V). The same steps on attempt 2, before CP and R_S were changed, rang at
+15 to 20 MHz and grew at ff, sf and fs (see attempt 2 below).
 
 | corner | setting | f0 mean (GHz) | σ/mean (%) | invalid samples |
 |---|---|---|---|---|
-| tt | point 2 | 2.044 | 2.12 | 0 of 20 |
-| tt | best Q (1.08, 0.0, 100 mV) | 3.712 | 1.90 | 1 of 20 (Re Z at f0) |
-| ss | point 2 | 2.181 | 2.35 | 0 of 20 |
-| ss | best Q (1.08, 0.54, 100 mV) | 3.749 | 1.91 | 7 of 20 (Re Z at f0) |
-| ff | point 2 | 1.830 | 1.84 | 0 of 20 |
-| ff | best Q (1.08, 0.0, 100 mV) | 3.292 | 2.16 | 5 of 20 (Re Z at f0) |
+| tt | point 2 | 2.059 | 5.43 | 0 of 20 |
+| tt | best Q (1.08, 0.0, 80 mV) | 4.848 | 3.55 | 0 of 20 |
+| ss | point 2 | 1.561 | 5.22 | 0 of 20 |
+| ss | best Q (1.08, 0.0, 80 mV) | 3.471 | 3.45 | 0 of 20 |
+| ff | point 2 | 2.745 | 5.44 | 0 of 20 |
+| ff | best Q (1.08, 0.0, 80 mV) | 6.272 | 3.43 | 0 of 20 |
 
 The samples use the kit's mismatch models with seed 1 and skip the DC-state search, because M3 and M4 have no
-DC loop. The best-Q settings sit 2.5 to 7.5 mV from their edge, and mismatch moves the edge by more than that in
-1 to 7 of 20 samples, which then oscillate (Re Z at f0 below zero). The box top is therefore a setting that a
-user can reach on a nominal part only, and the mismatch of the edge is listed in `doc/design_review.rst`
-(row C5).
+DC loop. Every sample is valid at the box top, which lies 20 to 45 mV inside the edges at these corners. The
+spread is more than twice that of attempt 4 (1.84 to 2.35% at point 2), because MR and MRL are small devices
+and M3R now takes a fixed current (row V1 of `doc/design_review.rst`).
 
 ### Mismatch of the sign-off run
 
 `make signoff` runs the f0_mismatch row on the schematic with 40 samples at each of tt, ss and ff and
-points 1, 2 and 3. The table gives signoff's σ/mean (sample standard deviation) from `make signoff` at
-commit 6ee8701. Every one of the 360 samples was valid. The limit is 0.013333.
+points 1, 2 and 3. The table gives signoff's σ/mean (sample standard deviation) from `make signoff` on
+attempt 5. Every one of the 360 samples was valid. The limit is 0.013333.
 
 | corner | point 1 | point 2 | point 3 |
 |---|---|---|---|
-| tt | 0.0328 | 0.0275 | 0.0222 |
-| ss | 0.0325 | 0.0252 | 0.0183 |
-| ff | 0.0290 | 0.0266 | 0.0246 |
+| tt | 0.0590 | 0.0400 | 0.0361 |
+| ss | 0.0638 | 0.0387 | 0.0337 |
+| ff | 0.0528 | 0.0403 | 0.0333 |
+
+Attempt 4 gave 0.0183 to 0.0328 in the same run, so the new bias doubled the spread.
 
 ### Where the spread comes from
 
 `analysis/shares.py` shifts one device at a time by its one-sigma threshold, length, width and mobility
 mismatch (the kit's figures, read from `sg13g2_moslv_mismatch.lib`) and reports each device's share of the f0
 variance. Its root sum of squares is compared with 20 samples of the same setting. The table is from
-`analysis/shares.py` at commit 6ee8701 at point 2.
+`analysis/shares.py` on attempt 5 at point 2 (the command at the end of this page).
 
 | corner | root sum of squares (%) | 20 samples (%) | largest shares |
 |---|---|---|---|
-| tt | 2.45 | 2.12 | M3R 27%, M1R 21%, M3 21%, M4 20%, RB1 and RB2 5% each |
-| ss | 2.39 | 2.35 | M3R 30%, M1R 27%, M3 21%, M4 21% |
-| ff | 2.24 | 1.84 | RB1 and RB2 18% each, M3R 16%, M3 16%, M4 16%, M1R 12% |
+| tt | 5.26 | 5.43 | MR 47%, M3R 42%, M3 and M4 5% each |
+| ss | 5.09 | 5.22 | MR 45%, M3R 43%, M3 and M4 5% each |
+| ff | 5.28 | 5.44 | MR 46%, M3R 43%, M3 and M4 4% each |
 
-The spread is a spread of the stack current. The mirror from the replica (M1R, M3R) to M3 and M4 carries
-almost all of it, and about half of each device's share is its 2 nm length mismatch, which is 1.5% of 0.13 µm
-at any width. The capacitors, M1, the loads and the loop add less than 5% together.
+The spread is a spread of the stack current, as in attempt 4, where the replica mirror (M1R, M3R, M3 and M4)
+carried more than 85% of it. Now MR alone carries almost half. At 0.48 µm by 0.13 µm its threshold sigma is
+15.6 mV, which moves f0 by 3.5% at tt. M3R moves f0 by 2.9% for its threshold and 1.8% for its length. It takes
+a fixed current from the mirror, while in attempt 4 M1R above it degenerated it. MRL and the PMOS mirror add
+less than 2% together.
 
 ## Low frequency and the M_S-halved case
 
-At tt and point 2 one AC sweep from 100 Hz to 10 GHz (`make study`) gives Re Z of 410 Ω at 100 Hz and 40 Ω at
-10 MHz. Im Z is negative from 11 kHz to 8.9 MHz (−40 Ω at 1 MHz), where the coupling through C_B hands over
-to the DC bias through R_B. From 100 MHz up to f0 (2.04 GHz) Im Z is positive, so the setting passes the
-validity test, which starts at 100 MHz. A user who drives the block below 10 MHz sees a capacitive band there.
+At tt and point 2 one AC sweep from 100 Hz to 10 GHz (`make study` on attempt 5) gives Re Z of 251 Ω at
+100 Hz and 64 Ω at 10 MHz. Im Z is negative from 56 kHz to about 10 MHz (−38 Ω at 1 MHz, −0.3 Ω at 10 MHz),
+where the coupling through C_B hands over to the DC bias through R_B. From 100 MHz up to f0 (2.04 GHz) Im Z
+is positive, so the setting passes the validity test, which starts at 100 MHz. R_B now conducts more at high
+current, so the band reaches higher at V_G 1.08 V: its top is 14 to 36 MHz over the box at the five corners
+(scan above). A user who drives the block below about 40 MHz sees a capacitive band there.
 
 Halving the width of M_S (both loads, at tt and the best-Q setting) does not make the block oscillate or
-lose validity: f0 moves from 3.75 to 3.83 GHz, Q(2 GHz) is 6.99 and the kick settles in 2.7 ns. The
+lose validity: f0 moves from 4.82 to 5.14 GHz, Q(2 GHz) is 4.29 and the kick settles in 1.4 ns. The
 common-mode loop lowers vp until the narrower loads carry the stack current at the same V_SD, and the edge
 depends on V_SD rather than on the loads' width. The planned fault `fault:ms_halved` can therefore not fail
 the kick row on this design (`doc/design_review.rst`, row C2).
@@ -347,7 +376,7 @@ The self-biased M3 meets the mismatch row, because the stack current then depend
 no longer on a mirror, but the two gate-source voltages in series leave too little of V_G ≤ 1.08 V for the
 current that f0 at ss needs. The other two keep the mirror and gain little.
 
-### Attempt 4: edges that meet (commit 6ee8701, the chosen design)
+### Attempt 4: edges that meet (commit 6ee8701)
 
 What changed: FA to 16 µm/0.13 µm, FB to 16 µm/4 µm and the follower sinks SA and SB to 0.7 µm long. The box
 became 40 to 100 mV. The followers were chosen in two steps. A DC run of 8,400 follower pairs (35 FA and 48 FB
@@ -357,6 +386,61 @@ neighbours of the best, were scanned in the loop with 2.5 mV steps (scratch runs
 that had ended attempt 3's box. Its scan, kicks, steps and mismatch are given above. In the same scratch runs a
 box ending at 97.5 mV gave Q(2 GHz) of 5.18, 9.38 and 4.93 at tt, ss and ff, so the 2.5 mV of validity margin
 at the box top cannot grow without losing q_2ghz at ff.
+
+### Attempt 5: the bias over temperature (the chosen design)
+
+Attempt 4 met its rows at the five corners only because they pair slow with hot and fast with cold, where the
+threshold shifts of process and temperature cancel. At the crossings it failed: 130 of 325 settings invalid
+and 0.17 mA at ss_cold, 4.80 mA and no valid V_L drop at V_G 1.08 V at ff_hot (`docs/crossings.md`, label
+f6dd5ff). Its replica current followed V_G less two thresholds, and R_B at V_GS = 0 was about 1 TΩ at
+−40 °C, so the gate leakage pulled g3 87 to 113 mV below vb3.
+
+What changed: M1R left the stack. MR and MRL, with their gates on V_G, draw the reference current into the
+PMOS diode MP0, and MP1 copies it into M3R. R_B's gate moved to vbr, made by the diode MX from MP2's small
+copy of the reference, and R_B became 0.3/4 µm. C_B went from 64 to 52 µm. The box became V_G 0.55 to
+1.08 V and a V_L drop of 20 to 80 mV. Two candidates came first. Each was scanned with `analysis/scan.py` at
+the five corners and recorded with `analysis/crossings.py run --from` at the crossings, on the box of
+attempt 5, and both are in `docs/crossings.md` (labels attempt 5a and attempt 5b). Both used the well
+capacitors of C_B at 52 µm, 14 fF less on s1 and s2 than 5a's own C_B at 64 µm.
+
+| candidate | bad settings at tt / ss / ff / sf / fs | bad settings at the crossings | highest f0 min (GHz) | lowest f0 max (GHz) | idd max (mA) | best Q(2 GHz) at tt / ss / ff |
+|---|---|---|---|---|---|---|
+| 5a | 0 / 0 / 65 / 65 / 0 | ss_cold 195, ss_cold_hv 195, tt_cold 110, sf_cold 195, fs_cold 65 | 0.995 (ff_hot) | 0.84 (ss_cold_hv) | 3.010 (ff) | 3.37 / 2.63 / 2.09 |
+| 5b | 0 / 0 / 0 / 0 / 0 | ss_cold 65, ss_cold_hv 26 | 0.956 (ff_hot) | 3.51 (ss) | 2.836 (ff) | 2.13 / 1.80 / 1.96 |
+| 5 | 0 / 0 / 0 / 0 / 0 | none | 0.996 (ff_hot) | 3.45 (ss) | 2.917 (ff) | 2.14 / 1.70 / 1.98 |
+
+The f0 columns take the worst corner over the fifteen: the highest of the lowest f0 and the lowest of the
+highest f0, over valid settings only. Each table row comes from 15 scans of 325 box settings and the edge
+lines: `analysis/scan.py` at tt, ss, ff, sf and fs, and the crossings of `docs/crossings.md`.
+
+- 5a: MR alone (0.6/0.13 µm), R_B from vbr as above, C_B 64 µm. At −40 °C and V_G of 0.95 V and up, k3 g_m3 rose
+  past g_m1': C_B sits in accumulation at cold, where M3's gate-source voltage is higher, and M3 runs at a
+  higher g_m/I_D than M1. Re Z at 10 MHz then fell below zero. At ss_cold the bottom of the V_G range also
+  left too little current for f0 above 100 MHz, and the current at ff reached 3.01 mA.
+- 5b: MR alone (0.56/0.13 µm), C_B 52 µm. No lower end of V_G serves both crossings. At 0.55 V the block
+  at ss_cold carries too little current to resonate above 100 MHz (65 invalid settings, all at V_G 0.55 V),
+  and in a scratch probe at 0.6 V f0 at ff_hot stayed above 1 GHz, because a short device below its
+  temperature-flat point spreads 8 to 16 times in current between ss_cold and ff_hot.
+- 5 (chosen): MRL (0.4/2 µm) beside a narrower MR (0.48/0.13 µm). At the bottom of the range the long
+  device carries most of the current and spreads less over temperature, which doubled the current at ss_cold
+  and V_G 0.55 V against 5b, and at the top the short MR dominates.
+
+A scratch probe before 5a, without the DC-state search, drew MX and R_B both at 1/1 µm. R_B then conducts
+about as MX's diode does, I_MX/U_T, which is near 0.35 MΩ at ss_cold and V_G 1.08 V by hand (57 nA in MX),
+and the probe read Im Z of −19.5 Ω at 10 MHz there. 5a therefore makes R_B 53 times weaker than MX (0.3/4
+against 4/1 µm). Other scratch probes without the search moved the level shift (FA at 8 µm, FB at 32
+and 64 µm, and the sinks SA and SB at 0.13 µm). None narrowed the spread of the edges over temperature while
+holding the edges at V_G 0.55 and 1.08 V together, so the followers stayed as in attempt 4 (row V2 of
+`doc/design_review.rst`).
+
+The kicks of `analysis/core_study.py --part kicks` at the scan's three picks of each crossing (the command
+at the end of this page, on the scans of `make crossings`) settle within 3.97 ns (ff_hot, the phase-slope
+pick at V_G 0.55 V), with a tail of at most 0.011% at 20 ns.
+
+The chosen design has no invalid setting at the fifteen corners and crossings, f0 from at most 0.996 GHz
+(ff_hot) to at least 3.45 GHz (ss), and at most 2.917 mA (ff). At V_G 1.08 V it draws 0.72 times its tt
+current at ss_cold and 1.11 times at ff_hot. What it gives up is in the next section: Q(2 GHz) at the box top
+and the f0 spread.
 
 ## Finger counts of the drawn cells
 
@@ -386,25 +470,30 @@ and the zin testbench were not run again for the new counts. Their figures in th
 
 ## What limits the chosen design
 
-- f0_mismatch misses at every corner and point: 1.83 to 3.28% against 1.33%. The mirror from the replica to
-  M3 carries the spread. The self-biased M3 of attempt 3 halves it but costs f0 at ss. A design that meets
-  both needs more headroom for the stack than V_G ≤ 1.08 V gives, or a bias for M3 that follows M1 without a
-  mirror.
-- q_2ghz is met with little margin in V_L. Q rises by about a factor of 2 for every 5 mV toward the edge, the
-  box ends 2.5 mV inside the lowest edge, and mismatch moves the edge by more than that in some samples, which
-  then oscillate at the box top (row C5 of `doc/design_review.rst`). Extraction will move the edges too, so
-  the box must be checked again on the extracted netlist.
-- The rows f0_low, f0_high, supply_current, gate_bias and settings_valid are met on the schematic, with f0 max
-  3.28 GHz at ff (9% margin), f0 min 0.83 GHz at ss (17% margin) and at most 1.62 mA at tt, ss and ff. The
-  slowest kick settles in 15.9 ns (ff), against 20 ns.
+- q_2ghz misses on the schematic: Q(2 GHz) at the box top is 1.70 to 2.15 at the five corners. One V_L
+  range must be valid at all seven corners of the specification, and the edges spread from 85 mV (ff_hot)
+  to 140 mV (ss_cold), because the followers' level shift follows temperature faster than the loads' V_SD at
+  the edge. At ss_cold the common-mode loop also runs out of range (OT in triode at V_G 1.08 V), so V_L
+  moves the loads' V_SD by only about 10 mV there. A level shift that tracks temperature, and an amplifier
+  that stays in range at −40 °C, are needed before the box top can move toward every corner's edge (row V2
+  of `doc/design_review.rst`).
+- f0_mismatch misses by more than before: σ/mean 3.4 to 5.4% in 20 samples at tt, ss and ff. MR and MRL
+  are small, and M3R now takes a fixed current from the mirror (row V1). The mismatch study sizes them.
+- The ends of the ranges have little margin. f0 min at ff_hot is 0.996 GHz (0.4% inside 1 GHz), the supply
+  current at ff is 2.917 mA (2.8% inside 3 mA), and f0 max at ss is 3.45 GHz, below the 3.5 GHz that the
+  plan keeps for the wiring that extraction adds. The current at ff rises 1.7 mA/V with the supply (row V3).
+- gate_bias and settings_valid are met on the schematic at every corner and crossing: the gate error is at
+  most 0.17 mV (ff_hot) and g3 sits at most 1.9 mV below vb3 (sf_hot).
 
 ## How to repeat the runs
 
 | command | run |
 |---|---|
 | `make -j5 scan` | the scan at all five corners into `build/scan/CORNER` |
+| `make crossings LABEL=...` | the scan at tt and the ten crossings into `build/crossings/CORNER`, recorded under LABEL in `docs/crossings.md` |
 | `make plots` | the two figures into `docs` |
 | `make zin` | the zin testbench at every corner and point (about 20 s) |
 | `make study` | kicks, V_L steps, mismatch samples, the sweep from 100 Hz and the M_S-halved case into `build/study/report.txt` (about 20 s after the scan) |
-| `.venv/bin/python analysis/shares.py --corner tt --vg 0.95 --vctrl 0.54 --vl-drop 0.07 --out build/shares/tt --samples 20` | the share study at one corner and setting |
+| `.venv/bin/python analysis/shares.py --corner tt --vg 0.79 --vctrl 0.54 --vl-drop 0.05 --out build/shares/tt --samples 20` | the share study at one corner and setting (point 2) |
+| `.venv/bin/python analysis/core_study.py --scan build/crossings --out build/study_crossings --corners ss_cold,ss_cold_hv,ff_hot,tt_cold,tt_hot,tt_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot --part kicks` | the kicks at the crossings, after `make crossings` |
 | `make signoff` | the sign-off run with the mismatch samples of f0_mismatch |

@@ -845,7 +845,8 @@ A review of main at f6dd5ff scanned the box at the crossings of process, supply 
 X4), and a reading of the changed plan worked cases through it (Y1 to Y5). The bias of attempt 5 in
 ``docs/sizing.md`` answers them. One fresh reviewer then got the requirements and the change and worked
 concrete cases through it with schematic probes (cases V1 to V7). The figures of the last column come from
-``make -j5 scan`` and ``make crossings`` on attempt 5 (``docs/sizing.md``, ``docs/crossings.md``). The
+``make -j5 scan``, ``make crossings`` and ``make signoff`` on attempt 5 at commit 7855212 (``docs/sizing.md``,
+``docs/crossings.md``). The
 reviewer's own figures come from scratch probes without the DC-state search, and its mismatch figures from 30
 samples of the kit's mismatch models.
 
@@ -926,7 +927,7 @@ samples of the kit's mismatch models.
      - major
      - The budget is kept in core-seconds against 45 minutes on 2 cores, with the DC-state search in tuning
        and in zin's samples only, and varactor_shorted aimed at f0_high.
-     - ``docs/budget.md``: about 3,640 of 5,400 core-seconds at the schematic's cost a setting. The cost on
+     - ``docs/budget.md``: about 3,530 of 5,400 core-seconds at the schematic's cost a setting. The cost on
        the extracted netlist is measured with the layout (issue 14).
    * - Y5
      - Two box-top points miss least-damped settings: at ff the setting at V_G min and V_ctrl max has an edge

@@ -18,6 +18,7 @@ adds runs.
 | `.ci/run` on a fresh clone of commit e3353dd, empty HOME, under `taskset -c 0,1` | 2 cores | 2 min 44 s | pytest 37 s (298 passed, 2 expected failures), spec 104 s with the DC-state search, faults 4 s |
 | `.ci/run` on a fresh clone of commit c53a0e1, empty HOME, under `taskset -c 0,1` | 2 cores | 2 min 55 s | pytest 44 s (415 passed, 2 expected failures), spec 101 s, faults 7 s |
 | `.ci/run` on a fresh clone of commit e47cd48, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 22 s | pytest 58 s (465 passed, 2 expected failures), tcltest of four primitives, 18 cells in drc 16 s, lvs 9 s and pex 11 s, spec 106 s, faults 13 s |
+| `.ci/run` on a fresh clone of commit 7855212, empty HOME, under `taskset -c 0,1` | 2 cores | 6 min 44 s | pytest 87 s (531 passed, 3 expected failures), drc 21 s, lvs 13 s, pex 17 s, spec 259 s, faults 20 s; spec holds the 360 samples of f0_mismatch and 480 runs of box_top_mismatch/schematic that end in an error, because the zin bench has no points 4 to 7 yet |
 
 ## Counts of the signoff run
 
@@ -84,11 +85,11 @@ box of `benches/controls.inc` from attempt 5 of `docs/sizing.md`.
 | ms_halved, re-running kick's scan | 7 | 2,275 | no | 130 | 296 |
 | settings | | 12,540 | | | 3,076 |
 | kicks and V_L steps (10 kicks of 1.1 s and 2 steps of 0.5 s a corner, 7 corners, twice with ms_halved) | 7 | 168 transients | | | 168 |
-| the rest of `.ci/run` (pytest, layout, drc, lvs, pex, the layout faults) at e47cd48 | | | | | about 400 |
-| total | | | | | about 3,640 of 5,400 |
+| the rest of `.ci/run` (setup, pytest, layout, drc, lvs, pex, the faults): 145 s of the 404 s at 7855212, on 2 cores | | | | | about 290 |
+| total | | | | | about 3,530 of 5,400 |
 
 The costs a setting are those of the schematic, measured at 43fb53d (section above), and a kick's cost is the
-schematic's of attempt 3. On the schematic the plan fits with about 1,760 core-seconds to spare, so the
+schematic's of attempt 3. On the schematic the plan fits with about 1,870 core-seconds to spare, so the
 settings and transients may cost at most about 1.5 times the schematic's figures on the extracted netlist.
 The review measured several times the schematic's cost on a netlist of extracted size, which does not fit.
 The cost of one setting and of one kick on the extracted netlist is measured when the inductor's layout is

@@ -10,7 +10,8 @@ common-mode loop. That loop senses the drain common mode through the long PMOS R
 the pair OA and OB after the source followers FA and FB, and holds the drain common mode near V_L, so the V_L
 drop below vdd sets the loads' source-drain voltage. CP, a PMOS capacitor from vp to vdd, compensates the loop.
 
-This page gives the chosen design (attempt 5, the bias over temperature) and the attempts that led to it.
+This page gives the chosen design (attempt 5, the bias over temperature, commit 7855212) and the attempts
+that led to it.
 On the schematic, the chosen design has no invalid setting at the five corners, at the crossings ss_cold and
 ff_hot of the specification or at the other crossings of `docs/crossings.md`, and meets f0_low, f0_high,
 supply_current and gate_bias at all seven corners of the specification. It misses q_2ghz (Q(2 GHz) of about 2
@@ -387,7 +388,7 @@ that had ended attempt 3's box. Its scan, kicks, steps and mismatch are given ab
 box ending at 97.5 mV gave Q(2 GHz) of 5.18, 9.38 and 4.93 at tt, ss and ff, so the 2.5 mV of validity margin
 at the box top cannot grow without losing q_2ghz at ff.
 
-### Attempt 5: the bias over temperature (the chosen design)
+### Attempt 5: the bias over temperature (commit 7855212, the chosen design)
 
 Attempt 4 met its rows at the five corners only because they pair slow with hot and fast with cold, where the
 threshold shifts of process and temperature cancel. At the crossings it failed: 130 of 325 settings invalid
@@ -400,8 +401,8 @@ PMOS diode MP0, and MP1 copies it into M3R. R_B's gate moved to vbr, made by the
 copy of the reference, and R_B became 0.3/4 µm. C_B went from 64 to 52 µm. The box became V_G 0.55 to
 1.08 V and a V_L drop of 20 to 80 mV. Two candidates came first. Each was scanned with `analysis/scan.py` at
 the five corners and recorded with `analysis/crossings.py run --from` at the crossings, on the box of
-attempt 5, and both are in `docs/crossings.md` (labels attempt 5a and attempt 5b). Both used the well
-capacitors of C_B at 52 µm, 14 fF less on s1 and s2 than 5a's own C_B at 64 µm.
+attempt 5, and both are in `docs/crossings.md` (labels attempt 5a and attempt 5b). Both were scanned with
+the well capacitors of C_B at 52 µm, which for 5a is 14 fF less on s1 and s2 than its own C_B at 64 µm.
 
 | candidate | bad settings at tt / ss / ff / sf / fs | bad settings at the crossings | highest f0 min (GHz) | lowest f0 max (GHz) | idd max (mA) | best Q(2 GHz) at tt / ss / ff |
 |---|---|---|---|---|---|---|
@@ -413,14 +414,14 @@ The f0 columns take the worst corner over the fifteen: the highest of the lowest
 highest f0, over valid settings only. Each table row comes from 15 scans of 325 box settings and the edge
 lines: `analysis/scan.py` at tt, ss, ff, sf and fs, and the crossings of `docs/crossings.md`.
 
-- 5a: MR alone (0.6/0.13 µm), R_B from vbr as above, C_B 64 µm. At −40 °C and V_G of 0.95 V and up, k3 g_m3 rose
-  past g_m1': C_B sits in accumulation at cold, where M3's gate-source voltage is higher, and M3 runs at a
-  higher g_m/I_D than M1. Re Z at 10 MHz then fell below zero. At ss_cold the bottom of the V_G range also
+- 5a: MR alone (0.6/0.13 µm), R_B from vbr as above, C_B 64 µm. At −40 °C and V_G of 0.95 V and up,
+  k3 g_m3 rose past g_m1': C_B sits nearer accumulation at cold, where M3's gate-source voltage is higher,
+  and M3 runs at a higher g_m/I_D than M1. Re Z at 10 MHz then fell below zero. At ss_cold the bottom of the V_G range also
   left too little current for f0 above 100 MHz, and the current at ff reached 3.01 mA.
 - 5b: MR alone (0.56/0.13 µm), C_B 52 µm. No lower end of V_G serves both crossings. At 0.55 V the block
   at ss_cold carries too little current to resonate above 100 MHz (65 invalid settings, all at V_G 0.55 V),
-  and in a scratch probe at 0.6 V f0 at ff_hot stayed above 1 GHz, because a short device below its
-  temperature-flat point spreads 8 to 16 times in current between ss_cold and ff_hot.
+  while scratch probes of MR at 0.6/0.13 µm put f0 at ff_hot at 1.15 to 1.20 GHz for V_G 0.6 V. A short
+  device below its temperature-flat point spreads 8 to 16 times in current between ss_cold and ff_hot.
 - 5 (chosen): MRL (0.4/2 µm) beside a narrower MR (0.48/0.13 µm). At the bottom of the range the long
   device carries most of the current and spreads less over temperature, which doubled the current at ss_cold
   and V_G 0.55 V against 5b, and at the top the short MR dominates.

@@ -575,7 +575,7 @@ def main(argv=None):
 
     # Check the inputs and pick the settings
     try:
-        known = tuple(corner["name"] for corner in scan.read_corners(scan.LIMITS) + scan.read_corners(scan.CROSSINGS))
+        known = tuple(corner["name"] for corner in scan.known_corners())
         corners = split_list(args.corners, known, "--corners")
         parts = split_list(args.part, PARTS, "--part")
         for path in (args.netlist, args.wells):

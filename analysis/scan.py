@@ -102,17 +102,41 @@ def read_corners(path):
     return corners
 
 
-def read_corner(name, path=LIMITS, crossings=CROSSINGS):
-    """Process, supply and temperature of a corner of the specification or of the crossings."""
+def known_corners(path=LIMITS, crossings=CROSSINGS):
+    """The corners of the specification, then those of the crossings unless crossings is None."""
     corners = read_corners(path)
     if crossings is not None:
         corners += read_corners(crossings)
+    return corners
+
+
+def read_corner(name, path=LIMITS, crossings=CROSSINGS):
+    """Process, supply and temperature of a corner of the specification or of the crossings."""
+    corners = known_corners(path, crossings)
     for corner in corners:
         if corner["name"] == name:
             return corner["process"], float(corner["vdd"]), float(corner["temp"])
     known = " ".join(corner["name"] for corner in corners)
     where = f"{path}" if crossings is None else f"{path} or {crossings}"
     raise ScanError(f"corner {name} is not in {where} (it has {known})")
+
+
+def read_spec_limit(name, bound, path=LIMITS):
+    """The min or max of the [[spec]] row name of the specification, as a number."""
+    if bound not in ("min", "max"):
+        raise ScanError(f"bound {bound!r} is neither min nor max")
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise ScanError(f"{path}: cannot read the limits ({err})") from None
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
+    if len(found) != 1:
+        raise ScanError(f"{path}: {len(found)} [[spec]] rows are named {name}, not one")
+    value = found[0].get(bound)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ScanError(f"{path}: the {bound} of spec row {name} is {value!r}, not a number")
+    return float(value)
 
 
 def axis(low, high, points):

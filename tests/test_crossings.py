@@ -319,6 +319,29 @@ def test_unknown_corner_fails_before_any_scan(place, monkeypatch):
     assert place.files() == before and not place.out.exists()
 
 
+def test_crossing_corner_left_out_fails_before_any_scan(place, monkeypatch):
+    print("case: fs_hot of benches/crossings.toml left out of the scanned corners fails before a scan starts")
+    monkeypatch.setattr(crossings, "CORNERS", tuple(name for name in crossings.CORNERS if name != "fs_hot"))
+    monkeypatch.setattr(crossings, "scan_command", lambda *args: pytest.fail("a scan started"))
+    with pytest.raises(CrossingsError, match="corners that the crossings do not scan: fs_hot"):
+        place.run("one", source=None, out=place.out)
+    assert not place.record.exists() and not place.out.exists()
+
+
+def test_limits_come_from_the_specification():
+    print("case: the misses column takes f0_low, f0_high and supply_current from the specification")
+    assert crossings.limits() == {"f0_low": 1.0, "f0_high": 3.0, "idd": 3.0}
+
+
+def test_unknown_limit_row_fails_and_writes_nothing(place, monkeypatch):
+    print("case: a limit row nokit that the specification lacks fails, and no record or report is written")
+    make_scans(place.scans)
+    monkeypatch.setattr(crossings, "LIMIT_ROWS", dict(crossings.LIMIT_ROWS, idd=("nokit", "max")))
+    with pytest.raises(CrossingsError, match="cannot read the limits: .*named nokit"):
+        place.run("one")
+    assert not place.record.exists() and not place.report.exists()
+
+
 def test_garbled_record_fails_and_stays(place, monkeypatch):
     print("case: a garbled record fails before a scan starts and is not overwritten")
     make_scans(place.scans)

@@ -58,6 +58,36 @@ def test_corner_from_the_specification():
     assert scan.read_corner("ss") == ("ss", 1.08, 125.0)
 
 
+
+def test_spec_limit_of_the_specification():
+    print("case: f0_low reads its max of 1.0 GHz and f0_high its min of 3.0 GHz from the specification")
+    assert scan.read_spec_limit("f0_low", "max") == 1.0
+    assert scan.read_spec_limit("f0_high", "min") == 3.0
+
+
+@pytest.mark.parametrize("text, name, bound, says", [
+    ('[[spec]]\nname = "f0_low"\nmax = 1.0\n', "nokit", "max", "0 \\[\\[spec\\]\\] rows are named nokit"),
+    ('[[spec]]\nname = "a"\nmax = 1\n[[spec]]\nname = "a"\nmax = 2\n', "a", "max", "2 \\[\\[spec\\]\\] rows"),
+    ('[[spec]]\nname = "a"\nmax = 1.0\n', "a", "min", "the min of spec row a is None"),
+    ('[[spec]]\nname = "a"\nmax = "1.0"\n', "a", "max", "is '1.0', not a number"),
+    ('[[spec]]\nname = "a"\nmax = true\n', "a", "max", "is True, not a number"),
+    ('[[spec]\nname = "a"\n', "a", "max", "cannot read the limits"),
+    ('[[spec]]\nname = "a"\nmax = 1.0\n', "a", "typ", "neither min nor max"),
+])
+def test_bad_spec_limit_fails(tmp_path, text, name, bound, says):
+    print(f"case: spec limit {name} {bound} of a bad limits file fails with {says!r}")
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ScanError, match=says):
+        scan.read_spec_limit(name, bound, path)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    print("case: a missing limits file fails")
+    with pytest.raises(ScanError, match="cannot read the limits"):
+        scan.read_spec_limit("f0_low", "max", tmp_path / "no_such_file.toml")
+
+
 # Grid
 
 def test_vl_axis_steps_at_most_5_mv_with_both_ends():

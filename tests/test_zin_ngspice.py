@@ -22,10 +22,10 @@ def point_3():
     return controls["vg_p3"], controls["vctrl_p3"], controls["vl_drop_p3"]
 
 
-def direct_deck(corner, setting):
-    """One single-frequency AC run at 2.0 GHz that prints Q itself, and a meas of f0.
+def second_deck(corner, setting, commands):
+    """The scan's circuit at one setting with its own control commands, from the scan's start.
 
-    The AC solves its op from the same start as the scan, so both runs use one solution.
+    The analyses solve their op from the same start as the scan, so both runs use one solution.
     """
     text = scan.deck(NETLIST, corner, [setting])
     body = text.split(".control", 1)[0]
@@ -33,6 +33,12 @@ def direct_deck(corner, setting):
     return body + "\n".join([
         ".control", "set num_threads=1",
         f"alterparam vg={vg}", f"alterparam vctrl={vctrl}", f"alterparam vl_drop={drop}", "reset",
+        *commands, ".endc", ".end"]) + "\n"
+
+
+def direct_deck(corner, setting):
+    """One single-frequency AC run at 2.0 GHz that prints Q itself, and a meas of f0."""
+    return second_deck(corner, setting, [
         "ac lin 1 2e9 2e9",
         "let z = v(inp)-v(inn)",
         "let q_direct = imag(z)/real(z)",
@@ -42,8 +48,7 @@ def direct_deck(corner, setting):
         "ac lin 2001 1e9 6e9",
         "let im_z = imag(v(inp)-v(inn))",
         "meas ac f0_direct when im_z=0 fall=1",
-        "echo f0_direct_hz = $&f0_direct",
-        ".endc", ".end"]) + "\n"
+        "echo f0_direct_hz = $&f0_direct"])
 
 
 def test_q_and_f0_against_a_second_run(tmp_path):
@@ -102,20 +107,14 @@ def test_zin_deck_point(tmp_path, point, runs):
 
 def rb_deck(corner, setting, low_hz, high_hz):
     """An op that prints the sag across R_B, and a linear sweep around the top of the capacitive band."""
-    text = scan.deck(NETLIST, corner, [setting])
-    body = text.split(".control", 1)[0]
-    vg, vctrl, drop = setting
-    return body + "\n".join([
-        ".control", "set num_threads=1",
-        f"alterparam vg={vg}", f"alterparam vctrl={vctrl}", f"alterparam vl_drop={drop}", "reset",
+    return second_deck(corner, setting, [
         "op",
         "let sag_direct = (v(xdut.vb3) - v(xdut.g3)) * 1e3",
         "echo sag_direct_mv = $&sag_direct",
         f"ac lin 401 {low_hz:.6e} {high_hz:.6e}",
         "let im_z = imag(v(inp)-v(inn))",
         "meas ac band_direct when im_z=0 rise=last",
-        "echo band_direct_hz = $&band_direct",
-        ".endc", ".end"]) + "\n"
+        "echo band_direct_hz = $&band_direct"])
 
 
 def test_rb_figures_against_a_second_run(tmp_path):

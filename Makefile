@@ -118,7 +118,8 @@ build/scan/%/summary.json: cells/active_inductor.spice benches/controls.inc benc
 	cat build/scan.$*.out
 
 # Scan the box at the crossings of process, supply and temperature
-# The eleven scans take about 5 minutes of one core each. make crossings LABEL=... NOTE=... records them under that label.
+# The twelve scans take about 5 to 9 minutes of one core each, and the kicks of benches/crossings.toml
+# about 4 s each. make crossings LABEL=... NOTE=... records them under that label.
 LABEL ?= $(shell git rev-parse --short HEAD)
 NOTE ?=
 crossings: setup

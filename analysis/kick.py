@@ -22,7 +22,9 @@ PULSE_START = 100e-12
 PULSE_EDGE = 10e-12
 PULSE_WIDTH = 50e-12
 PULSE_END = PULSE_START + 2 * PULSE_EDGE + PULSE_WIDTH
-KICK_AFTER = 25e-9
+# Record 100 ns after the pulse: an oscillating setting can fall quiet for 15 ns between two bursts,
+# so a record that ends 25 ns after the pulse may end in such a lull.
+KICK_AFTER = 100e-9
 FINE_UNTIL = 0.5e-9
 FINE_STEP = 5e-12
 KICK_STEP = 10e-12

@@ -20,7 +20,7 @@ ROLES = {
     "M1": ("sg13_lv_nmos", "inp", "g1", "s1", "vss"),
     "M3": ("sg13_lv_nmos", "s1", "g3", "vss", "vss"),
     "MS": ("sg13_lv_pmos", "inp", "vp", "vdd", "vdd"),
-    "RS": ("sg13_lv_pmos", "inp", "vss", "cm", "vdd"),
+    "RS": ("sg13_lv_pmos", "inp", "vb3", "cm", "vdd"),
     "CC": ("sg13_lv_pmos", "g2", "inp", "g2", "g2"),
     "CB": ("sg13_lv_pmos", "s1", "g4", "s1", "s1"),
     "CV": ("sg13_lv_nmos", "s1", "vctrl", "s1", "vss"),

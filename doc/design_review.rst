@@ -894,6 +894,11 @@ samples of the kit's mismatch models.
        The mismatch issue sizes the reference, M3R and M3 for it.
      - ``make signoff`` on attempt 5: 3.33 to 6.38% (``docs/sizing.md``). Pending row
        ``f0_mismatch/schematic``.
+   * - X5
+     - ff_hot_hv: box top past the edge at low V_G; the kick there never settled in 100 ns.
+     - critical
+     - R_S, 6/0.5 µm with gates on vb3, loads the ports.
+     - ``make crossings``; ``tests/test_kick_rows.py``; fault rs_undamped.
    * - Y1
      - R_B at V_GS = 0 could not hold g3 at ss_cold (1.15 TΩ, 87 to 113 mV of sag) and stay nearly open at
        ff_hot at once. A wider R_B traded the sag against a capacitive band up to 88 MHz.
@@ -927,7 +932,7 @@ samples of the kit's mismatch models.
      - major
      - The budget is kept in core-seconds against 45 minutes on 2 cores, with the DC-state search in tuning
        and in zin's samples only, and varactor_shorted aimed at f0_high.
-     - ``docs/budget.md``: about 3,530 of 5,400 core-seconds at the schematic's cost a setting. The cost on
+     - ``docs/budget.md``: about 4,150 of 5,400 core-seconds at the schematic's cost a setting. The cost on
        the extracted netlist is measured with the layout (issue 14).
    * - Y5
      - Two box-top points miss least-damped settings: at ff the setting at V_G min and V_ctrl max has an edge

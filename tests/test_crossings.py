@@ -76,6 +76,29 @@ def place(tmp_path):
     return Place(tmp_path)
 
 
+class FakeKick:
+    """Stands in for kick.run_kick: the figures of settled kicks, or of those that a test sets."""
+
+    def __init__(self):
+        self.calls = []
+        self.figures = {}
+
+    def __call__(self, netlist, corner, setting, folder, *args):
+        self.calls.append((corner, setting))
+        figures = self.figures.get(corner, {"first_peak_v": 0.042, "settle_ns": 3.2, "settled": True,
+                                            "length_ns": 100.0})
+        if isinstance(figures, Exception):
+            raise figures
+        return figures
+
+
+@pytest.fixture(autouse=True)
+def fake_kick(monkeypatch):
+    fake = FakeKick()
+    monkeypatch.setattr(crossings.kick, "run_kick", fake)
+    return fake
+
+
 def table_rows(text, label):
     """The cells of a label's table, by corner and column."""
     section = text.split(f"\n## {label}\n", 1)[1].split("\n## ", 1)[0]
@@ -84,7 +107,9 @@ def table_rows(text, label):
         if not line.startswith("| ") or line.startswith("| corner "):
             continue
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        rows[cells[0]] = dict(zip(crossings.COLUMNS, cells))
+        # Skip the rows of the kick table, which has fewer columns
+        if len(cells) == len(crossings.COLUMNS):
+            rows[cells[0]] = dict(zip(crossings.COLUMNS, cells))
     return rows
 
 
@@ -329,8 +354,8 @@ def test_crossing_corner_left_out_fails_before_any_scan(place, monkeypatch):
 
 
 def test_limits_come_from_the_specification():
-    print("case: the misses column takes f0_low, f0_high and supply_current from the specification")
-    assert crossings.limits() == {"f0_low": 1.0, "f0_high": 3.0, "idd": 3.0}
+    print("case: the misses columns take f0_low, f0_high, supply_current and kick_settle from the specification")
+    assert crossings.limits() == {"f0_low": 1.0, "f0_high": 3.0, "idd": 3.0, "kick": 20.0}
 
 
 def test_unknown_limit_row_fails_and_writes_nothing(place, monkeypatch):
@@ -375,14 +400,14 @@ def fake_scan(*flags):
 
 
 def test_scans_run_in_a_pool(place, monkeypatch, capsys):
-    print("case: eleven fake scans, three at a time, write their summaries and outputs")
+    print("case: twelve fake scans, three at a time, write their summaries and outputs")
     monkeypatch.setattr(crossings, "scan_command", fake_scan())
     book = place.run("one", source=None, out=place.out, jobs=3)
     assert list(book["one"]["corners"]) == list(crossings.CORNERS)
     assert (place.out / "tt_hot.out").read_text() == "scan tt_hot: fake\n"
     output = capsys.readouterr().out
-    assert "crossings: tt done (" in output and "(11 of 11)" in output
-    assert "corners = 11" in output
+    assert "crossings: tt done (" in output and "(12 of 12)" in output
+    assert "corners = 12" in output
 
 
 def test_failing_scan_names_its_corner_and_output(place, monkeypatch):
@@ -437,3 +462,176 @@ def test_record_without_labels_fails(place, tmp_path):
     with pytest.raises(CrossingsError, match="under 'labels'"):
         place.run()
     assert place.record.read_text() == '{"one": {"note": "old layout"}}\n'
+
+
+# Kicks
+
+def kick_file(tmp_path, text):
+    path = tmp_path / "crossings.toml"
+    path.write_text(text)
+    return path
+
+
+GOOD_KICK = 'corner = "ff_hot_hv"\nvg = 0.55\nvctrl = 1.08\nvl_drop = 0.08\n'
+
+
+def test_kick_rows_of_the_crossings_file():
+    print("case: benches/crossings.toml kicks the box top at V_G 0.55 V and V_ctrl 1.08 V at ff_hot_hv")
+    assert crossings.read_kicks() == [{"corner": "ff_hot_hv", "vg": 0.55, "vctrl": 1.08, "vl_drop": 0.08}]
+
+
+@pytest.mark.parametrize("text, says", [
+    ("[[kick]]\n" + GOOD_KICK.replace("ff_hot_hv", "nokit"), "kick 1: corner 'nokit' is not one of the crossings"),
+    ("[[kick]]\n" + GOOD_KICK.replace("vl_drop = 0.08\n", ""), "kick 1 has no vl_drop"),
+    ("[[kick]]\n" + GOOD_KICK.replace("vg = 0.55", 'vg = "low"'), "kick 1: vg = 'low' is not a number"),
+    ("[[kick]]\n" + GOOD_KICK.replace("vg = 0.55", "vg = true"), "kick 1: vg = True is not a number"),
+    ("[[kick]]\n" + GOOD_KICK + "[[kick]]\n" + GOOD_KICK + "pulse = 60\n", "kick 2 has the unknown key pulse"),
+    ("kick = 3\n", "kick is not a list"),
+    ("[[kick]\n", "cannot read the kicks"),
+])
+def test_bad_kick_rows_fail(tmp_path, text, says):
+    print(f"case: a kick row that fails with '{says}'")
+    with pytest.raises(CrossingsError, match=says):
+        crossings.read_kicks(kick_file(tmp_path, text))
+
+
+def test_missing_crossings_file_fails(tmp_path):
+    print("case: a crossings file that is not there fails, naming it")
+    with pytest.raises(CrossingsError, match="nokit.toml: cannot read the kicks"):
+        crossings.read_kicks(tmp_path / "nokit.toml")
+
+
+@pytest.mark.parametrize("settle_ns, settled, expected", [
+    (20.0, True, []),
+    (20.001, True, ["kick"]),
+    (19.0, False, ["kick"]),
+    (100.0, False, ["kick"]),
+])
+def test_kick_met_at_its_bound_and_missed_past_it(settle_ns, settled, expected):
+    print(f"case: a kick settled {settled} at {settle_ns} ns misses {expected or 'nothing'}")
+    row = {"settle_ns": settle_ns, "settled": settled}
+    assert crossings.kick_misses(row) == expected
+
+
+def kick_rows(text, label):
+    """The cells of a label's kick table, by corner."""
+    section = text.split(f"\n## {label}\n", 1)[1].split("\n## ", 1)[0]
+    rows = {}
+    for line in section.splitlines():
+        if line.startswith("| ") and len(line.strip("|").split("|")) == len(crossings.KICK_COLUMNS):
+            cells = [cell.strip() for cell in line.strip("|").split("|")]
+            if cells[0] != "kick at":
+                rows[cells[0]] = dict(zip(crossings.KICK_COLUMNS, cells))
+    return rows
+
+
+def test_kicks_in_the_record_and_the_table(place, fake_kick):
+    print("case: a settled kick at ff_hot and one that never settles at ff_hot_hv, in the record and the table")
+    make_scans(place.scans)
+    kicks = [{"corner": "ff_hot", "vg": 1.08, "vctrl": 0.0, "vl_drop": 0.08},
+             {"corner": "ff_hot_hv", "vg": 0.55, "vctrl": 1.08, "vl_drop": 0.08}]
+    fake_kick.figures["ff_hot_hv"] = {"first_peak_v": 0.0524, "settle_ns": 100.0, "settled": False,
+                                      "length_ns": 100.0}
+    book = place.run(kicks=kicks)
+    assert fake_kick.calls == [("ff_hot", (1.08, 0.0, 0.08)), ("ff_hot_hv", (0.55, 1.08, 0.08))]
+    assert book["one"]["kicks"][1] == {"corner": "ff_hot_hv", "vg_v": 0.55, "vctrl_v": 1.08, "vl_drop_mv": 80.0,
+                                       "first_peak_mv": 52.4, "settle_ns": 100.0, "settled": False,
+                                       "length_ns": 100.0}
+    rows = kick_rows(place.report.read_text(), "one")
+    assert rows["ff_hot"] == {"kick at": "ff_hot", "V_G, V_ctrl, drop": "1.08 V, 0 V, 80 mV",
+                              "first peak (mV)": "42.0", "settle (ns)": "3.20", "record (ns)": "100", "misses": "-"}
+    assert rows["ff_hot_hv"]["settle (ns)"] == "100.00, not settled" and rows["ff_hot_hv"]["misses"] == "kick"
+
+
+def test_kicks_come_from_the_crossings_file(place, fake_kick):
+    print("case: without kicks given, the run kicks at the rows of benches/crossings.toml")
+    make_scans(place.scans)
+    place.run()
+    assert fake_kick.calls == [("ff_hot_hv", (0.55, 1.08, 0.08))]
+
+
+def test_failing_kick_fails_and_keeps_the_record(place, fake_kick):
+    print("case: a kick whose run fails names its corner and leaves the record and the report as they were")
+    make_scans(place.scans)
+    place.run("one")
+    before = place.files()
+    fake_kick.figures["ff_hot_hv"] = crossings.KickError("ngspice exited with 1")
+    with pytest.raises(CrossingsError, match="kick at ff_hot_hv, .*ngspice exited with 1"):
+        place.run("two")
+    assert place.files() == before
+
+
+def test_label_without_kicks_has_no_kick_table(place):
+    print("case: a label recorded before the kick rows has its corner table and no kick table")
+    make_scans(place.scans)
+    place.run("one")
+    book = json.loads(place.record.read_text())["labels"]
+    del book["one"]["kicks"]
+    place.record.write_text(json.dumps({"labels": book}))
+    crossings.report(place.record, place.report)
+    text = place.report.read_text()
+    assert table_rows(text, "one") and not kick_rows(text, "one")
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda kick: kick.pop("settle_ns"), "kick 1 lacks settle_ns"),
+    (lambda kick: kick.update(settled="no"), "kick 1 holds a value of the wrong kind"),
+    (lambda kick: kick.update(first_peak_mv=None), "kick 1 holds a value of the wrong kind"),
+])
+def test_garbled_kick_in_the_record_fails(place, tmp_path, damage, says):
+    print(f"case: a recorded kick that fails the report with '{says}'")
+    make_scans(place.scans)
+    place.run("one")
+    book = json.loads(place.record.read_text())["labels"]
+    damage(book["one"]["kicks"][0])
+    place.record.write_text(json.dumps({"labels": book}))
+    with pytest.raises(CrossingsError, match=says):
+        crossings.report(place.record, tmp_path / "again.md")
+    assert not (tmp_path / "again.md").exists()
+
+
+# Rows that do not hold at a locked corner
+
+def test_locked_corner_skips_the_rows_that_do_not_hold_there(place):
+    print("case: f0 from 1.09 GHz and 3.1 mA miss nothing at ff_hot_hv, but f0_low and idd at ff_hot and tt_hot")
+    figures = {"f0_min_hz": 1.09e9, "idd_max_ma": 3.1, "bad_settings": 0}
+    make_scans(place.scans, {"tt": {"idd_max_ma": 2.0}, "ff_hot_hv": figures, "ff_hot": figures,
+                             "tt_hot": figures})
+    place.run()
+    rows = table_rows(place.report.read_text(), "one")
+    assert rows["ff_hot_hv"]["misses"] == "-"
+    assert rows["ff_hot"]["misses"] == "f0_low, idd" and rows["tt_hot"]["misses"] == "f0_low, idd"
+    assert "(f0_high, f0_low, idd at ff_hot_hv)" in place.report.read_text().replace("\n", " ")
+
+
+def test_bad_settings_are_missed_at_every_corner(place):
+    print("case: one bad setting at ff_hot_hv is a miss, because settings_valid holds at every corner")
+    make_scans(place.scans, {"ff_hot_hv": {"bad_settings": 1}})
+    place.run()
+    assert table_rows(place.report.read_text(), "one")["ff_hot_hv"]["misses"] == "bad"
+
+
+def test_skipped_rows_of_the_specification():
+    print("case: the specification holds f0_low, f0_high and supply_current at neither ff_hot_hv nor sf nor fs")
+    skipped = crossings.skipped_rows()
+    assert skipped["ff_hot_hv"] == {"f0_low", "f0_high", "idd"}
+    assert "ff_hot" not in skipped and "tt" not in skipped
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[[corner]]\nname = "tt"\n', "has no \\[\\[spec\\]\\] row named f0_low"),
+    ('[[spec]]\nname = "f0_low"\ncorners = "tt"\n', "the corners of f0_low are not a list of names"),
+    ('[[spec]\n', "cannot read the limits"),
+])
+def test_bad_limits_for_the_skipped_rows_fail(tmp_path, text, says):
+    print(f"case: a limits file that fails with '{says}'")
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(CrossingsError, match=says):
+        crossings.skipped_rows(path)
+
+
+def test_missing_limits_for_the_skipped_rows_fail(tmp_path):
+    print("case: a limits file that is not there fails, naming it")
+    with pytest.raises(CrossingsError, match="nokit.toml"):
+        crossings.skipped_rows(tmp_path / "nokit.toml")

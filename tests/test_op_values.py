@@ -267,12 +267,12 @@ def test_run_product_at_point_2(tmp_path):
     assert nodes["s1"] == pytest.approx(nodes["s2"], abs=1e-3)
 
 
-# The first setting is point 2 of attempt 4, at which the case was written. At point 2 of attempt 5 the
-# halves' cdd (about 7e-20 F, numerically zero next to cgg of 3e-15 F) differs by 0.25%, a listed miss.
+# The first setting is point 2 of attempt 4, at which the case was written. At point 2 of attempt 6 the
+# halves' cdd (about 1.2e-19 F, numerically zero next to cgg of 3e-15 F) differs by 0.13%, a listed miss.
 @pytest.mark.parametrize("setting", [
     (0.95, 0.54, 0.07),
-    pytest.param(None, marks=pytest.mark.xfail(strict=False, reason="at point 2 of attempt 5 cdd of the two "
-                                               "frames differs by 0.25% on a value near 7e-20 F")),
+    pytest.param(None, marks=pytest.mark.xfail(strict=False, reason="at point 2 of attempt 6 cdd of the two "
+                                               "frames differs by 0.13% on a value near 1.2e-19 F")),
 ])
 def test_run_swapped_half_matches_straight_halves(tmp_path, setting):
     assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set, so ngspice has no models"

@@ -417,7 +417,7 @@ def test_kick_deck():
                  ".param vdd_v=1.2 vg=1.08 vctrl=0.5 vl_drop=0.03", "vvl vl 0 {vdd_v-vl_drop}",
                  "xdut inp inn vg vctrl vl vdd 0 active_inductor", "cload_inp inp 0 1e-14",
                  "cload_inn inn 0 1e-14", "ikick inn inp pulse(0 60u 1e-10 1e-11 1e-11 5e-11 1)",
-                 "set num_threads=1", "tran 5e-12 2.517e-08 0 1e-11", "wrdata kick.txt vdiff"]:
+                 "set num_threads=1", "tran 5e-12 1.0017e-07 0 1e-11", "wrdata kick.txt vdiff"]:
         assert line in lines
     grid = text.split("vgrid grid 0 pwl(", 1)[1].split(")", 1)[0].replace("+", " ").split()
     times = [float(word) for word in grid[::2]]

@@ -88,11 +88,11 @@ N -20 500 -40 500 {lab=vb3}
 N 20 470 20 450 {lab=vb3}
 N 20 530 20 550 {lab=vss}
 N 20 500 80 500 {lab=vss}
-N 680 300 660 300 {lab=vss}
+N 680 300 660 300 {lab=vb3}
 N 720 330 720 350 {lab=inp}
 N 720 270 720 250 {lab=cm}
 N 720 300 780 300 {lab=vdd}
-N 1040 300 1060 300 {lab=vss}
+N 1040 300 1060 300 {lab=vb3}
 N 1000 330 1000 350 {lab=inn}
 N 1000 270 1000 250 {lab=cm}
 N 1000 300 940 300 {lab=vdd}
@@ -308,17 +308,17 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=RS1
-l=5u
-w=0.15u
-ng=1
+l=0.5u
+w=6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1020 300 0 1 {name=RS2
-l=5u
-w=0.15u
-ng=1
+l=0.5u
+w=6u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -475,11 +475,11 @@ C {lab_pin.sym} -40 500 0 0 {name=l69 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 20 450 2 0 {name=l70 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 20 550 2 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 500 2 0 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 300 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 660 300 0 0 {name=l73 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 720 350 2 0 {name=l74 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 720 250 2 0 {name=l75 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 780 300 2 0 {name=l76 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 300 2 0 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1060 300 2 0 {name=l77 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 1000 350 0 0 {name=l78 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1000 250 0 0 {name=l79 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 940 300 0 0 {name=l80 sig_type=std_logic lab=vdd}

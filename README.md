@@ -21,7 +21,7 @@ cover them, are listed in `doc/design_review.rst`.
 | Z_in measurement | `analysis/zin.py` | f0, Q, L and the validity test of one setting, read from an AC sweep |
 | DC-state search | `benches/dc_states.inc` | the operating point and the search for a second DC state, shared by every testbench and the scan |
 | zin testbench | `benches/zin.sp`, `benches/zin_post.py`, `benches/controls.inc` | Z_in at the three tuning points, for the f0_mismatch row |
-| the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | the chosen design of the core study and of the bias study (attempt 5), with its attempts, in `docs/sizing.md` |
+| the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | the chosen design of the core study and of the bias study (attempt 6), with its attempts, in `docs/sizing.md` |
 | n-well estimate | `analysis/wells.py`, `benches/wells.inc` | the well capacitance of the PMOS capacitors, which extraction leaves out |
 | box scan and plots | `analysis/scan.py`, `analysis/plot_scan.py` | Z_in over the control box at the five corners, and the plots of f0 and Q(2 GHz) |
 | crossings | `analysis/crossings.py`, `benches/crossings.toml`, `docs/crossings.md` | the box scan at the corners that cross process, supply and temperature, for the design of f6dd5ff and each attempt of the bias |
@@ -74,7 +74,7 @@ The single steps have targets of their own.
 | `make signoff` | runs `signoff run signoff/active_inductor.toml` (with `make layout` and `make setup` first) and fails unless the verdict is PASS or OPEN |
 | `make pending` | prints `signoff/pending` |
 | `make scan` | scans the control box of the schematic at the five corners into `build/scan` (`make -j5 scan` runs the corners side by side) |
-| `make crossings LABEL=... NOTE=...` | scans the box at tt and ten crossing corners into `build/crossings` (five at a time, about 15 minutes on five cores) and records the table under LABEL in `docs/crossings.md` |
+| `make crossings LABEL=... NOTE=...` | scans the box at tt and eleven crossing corners into `build/crossings` (five at a time, about 20 minutes on five cores), runs the kicks of `benches/crossings.toml`, and records both tables under LABEL in `docs/crossings.md` |
 | `make plots` | draws `docs/scan_f0.png` and `docs/scan_q_vl.png` from the scan |
 | `make zin` | runs the zin testbench on the schematic at every corner and point, without mismatch |
 | `make hand` | runs the hand model at tt at the three tuning points into `build/hand` (`docs/hand-analysis.md`) |
@@ -115,7 +115,8 @@ n-well capacitance to its half's node, so C_C and C_B are drawn side by side.
 
 `layout/cells.tcl` draws one cell for every device group of `cells/active_inductor.spice` of attempt 4, each
 inside a guard ring, and each has its own schematic in `xschem/` and netlist in `cells/`. signoff's drc, lvs
-and pex pass on all of them (see `docs/budget.md` for the run). The bias of attempt 5 is not drawn yet:
+and pex pass on all of them (see `docs/budget.md` for the run). mirror_rs follows the chosen design (attempt
+6). The bias of attempt 5, which attempt 6 keeps, is not drawn yet:
 mirror_m1r holds M1R, which the block no longer has, mirror_rb and var_cb hold the R_B and C_B sizes of attempt
 4, and the new reference devices have no cell. The rows `primitive:mirror` and `primitive:varactor_array` of
 `signoff/pending` say so.
@@ -127,7 +128,7 @@ mirror_m1r holds M1R, which the block no longer has, mirror_rb and var_cb hold t
 | quad_ota | quad_cc | OA, OB: 4/0.5 µm, 2 fingers | ABBA, common tail | p+ to vss |
 | mirror_ms | mirror | M_S1, M_S2: 40/0.13 µm, 10 fingers | AABBAABBAABBBBAABBAA | n+ to vdd |
 | mirror_load | mirror | LA, LB: 2/0.5 µm | AB | n+ to vdd |
-| mirror_rs | mirror | RS1, RS2: 0.15/5 µm, dogbone | AB, dummies on vdd | n+ to vdd |
+| mirror_rs | mirror | RS1, RS2: 6/0.5 µm, 2 fingers, gates on vb3 | ABBA, dummies on vdd | n+ to vdd |
 | mirror_rg | mirror | RG1, RG2: 0.15/10 µm, dogbone | AB, dummies on vg | n+ to vg |
 | mirror_rb | mirror | RB1, RB2: 1/1 µm | AB, dummies on vss | p+ to vss |
 | mirror_m1r | mirror | M1R: 24/0.13 µm, 6 fingers | AAAAAA | p+ to vss |
@@ -288,7 +289,8 @@ samples at each of the three points. `--samples 3` gives a short mismatch run.
 
 `analysis/kick.py` runs one transient of the schematic at one corner and setting, with the testbench of the
 scan. A kick is a 50 ps differential current pulse between the ports (60 µA by default), simulated for
-25 ns after the pulse at a step of at most 5 ps during the pulse and 10 ps after it. A V_L step raises V_L by
+100 ns after the pulse at a step of at most 5 ps during the pulse and 10 ps after it. A setting that
+oscillates can fall quiet for 15 ns between two bursts, so a shorter record may end in such a lull. A V_L step raises V_L by
 5 mV at 20 ns and runs for 500 ns at a step of at most 0.5 ns. `analysis/transient.py` measures both records.
 
     .venv/bin/python analysis/kick.py kick --corner tt --vg 1.08 --vctrl 0.0 --vl-drop 0.09 --out build/kick

@@ -63,34 +63,37 @@ so replacing `alterparam` and `reset` would save about 35 ms a setting where the
 
 ## Budget in core-seconds
 
-The two crossing corners (ss_cold and ff_hot) raise tuning and kick's scan to seven corners and q_vl to five,
+The three crossing corners (ss_cold, ff_hot and ff_hot_hv) raise tuning and kick's scan to eight corners and
+q_vl to five,
 and the box_top_mismatch row adds 480 mismatch runs of zin. Counted in settings that is more than 9,000, so
 the budget is kept in core-seconds: 45 minutes on 2 cores, or 5,400 core-seconds, for the whole `.ci/run`.
 The DC-state search (305 of the 435 ms of a setting, see above) runs only where a row needs it: in tuning,
-which holds settings_valid over the whole grid at all seven corners, and in zin's mismatch samples. q_vl and
+which holds settings_valid over the whole grid at all eight corners, and in zin's mismatch samples. q_vl and
 kick's scan take the op from the symmetric start only, at about 130 ms a setting. The varactor_shorted fault
 aims at f0_high, so its re-run is the tuning bench at the five corners of that row.
 
 Each bench runs 5 V_G × 5 V_ctrl × 13 V_L drops (20 to 80 mV in steps of 5 mV) = 325 settings a corner, the
-box of `benches/controls.inc` from attempt 5 of `docs/sizing.md`.
+box of `benches/controls.inc` from attempt 6 of `docs/sizing.md`.
 
 | part | corners | settings | DC-state search | ms a setting | core-seconds |
 |---|---|---|---|---|---|
-| tuning | 7 | 2,275 | yes | 435 | 990 |
+| tuning | 8 | 2,600 | yes | 435 | 1,131 |
 | q_vl | 5 | 1,625 | no | 130 | 211 |
-| kick's scan | 7 | 2,275 | no | 130 | 296 |
+| kick's scan | 8 | 2,600 | no | 130 | 338 |
 | mismatch runs of zin (40 samples × points 1 to 3, and × points 4 to 7) | 3 | 840 | yes | 435 | 365 |
 | varactor_shorted, re-running tuning for f0_high | 5 | 1,625 | yes | 435 | 707 |
 | m34_gates_on_drains, re-running q_vl | 5 | 1,625 | no | 130 | 211 |
-| ms_halved, re-running kick's scan | 7 | 2,275 | no | 130 | 296 |
-| settings | | 12,540 | | | 3,076 |
-| kicks and V_L steps (10 kicks of 1.1 s and 2 steps of 0.5 s a corner, 7 corners, twice with ms_halved) | 7 | 168 transients | | | 168 |
+| ms_halved, re-running kick's scan | 8 | 2,600 | no | 130 | 338 |
+| settings | | 13,515 | | | 3,301 |
+| kicks and V_L steps (10 kicks of 3.4 s, each recorded for 100 ns, and 2 steps of 0.5 s a corner, 8 corners, twice with ms_halved) | 8 | 192 transients | | | 560 |
 | the rest of `.ci/run` (setup, pytest, layout, drc, lvs, pex, the faults): 145 s of the 404 s at 7855212, on 2 cores | | | | | about 290 |
-| total | | | | | about 3,530 of 5,400 |
+| total | | | | | about 4,150 of 5,400 |
 
 The costs a setting are those of the schematic, measured at 43fb53d (section above), and a kick's cost is the
-schematic's of attempt 3. On the schematic the plan fits with about 1,870 core-seconds to spare, so the
-settings and transients may cost at most about 1.5 times the schematic's figures on the extracted netlist.
+schematic's of attempt 6 at tt and its best-Q setting, from `analysis/kick.py` on an otherwise idle machine:
+3.4 s for a record of 100 ns after the pulse (two runs), against 1.2 s for the 25 ns of the earlier kicks (one
+run). On the schematic the plan fits with about 1,250 core-seconds to spare, so the settings and transients
+may cost at most about 1.3 times the schematic's figures on the extracted netlist.
 The review measured several times the schematic's cost on a netlist of extracted size, which does not fit.
 The cost of one setting and of one kick on the extracted netlist is measured when the inductor's layout is
 extracted (issue 14), before tuning, q_vl and kick are written, and the settings are made cheaper there if
@@ -98,10 +101,10 @@ they must be (for example `alter` in place of `reset`, and fewer Newton iteratio
 V_L step stays.
 
 The ms_halved fault may change its target (design review C2). Without its kick's-scan re-run the settings
-cost 2,780 core-seconds.
+cost 2,963 core-seconds.
 
 ## Scans outside CI
 
-`make -j5 scan` (five corners) and `make crossings` (eleven corners) run the box and the edge lines with the
+`make -j5 scan` (five corners) and `make crossings` (twelve corners) run the box and the edge lines with the
 DC-state search at every setting, 489 settings a corner. A corner took 5 to 9 minutes of one core of this
-machine in the runs of attempt 5, depending on how many other runs shared it. They are not part of CI.
+machine in the runs of attempts 5 and 6, depending on how many other runs shared it. They are not part of CI.

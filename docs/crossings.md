@@ -4,23 +4,31 @@
 
 This page holds the scan of the control box at the corners that cross process, supply and temperature
 outside the locked pairs of the specification. They are slow with cold (ss_cold, and ss_cold_hv at high
-supply), fast with hot at low supply (ff_hot), tt at both temperature ends (tt_cold, tt_hot and tt_hot_lv),
-and sf and fs at both ends. The tt row is the reference, and ss_cold and ff_hot are locked corners of the
-specification as well. You run the eleven scans with `make crossings LABEL=...`, which adds a table under
-that label or replaces the one already there. The third crossing, passives against transistors, has no
-device to cross while the block holds no passive device.
+supply), fast with hot at both supply ends (ff_hot and ff_hot_hv), tt at both temperature ends (tt_cold,
+tt_hot and tt_hot_lv), and sf and fs at both ends. The tt row is the reference, and ss_cold, ff_hot and
+ff_hot_hv are locked corners of the specification as well. You run the twelve scans with
+`make crossings LABEL=...`, which adds a table under that label or replaces the one already there. The
+third crossing, passives against transistors, has no device to cross while the block holds no passive
+device.
 
 A corner misses `bad` when any setting of the box is invalid, `f0_low` when its lowest f0 is above
 1.0 GHz, and `f0_high` when its highest f0 is below 3.0 GHz. It misses `idd` when
 its supply current exceeds 3.0 mA, and `idd/tt` when that current is outside 0.5 to
-2.0 times the current at tt. A corner without a valid f0 misses both f0 limits. The edges give the
-largest V_L drop (in mV) up to which every setting is valid, at the highest V_G and at both ends of V_ctrl,
-and none when the smallest drop already fails.
+2.0 times the current at tt. A locked corner cannot miss a limit whose row the specification
+does not hold there (f0_high, f0_low, idd at ff_hot_hv).
+A corner without a valid f0 misses both f0 limits. The edges give the largest V_L drop (in mV) up to which
+every setting is valid, at the highest V_G and at both ends of V_ctrl, and none when the smallest drop
+already fails.
 
 The last two figures show R_B at work. The g3 sag is the largest vb3 − g3 (or vb3 − g4) over the box, the
 gate error that the leakage of M3 and C_B leaves across R_B. The band top is the highest frequency below f0
 at which Im Z is not positive, over the box, and none when Im Z is positive from 10 MHz up to f0 at every
 setting. A scan that did not print them shows "not run".
+
+The kick table runs `analysis/kick.py` at each [[kick]] row of `benches/crossings.toml`: a setting where a
+crossing came close to oscillating, with a record of 100 ns after the pulse. A kick misses `kick` when the
+difference voltage has not stayed within 1% of its first peak by 20.0 ns after the pulse, or never
+does within the record. A label recorded before the kick rows existed has no kick table.
 
 ## f6dd5ff
 
@@ -84,7 +92,7 @@ Netlist `att5b.spice`, sha256 `b7ad79f15264`.
 
 ## attempt 5
 
-The chosen design (docs/sizing.md): MR 0.48/0.13 um and MRL 0.4/2 um into the PMOS mirror, R_B 0.3/4 um with its gate on vbr, C_B 52 um, on the box V_G 0.55 to 1.08 V and V_L drop 20 to 80 mV.
+The design of commit 7855212 (docs/sizing.md, attempt 5): MR 0.48/0.13 um and MRL 0.4/2 um into the PMOS mirror, R_B 0.3/4 um with its gate on vbr, C_B 52 um, R_S 0.15/5 um with its gates at vss, on the box V_G 0.55 to 1.08 V and V_L drop 20 to 80 mV.
 
 Netlist `active_inductor.spice`, sha256 `cdadb1500240`.
 
@@ -94,6 +102,7 @@ Netlist `active_inductor.spice`, sha256 `cdadb1500240`.
 | ss_cold | ss | 1.08 | -40 | 0 of 325 | 0.20 to 4.16 | 1.49 | 0.72 | 135, 135 | 0.9 | 17.8 | - |
 | ss_cold_hv | ss | 1.32 | -40 | 0 of 325 | 0.24 to 4.56 | 1.75 | 0.85 | 135, 135 | 0.8 | 17.8 | - |
 | ff_hot | ff | 1.08 | 125 | 0 of 325 | 1.00 to 4.77 | 2.29 | 1.11 | 95, 95 | 0.6 | 22.4 | - |
+| ff_hot_hv | ff | 1.32 | 125 | 10 of 325 | 1.14 to 5.13 | 2.60 | 1.26 | 95, 95 | 0.6 | 22.4 | bad |
 | tt_cold | tt | 1.20 | -40 | 0 of 325 | 0.43 to 5.07 | 2.13 | 1.03 | 130, 130 | 0.5 | 25.1 | - |
 | tt_hot | tt | 1.20 | 125 | 0 of 325 | 0.71 to 4.23 | 1.96 | 0.95 | 105, 100 | 0.6 | 17.8 | - |
 | tt_hot_lv | tt | 1.08 | 125 | 0 of 325 | 0.66 to 4.06 | 1.82 | 0.88 | 100, 100 | 0.7 | 17.8 | - |
@@ -101,3 +110,32 @@ Netlist `active_inductor.spice`, sha256 `cdadb1500240`.
 | sf_hot | sf | 1.20 | 125 | 0 of 325 | 0.56 to 3.96 | 1.76 | 0.85 | 100, 100 | 1.9 | 17.8 | - |
 | fs_cold | fs | 1.20 | -40 | 0 of 325 | 0.57 to 5.44 | 2.36 | 1.15 | 130, 130 | 0.2 | 28.2 | - |
 | fs_hot | fs | 1.20 | 125 | 0 of 325 | 0.88 to 4.49 | 2.14 | 1.04 | 120, 115 | 0.3 | 20.0 | - |
+
+| kick at | V_G, V_ctrl, drop | first peak (mV) | settle (ns) | record (ns) | misses |
+|---|---|---|---|---|---|
+| ff_hot_hv | 0.55 V, 1.08 V, 80 mV | 52.4 | 100.00, not settled | 100 | kick |
+
+## attempt 6
+
+The chosen design (docs/sizing.md, attempt 6): attempt 5 with R_S 6/0.5 um in two fingers and its gates on vb3, on the same box.
+
+Netlist `active_inductor.spice`, sha256 `7b7ff7fe970a`.
+
+| corner | process | VDD (V) | T (°C) | bad settings | f0 range (GHz) | idd max (mA) | idd / tt | edges at V_G max (mV) | g3 sag (mV) | band top (MHz) | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 1.20 | 25 | 0 of 325 | 0.50 to 4.64 | 2.06 | 1.00 | 115, 115 | 0.8 | 22.4 | - |
+| ss_cold | ss | 1.08 | -40 | 0 of 325 | 0.20 to 4.12 | 1.49 | 0.72 | 135, 135 | 0.9 | 17.8 | - |
+| ss_cold_hv | ss | 1.32 | -40 | 0 of 325 | 0.23 to 4.38 | 1.75 | 0.85 | 140, 140 | 2.9 | 17.8 | - |
+| ff_hot | ff | 1.08 | 125 | 0 of 325 | 0.95 to 4.60 | 2.29 | 1.11 | 100, 100 | 0.6 | 22.4 | - |
+| ff_hot_hv | ff | 1.32 | 125 | 0 of 325 | 1.09 to 4.91 | 2.60 | 1.26 | 100, 100 | 0.6 | 22.4 | - |
+| tt_cold | tt | 1.20 | -40 | 0 of 325 | 0.41 to 4.88 | 2.13 | 1.03 | 135, 130 | 0.5 | 25.1 | - |
+| tt_hot | tt | 1.20 | 125 | 0 of 325 | 0.68 to 4.07 | 1.96 | 0.95 | 105, 105 | 0.6 | 17.8 | - |
+| tt_hot_lv | tt | 1.08 | 125 | 0 of 325 | 0.63 to 3.92 | 1.82 | 0.88 | 105, 100 | 0.7 | 17.8 | - |
+| sf_cold | sf | 1.20 | -40 | 0 of 325 | 0.30 to 4.59 | 1.91 | 0.93 | 135, 135 | 1.0 | 22.4 | - |
+| sf_hot | sf | 1.20 | 125 | 0 of 325 | 0.54 to 3.80 | 1.76 | 0.85 | 105, 105 | 1.9 | 17.8 | - |
+| fs_cold | fs | 1.20 | -40 | 0 of 325 | 0.55 to 5.24 | 2.36 | 1.15 | 130, 130 | 0.2 | 28.2 | - |
+| fs_hot | fs | 1.20 | 125 | 0 of 325 | 0.84 to 4.32 | 2.14 | 1.04 | 120, 120 | 0.3 | 20.0 | - |
+
+| kick at | V_G, V_ctrl, drop | first peak (mV) | settle (ns) | record (ns) | misses |
+|---|---|---|---|---|---|
+| ff_hot_hv | 0.55 V, 1.08 V, 80 mV | 42.3 | 3.19 | 100 | - |

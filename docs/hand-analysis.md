@@ -65,7 +65,7 @@ The factor 2 makes Z_in the differential impedance. The model's f0 is where Im Z
 | s | C_d3 + k3 C_dg3 | C_d3 |
 | s | C_B (1 − k3) | C_gg3 |
 | s | C_v of the varactor | 2C_S |
-| s | n-well of C_B, 92.91 fF | none |
+| s | n-well of C_B, 79.01 fF | none |
 | s, cross | k1 g_m1 − g_ds1 and k1 C_sg1 − C_sd1 | g_m1 − g_ds1 |
 
 The block differs from the paper's Fig. 3 in four places, and the model follows the block.
@@ -75,24 +75,25 @@ The block differs from the paper's Fig. 3 in four places, and the model follows 
 - M1's gate is driven from the opposite drain through C_C. The current that C_C draws from d is
   C_C (1 − k1) v_d. This takes the place of the paper's C_gg1 and equals C_C C_gg1/(C_C + C_gg1) only where
   g1 is a plain capacitive divider. It is not (design review T8). The source swing reaches g1 through C_gs1,
-  so the measured k1 of 0.70 to 0.75 lies well below the divider's 0.89 to 0.92.
+  so the measured k1 of 0.73 to 0.79 lies well below the divider's 0.90 to 0.93.
 - M3's gate is AC-coupled to s2 through C_B. g_m3 enters as k3 g_m3, and the current through C_B is
   C_B (1 − k3) v_s, which equals k3 C_gg3 where g3 carries only M3's gate.
-- The sense devices of the common-mode loop load the drains with G_RS and C_RS.
+- The sense devices of the common-mode loop load the drains with G_RS and C_RS, 340 µS and 15.4 fF at
+  point 2, a loss that the block carries on purpose (`docs/sizing.md`).
 
 The paper prints the cross term of Δ as the square of (C_gs1 + C_sg1 − C_ds1 − C_sd1). Solving the two
 nodes gives the product C_DS C_SD instead, with C_DS = −C_ds1 and C_SD = k1 C_sg1 − C_sd1. At the three points
-the product is 0.01 to 0.03% of C_D C_S, while the printed square would be 1.5 to 2.9%, so the model uses the
+the product is 0.01 to 0.03% of C_D C_S, while the printed square would be 1.3 to 3.1%, so the model uses the
 product.
 
 PSP reports its intrinsic charges apart from the overlap (`cgsol`, `cgdol`) and junction (`cjs`, `cjd`)
 capacitances. The model adds them, so C_s of eq. (5) is C_ss + C_js + C_gsol here. The charges follow PSP's
 signs (C_XY = −∂Q_X/∂V_Y), which makes C_ds1 negative.
 
-k1 and k3 are complex at GHz (k1 has −0.018j to −0.027j). The model keeps them complex, and each term's
+k1 and k3 are complex at GHz (k1 has −0.017j to −0.030j). The model keeps them complex, and each term's
 admittance at the frequency of interest is split into G = Re Y and C = Im Y/ω. The frequency of interest is
 the model's own f0, found by iteration from 1, 2 or 3 GHz. With the real parts of k1 and k3 alone, the
-model's f0 would lie 1.5 to 2.4% higher (`f0_real_k_ghz` in the report).
+model's f0 would lie 1.2 to 1.9% higher (`f0_real_k_ghz` in the report).
 
 ## Where each value comes from
 
@@ -103,19 +104,19 @@ higher net of an NMOS, and `analysis/op_values.py` turns the values back to the 
 
 | quantity | from | point 2 |
 |---|---|---|
-| g_m1, g_mb1, g_ds1 | op of XM1 | 2.906, 0.254, 0.176 mS |
-| g_m3, g_ds3 | op of XM3 | 3.891, 0.291 mS |
-| C_gg1 | op of XM1, cgg + cgsol + cgdol | 28.1 fF |
-| C_d1, C_dg1 | op of XM1 | 14.1, 12.3 fF |
-| C_s1, C_sg1, C_ds1, C_sd1 | op of XM1 | 20.9, 14.7, −2.22, 0.005 fF |
-| C_d3, C_dg3, C_gg3 | op of XM3 | 34.6, 27.6, 62.1 fF |
-| k1, k3 | AC run of the block, at the model's f0 | 0.727 − 0.027j, 0.863 + 0.000j |
-| G_MS, C_dMS | op of XMS1 (triode), and a fit | 4.874 mS, 32.1 fF |
-| G_RS, C_RS | op of XRS1, and a fit | 2.89 µS, 3.2 fF |
-| C_C | op of XCC2 at its bias, and a fit | 262.2 fF |
-| C_B | op of XCB2 at its bias, and a fit | 569.7 fF |
-| C_v | op of XCV1 at its bias, and a fit | 16.5 fF |
-| n-well of C_B on s1 | estimate of `analysis/wells.py` in `benches/wells.inc` | 92.91 fF |
+| g_m1, g_mb1, g_ds1 | op of XM1 | 3.139, 0.285, 0.161 mS |
+| g_m3, g_ds3 | op of XM3 | 4.246, 0.369 mS |
+| C_gg1 | op of XM1, cgg + cgsol + cgdol | 27.8 fF |
+| C_d1, C_dg1 | op of XM1 | 13.9, 12.0 fF |
+| C_s1, C_sg1, C_ds1, C_sd1 | op of XM1 | 21.2, 14.7, −2.22, 0.005 fF |
+| C_d3, C_dg3, C_gg3 | op of XM3 | 35.6, 28.9, 64.4 fF |
+| k1, k3 | AC run of the block, at the model's f0 | 0.752 − 0.025j, 0.834 + 0.000j |
+| G_MS, C_dMS | op of XMS1 (triode), and a fit | 8.023 mS, 33.2 fF |
+| G_RS, C_RS | op of XRS1 (triode), and a fit | 340 µS, 15.4 fF |
+| C_C | op of XCC2 at its bias, and a fit | 293.7 fF |
+| C_B | op of XCB2 at its bias, and a fit | 472.2 fF |
+| C_v | op of XCV1 at its bias, and a fit | 54.6 fF |
+| n-well of C_B on s1 | estimate of `analysis/wells.py` in `benches/wells.inc` | 79.01 fF |
 | port wiring | testbench | 10 fF |
 
 ### Values that ngspice does not give
@@ -126,58 +127,58 @@ Some values of eq. (4) are not an op value of one device. Each one is fitted or 
 |---|---|---|
 | k1, k3 | ratios of node voltages | read from the AC run of the whole block, interpolated in log f to the model's f0 |
 | G_MS, C_dMS | the load sits in triode with its gate on the loop's `vp`, and the op lists the drain's terms apart | the op sum gds and cdd + cjd + cgdol, checked by a fit |
-| G_RS, C_RS | as for M_S, on a 5 µm long device | as for M_S |
+| G_RS, C_RS | as for M_S, on the sense device in triode with its gate on vb3 | as for M_S |
 | C_C, C_B | a PMOS capacitor near depletion, whose capacitance is the sum of several op terms at its real bias | cgg + cgsol + cgdol, checked by a fit |
 | C_v | a varactor with drain and source tied | cdd + css − cds − csd + cjd + cjs + cgdol + cgsol, checked by a fit |
 | n-well capacitance | PSP has no well junction and Magic's extraction leaves it out | 0.07 fF/µm² and 0.82 fF/µm, `analysis/wells.py` (`docs/sizing.md`) |
 
 Each fit places the device alone with its terminals on DC sources at the op's node voltages, drives its node
-with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run at 6ee8701
-are listed against the op sums.
+with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run on attempt 6
+of `docs/sizing.md` are listed against the op sums.
 
 | value | point 1, op / fit | point 2, op / fit | point 3, op / fit |
 |---|---|---|---|
-| C_dMS (fF) | 32.383 / 32.385 | 32.149 / 32.153 | 31.989 / 31.996 |
-| G_MS (mS) | 4.1288 / 4.1289 | 4.8742 / 4.8742 | 6.6068 / 6.6068 |
-| C_RS (fF) | 3.179 / 3.179 | 3.174 / 3.174 | 3.167 / 3.167 |
-| C_C (fF) | 284.39 / 284.56 | 262.23 / 262.40 | 241.74 / 241.92 |
-| C_B (fF) | 566.28 / 566.41 | 569.76 / 569.89 | 574.02 / 574.15 |
-| C_v (fF) | 134.18 / 134.18 | 16.551 / 16.551 | 130.80 / 130.80 |
+| C_dMS (fF) | 33.505 / 33.506 | 33.225 / 33.228 | 33.085 / 33.090 |
+| G_MS (mS) | 7.5871 / 7.5871 | 8.0230 / 8.0230 | 8.8867 / 8.8867 |
+| G_RS (µS) | 416.24 / 416.25 | 340.07 / 340.08 | 287.37 / 287.39 |
+| C_RS (fF) | 15.678 / 15.678 | 15.431 / 15.431 | 15.197 / 15.197 |
+| C_C (fF) | 344.33 / 344.51 | 293.73 / 293.91 | 270.11 / 270.28 |
+| C_B (fF) | 477.38 / 477.51 | 472.16 / 472.29 | 466.93 / 467.06 |
+| C_v (fF) | 138.402 / 138.401 | 54.619 / 54.619 | 27.551 / 27.551 |
 
-The fits agree with the op sums within 0.1%. The fits also see a conductance of 0.03 to 6.6 µS through the
-capacitors, which the op sums leave out. The largest, 6.7 µS through the varactor at point 3, is 1.5% of G_S
+The fits agree with the op sums within 0.1%. The fits also see a conductance of 0.05 to 0.81 µS through the
+capacitors, which the op sums leave out. The largest, 0.81 µS through the varactor at point 1, is 0.2% of G_S
 there. The n-well capacitance is the one
 value that is estimated rather than fitted, because the kit gives no figure for it.
 
 ## Results at tt
 
-These figures come from `make hand` at commit 6ee8701, on the chosen design of `docs/sizing.md`. The
-simulated f0 is the first falling crossing of Im Z_in in the same run's sweep. `docs/sizing.md` has 0.980,
-2.039 and 3.089 GHz from the zin testbench.
+These figures come from `make hand` on the chosen design (attempt 6 of `docs/sizing.md`). The simulated f0 is
+the first falling crossing of Im Z_in in the same run's sweep. `docs/sizing.md` has 1.022, 2.043 and 2.979 GHz
+from the zin testbench.
 
 | | point 1 | point 2 | point 3 |
 |---|---|---|---|
-| V_G, V_ctrl, V_L below vdd (V) | 0.85, 1.08, 0.070 | 0.95, 0.54, 0.070 | 1.08, 1.08, 0.070 |
-| k1 | 0.749 − 0.018j | 0.727 − 0.027j | 0.703 − 0.026j |
-| k1 as the divider C_C/(C_C + C_gg1) | 0.918 | 0.903 | 0.888 |
-| k3 | 0.868 | 0.863 | 0.858 |
-| C_D, C_S (fF) | 143.8, 378.1 | 146.1, 266.9 | 148.4, 387.7 |
-| G_D, G_S (mS) | 2.967, 0.312 | 2.855, 0.271 | 2.984, 0.445 |
-| L_S (nH) | 359.4 | 82.60 | 35.29 |
-| first-order L = 2 C_S/(k1 g_m1²) (nH) | 379.3 | 86.99 | 37.36 |
-| r_S (Ω) | 296.8 | 83.73 | 40.47 |
-| r_P (Ω) | 669.4 | 690.5 | 662.9 |
-| C_P (fF) | 71.90 | 73.03 | 74.18 |
-| f0 of the model (GHz) | 0.9813 | 2.0428 | 3.1053 |
-| f0 simulated (GHz) | 0.9804 | 2.0388 | 3.0943 |
-| error of the model's f0 | +0.10% | +0.20% | +0.35% |
-| Re Z_in at f0, model / simulated (Ω) | 643.8 / 644.0 | 656.9 / 658.2 | 627.5 / 629.6 |
+| V_G, V_ctrl, V_L below vdd (V) | 0.66, 1.08, 0.050 | 0.80, 0.54, 0.050 | 0.90, 0.54, 0.050 |
+| k1 | 0.787 − 0.017j | 0.752 − 0.025j | 0.732 − 0.030j |
+| k1 as the divider C_C/(C_C + C_gg1) | 0.932 | 0.913 | 0.902 |
+| k3 | 0.842 | 0.834 | 0.829 |
+| C_D, C_S (fF) | 158.9, 371.0 | 160.7, 293.0 | 161.3, 268.6 |
+| G_D, G_S (mS) | 6.678, 0.440 | 6.073, 0.415 | 6.003, 0.538 |
+| L_S (nH) | 294.6 | 74.37 | 34.78 |
+| first-order L = 2 C_S/(k1 g_m1²) (nH) | 314.5 | 79.13 | 37.08 |
+| r_S (Ω) | 349.1 | 105.4 | 69.66 |
+| r_P (Ω) | 298.3 | 327.0 | 330.5 |
+| C_P (fF) | 79.46 | 80.33 | 80.65 |
+| f0 of the model (GHz) | 1.0230 | 2.0468 | 2.9879 |
+| f0 simulated (GHz) | 1.0219 | 2.0428 | 2.9796 |
+| error of the model's f0 | +0.10% | +0.20% | +0.28% |
+| Re Z_in at f0, model / simulated (Ω) | 290.2 / 290.2 | 315.3 / 315.6 | 313.8 / 314.4 |
 
 The model is a quasi-static two-node reduction with measured k1 and k3, so it tracks the simulation closely
-on the schematic. The first-order inductance, with the whole source capacitance C_S in place of C_v, is 5 to
-6% above L_S. C_P stays near 73 fF over the range, while V_ctrl moves C_v from 17 to 134 fF and V_G moves
-g_m1. Against the first attempt (commit 3841ceb, r_S 249 to 748 Ω), the larger k3 of the chosen design
-brings r_S down to 40 to 297 Ω, which is the series loss that sets Q(2 GHz) near the edge.
+on the schematic. The first-order inductance, with the whole source capacitance C_S in place of C_v, is 6 to
+7% above L_S. C_P stays near 80 fF over the range, while V_ctrl and V_G move C_v from 28 to 138 fF and V_G moves
+g_m1. The points sit 30 mV below the top of the V_L range, and r_S is 70 to 349 Ω there.
 
 The spec row `rlc_f0_error` (at most 15% at tt, ss and ff) is judged on the extracted layout. It stays in
 `signoff/pending` until the inductor has a layout and an rlc testbench.
@@ -239,7 +240,7 @@ and G = Re I are read from the current of the driven source. The DC voltages com
 | var_cp | XCP | vp, its gate | vdd | the op of points 1, 2 and 3 |
 
 The driven port is the one that the hand model's fit drives, so the schematic figures compare directly with
-the fits table above. All cases of one netlist run in one ngspice deck, in one thread, in a folder under
+the fits of `make hand`. All cases of one netlist run in one ngspice deck, in one thread, in a folder under
 `build/cv`. A difference over 10% is flagged. A missing netlist, a netlist without the cell's subcircuit,
 extracted ports in another order, or an ngspice output without a value or with a garbled one stops the script
 with exit code 1, and no report is left.
@@ -357,15 +358,16 @@ merged n-well (layer 31/0) from KLayout's Python module.
 
 The drawn wells are larger than the estimate because they also hold the end dummies, the buses inside the ring
 and the n+ ring itself, where the estimate covers the fingers and one tap. var_cv is an NMOS cell and has no
-n-well. On s1 the drawn well is 31.9 fF above the 92.91 fF that the hand model carries, which is 12% of C_S at
+n-well. On s1 the drawn well is 31.9 fF above the 92.91 fF that the hand model carried then (C_B at 64 µm), which is 12% of C_S at
 point 2. The benches after extraction must therefore add the drawn figures in place of `benches/wells.inc`.
 That is the next step and has not been done here.
 
 ### Against the fits table
 
-C_C and C_B of the schematic cells agree with the fits table above within 0.07% at all three points, although
-the fits were taken at the model's own f0 and these at 2 GHz. C_v at point 2 is 14.56 fF against the fit's
-16.551 fF (−12.0%), because the block now carries XCV1 and XCV2 at ng=4 and the fits were made at ng=2. With a
+C_C and C_B of the schematic cells agree with the fits of the `make hand` run at 6ee8701 (then listed on this
+page) within 0.07% at all three points, although the fits were taken at the model's own f0 and these at 2 GHz.
+C_v at point 2 is 14.56 fF against that run's fit of 16.551 fF (−12.0%), because the block now carries XCV1
+and XCV2 at ng=4 and the fits were made at ng=2. With a
 copy of `cells/var_cv.spice` set to ng=2, `analysis/cv.py --schematic-only --cells` on that copy gives 16.55 fF
 at point 2 in the same tree, so the change comes from the finger count alone.
 
@@ -382,7 +384,6 @@ The following was not run.
 
 - Any corner but tt, and any frequency but 2 GHz.
 - The block on extracted cells or with the drawn n-well figures, so the effect on f0 and Q(2 GHz) is not known.
-- `make hand` with C_v at ng=4. The fits table and the results at tt above are still those of ng=2.
 - var_cv at the s voltages of points 1 and 3 (0.369 and 0.441 V). Its three biases all hold s1 at point 2's
   0.401 V.
 - The other half of each cell (XCV2, XCC1, XCB1).

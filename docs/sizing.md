@@ -6,17 +6,19 @@ opposite port by the PMOS capacitor C_C. M3 and M4 sit in the sources, and each 
 opposite source and biased at vb3 through the NMOS R_B. A reference current from MR and MRL, whose gates are
 at V_G, is mirrored by the PMOS MP0 and MP1 into the diode M3R, which makes vb3. One NMOS varactor C_V per side
 loads each source, and V_ctrl sets its bias. The PMOS loads M_S are driven by vp from the
-common-mode loop. That loop senses the drain common mode through the long PMOS R_S, compares it with V_L in
-the pair OA and OB after the source followers FA and FB, and holds the drain common mode near V_L, so the V_L
+common-mode loop. That loop senses the drain common mode through the PMOS R_S, compares it with V_L in the
+pair OA and OB after the source followers FA and FB, and holds the drain common mode near V_L, so the V_L
 drop below vdd sets the loads' source-drain voltage. CP, a PMOS capacitor from vp to vdd, compensates the loop.
+R_S has its gates on vb3 and also loads the ports with a loss of its own.
 
-This page gives the chosen design (attempt 5, the bias over temperature, commit 7855212) and the attempts
+This page gives the chosen design (attempt 6: the bias of attempt 5 with R_S as a port loss) and the attempts
 that led to it.
-On the schematic, the chosen design has no invalid setting at the five corners, at the crossings ss_cold and
-ff_hot of the specification or at the other crossings of `docs/crossings.md`, and meets f0_low, f0_high,
-supply_current and gate_bias at all seven corners of the specification. It misses q_2ghz (Q(2 GHz) of about 2
-at the box top) and f0_mismatch. Attempt 4 (commit 6ee8701) met q_2ghz on the schematic at the five corners
-but stopped working at the crossings.
+On the schematic, the chosen design has no invalid setting at the five corners, at the crossings ss_cold,
+ff_hot and ff_hot_hv of the specification or at the other crossings of `docs/crossings.md`. It meets f0_low,
+f0_high and supply_current at the five corners where the specification holds them (tt, ss, ff, ss_cold and
+ff_hot), and gate_bias at all eight corners. It misses q_2ghz (Q(2 GHz) of about 2 at the box top) and
+f0_mismatch. Attempt 4 (commit 6ee8701) met q_2ghz on the schematic at the five corners but stopped working at
+the crossings.
 
 ## Sizes
 
@@ -38,7 +40,7 @@ All devices are sg13_lv. W is the total width over all fingers.
 | M3R | NMOS, diode | 9 | 0.13 | 3 | replica of M3, makes vb3 |
 | MP2 | PMOS | 0.15 | 8 | 1 | small copy of the reference current for MX |
 | MX | NMOS, diode, source on vb3 | 4 | 1 | 1 | makes vbr, the gate of R_B |
-| RS1, RS2 | PMOS, gate at vss | 0.15 | 5 | 1 | common-mode sense |
+| RS1, RS2 | PMOS, gate at vb3 | 6 | 0.5 | 2 | common-mode sense and port loss |
 | FA | NMOS follower | 16 | 0.13 | 1 | level shift of cm |
 | FB | NMOS follower | 16 | 4 | 1 | level shift of V_L |
 | SA, SB | NMOS | 2 | 0.7 | 1 | follower currents |
@@ -63,6 +65,13 @@ The groups were sized for different jobs:
   with temperature. MRL is long, and it carries most of the current at the bottom of the range, where a long
   device spreads less over temperature than a short one. MP1 copies the reference 1:1 into M3R, which is
   1/6.2 of M3.
+- R_S adds a loss across the ports. Each device conducts 340 µS from its drain at tt and point 2, 416 µS at
+  point 1 and 287 µS at point 3 (`make hand`), against the core's gain, which grows with the stack current,
+  so the loss weighs most at low V_G. Its V_SG is the drains' level less vb3, so it also grows with the
+  supply, and vb3 falls as temperature rises. The edges of validity at V_G 0.55 V therefore lie 10 to 80 mV
+  above those at V_G 1.08 V at the five corners, while the edges at V_G 1.08 V, where Q(2 GHz) is read,
+  moved by at most 5 mV against attempt 5 (edge tables below and `docs/crossings.md`). With its channel
+  capacitance, 15.4 fF a device at point 2 (`make hand`), R_S lowers f0 by 3 to 5% at the same setting.
 - R_B must carry the gate leakage of M3 and C_B at −40 °C and stay nearly open at 125 °C. Its gate is on vbr,
   the gate of the diode MX, which carries MP2's current, a fixed fraction (about 1/2,000) of the reference.
   R_B's conductance then follows that current and not a threshold. At V_GS = 0 (attempt 4) R_B was about
@@ -94,16 +103,16 @@ ideal element, and every bench that uses the schematic includes `benches/wells.i
 V_G and V_ctrl stay below 1.08 V, the lowest vdd (ss), and V_L stays at least 20 mV below vdd, so every
 control is inside the supply at every corner. The V_L range has 13 steps of 5 mV. Both ends of the V_G range
 are set by the crossings: at 0.55 V the block at ss_cold carries 0.064 mA, just enough for f0 above 100 MHz,
-while f0 at ff_hot is 0.996 GHz, just below 1 GHz. The top of the V_L range is set by ff_hot's lowest edge
-(85 mV).
+while f0 at ff_hot is 0.955 GHz, below 1 GHz. The top of the V_L range lies 20 mV inside the lowest edge of
+the scans, 100 mV at ff_hot and ff_hot_hv (edge tables below and `docs/crossings.md`).
 
 | point | V_G (V) | V_ctrl (V) | V_L drop (mV) | f0 at tt (GHz) |
 |---|---|---|---|---|
-| 1 | 0.65 | 1.08 | 50 | 1.014 |
-| 2 | 0.79 | 0.54 | 50 | 2.042 |
-| 3 | 0.89 | 0.54 | 50 | 3.000 |
+| 1 | 0.66 | 1.08 | 50 | 1.022 |
+| 2 | 0.80 | 0.54 | 50 | 2.043 |
+| 3 | 0.90 | 0.54 | 50 | 2.979 |
 
-The points sit in the middle of the V_L range. Their f0 comes from `make zin` on attempt 5.
+The points sit in the middle of the V_L range. Their f0 comes from `make zin` on attempt 6.
 
 ## Scan of the box
 
@@ -115,15 +124,15 @@ settings). Every setting is measured by `analysis/zin.py`, with the validity tes
 `benches/dc_states.inc`, and f0 is refined by a linear sweep of 401 points across ±13%. The scan also prints
 the largest g3 sag (vb3 − g3 or vb3 − g4, the gate error that the leakage leaves across R_B) and the top of
 the capacitive band (the highest frequency below f0 at which Im Z is not positive). The figures below are
-from `make -j5 scan` on attempt 5.
+from `make -j5 scan` on attempt 6.
 
 | corner | bad settings | f0 min (GHz) at V_G, V_ctrl, drop | f0 max (GHz) at V_G, V_ctrl, drop | best Q(2 GHz) at V_G, V_ctrl, drop (f0) | idd max (mA) | gate error max (mV) | vs_diff max (mV) | g3 sag max (mV) | band top (MHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.519 at 0.55, 1.08, 20 mV | 4.823 at 1.08, 0.0, 80 mV | 2.14 at 1.08, 0.0, 80 mV (4.823 GHz) | 2.062 | 0.03 | 0.25 | 0.77 | 22.4 |
-| ss | 0 | 0.395 at 0.55, 1.08, 20 mV | 3.450 at 1.08, 0.0, 75 mV | 1.70 at 1.08, 0.0, 80 mV (3.452 GHz) | 1.409 | 0.02 | 0.25 | 0.76 | 14.1 |
-| ff | 0 | 0.806 at 0.55, 1.08, 20 mV | 6.242 at 1.08, 0.0, 80 mV | 1.98 at 1.08, 0.0, 80 mV (6.242 GHz) | 2.917 | 0.06 | 0.13 | 0.28 | 35.5 |
-| sf | 0 | 0.385 at 0.55, 1.08, 20 mV | 4.519 at 1.08, 0.0, 80 mV | 1.90 at 1.08, 0.0, 80 mV (4.519 GHz) | 1.849 | 0.05 | 0.41 | 1.75 | 20.0 |
-| fs | 0 | 0.677 at 0.55, 1.08, 20 mV | 5.157 at 1.08, 0.0, 80 mV | 2.15 at 1.08, 0.0, 80 mV (5.157 GHz) | 2.273 | 0.03 | 0.08 | 0.38 | 25.1 |
+| tt | 0 | 0.496 at 0.55, 1.08, 20 mV | 4.643 at 1.08, 0.0, 80 mV | 2.02 at 1.08, 0.0, 80 mV (4.643 GHz) | 2.062 | 0.03 | 0.25 | 0.77 | 22.4 |
+| ss | 0 | 0.378 at 0.55, 1.08, 20 mV | 3.345 at 1.08, 0.0, 80 mV | 1.58 at 1.08, 0.0, 80 mV (3.345 GHz) | 1.409 | 0.02 | 0.25 | 0.76 | 14.1 |
+| ff | 0 | 0.772 at 0.55, 1.08, 20 mV | 5.986 at 1.08, 0.0, 80 mV | 1.87 at 1.08, 0.0, 80 mV (5.986 GHz) | 2.917 | 0.06 | 0.06 | 0.28 | 35.5 |
+| sf | 0 | 0.368 at 0.55, 1.08, 20 mV | 4.347 at 1.08, 0.0, 80 mV | 1.77 at 1.08, 0.0, 80 mV (4.347 GHz) | 1.849 | 0.05 | 0.41 | 1.75 | 20.0 |
+| fs | 0 | 0.648 at 0.55, 1.08, 20 mV | 4.968 at 1.08, 0.0, 80 mV | 2.05 at 1.08, 0.0, 80 mV (4.968 GHz) | 2.273 | 0.03 | 0.08 | 0.38 | 25.1 |
 
 The edge of validity is the largest V_L drop up to which every setting of an edge line is valid. Past it the
 setting fails on Re Z at f0 (the block would oscillate). Every forced branch of the DC-state search started
@@ -131,16 +140,19 @@ at least 0.5 V from zero.
 
 | corner | V_G 0.55, V_ctrl 0 | V_G 0.55, V_ctrl 1.08 | V_G 1.08, V_ctrl 0 | V_G 1.08, V_ctrl 1.08 |
 |---|---|---|---|---|
-| tt | 110 mV | 110 mV | 115 mV | 115 mV |
-| ss | 125 mV | 120 mV | 110 mV | 110 mV |
-| ff | 105 mV | 100 mV | 125 mV | 125 mV |
-| sf | 120 mV | 120 mV | 115 mV | 115 mV |
-| fs | 100 mV | 100 mV | 115 mV | 115 mV |
+| tt | 165 mV | 150 mV | 115 mV | 115 mV |
+| ss | 160 mV | 150 mV | 110 mV | 110 mV |
+| ff | 160 mV | 145 mV | 130 mV | 130 mV |
+| sf | 200 mV or more | 200 mV or more | 120 mV | 120 mV |
+| fs | 135 mV | 125 mV | 120 mV | 115 mV |
 
-At these five corners the edges lie within 100 to 125 mV, as in attempt 4. The crossings spread them further:
-85 to 95 mV at ff_hot and 135 to 140 mV at ss_cold (`docs/crossings.md`). The box ends at 80 mV, 5 mV inside
-ff_hot's lowest edge, so it sits 20 to 45 mV inside the edges of the five corners, and Q(2 GHz) at the box top
-is only about 2. Q falls by about half for every 5 mV away from the edge (attempt 4), so a box that ends
+At these five corners the edges at V_G 1.08 V lie within 110 to 130 mV, and those at V_G 0.55 V, where R_S's
+loss weighs most, 10 to 80 mV higher. The crossings spread them further: 100 to 115 mV at ff_hot and
+ff_hot_hv and 135 mV to 200 mV or more at ss_cold and ss_cold_hv (`docs/crossings.md`). Inside the box a
+scratch probe (Re Z at f0 along V_L in 2.5 mV steps at five V_G values, without the DC-state search) put the
+lowest edge at 90 mV, at ff_hot_hv with V_G 0.68 or 0.82 V and V_ctrl 1.08 V. The box ends at 80 mV, so it
+sits 30 to 50 mV inside the edges at V_G 1.08 V of the five corners, and Q(2 GHz) at the box top is only
+about 2. Q falls by about half for every 5 mV away from the edge (attempt 4), so a box that ends
 within 5 mV of each corner's edge would need a level shift that tracks temperature (row V2 of
 `doc/design_review.rst`).
 
@@ -149,34 +161,34 @@ within 5 mV of each corner's edge would need a level shift that tracks temperatu
 ![Q(2 GHz) against the V_L drop](scan_q_vl.png)
 
 `make plots` draws both figures from the scan tables with `analysis/plot_scan.py`, from the same scan of
-attempt 5. A valid setting whose Q(2 GHz) does not exist leaves a gap, so the lines at V_G 0.55 V, where
+attempt 6. A valid setting whose Q(2 GHz) does not exist leaves a gap, so the lines at V_G 0.55 V, where
 f0 stays below 2 GHz, are not drawn.
 
 ## The zin testbench at the points
 
 `make zin` runs `signoff sim signoff/active_inductor.toml zin --schematic --samples 0` at each corner and
-point. The table is from `make zin` on attempt 5. Every run was valid, with a gate error of at most 0.027 mV
-and a vs_diff of at most 0.25 mV.
+point. The table is from `make zin` on attempt 6. Every run was valid, with a gate error of at most 0.024 mV
+and a vs_diff of at most 0.44 mV.
 
 | corner | point | f0 (GHz) | idd (mA) | L at 100 MHz (nH) | peak \|Z\| (Ω) | peak Q | Q(2 GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 1.014 | 0.293 | 65.6 | 307 | 0.30 | none |
-| tt | 2 | 2.042 | 0.688 | 53.9 | 334 | 0.90 | 0.013 |
-| tt | 3 | 3.000 | 1.096 | 29.9 | 331 | 1.27 | 0.357 |
-| ss | 1 | 0.781 | 0.220 | 102 | 468 | 0.28 | none |
-| ss | 2 | 1.549 | 0.498 | 79.9 | 508 | 0.70 | none |
-| ss | 3 | 2.179 | 0.775 | 54.2 | 534 | 1.07 | 0.086 |
-| ff | 1 | 1.374 | 0.456 | 65.9 | 237 | 0.51 | none |
-| ff | 2 | 2.724 | 1.019 | 32.5 | 237 | 1.10 | 0.184 |
-| ff | 3 | 4.009 | 1.583 | 15.6 | 219 | 1.27 | 0.566 |
-| sf | 1 | 0.852 | 0.231 | 37.5 | 204 | 0.18 | none |
-| sf | 2 | 1.840 | 0.575 | 55.3 | 252 | 0.73 | none |
-| sf | 3 | 2.745 | 0.943 | 35.0 | 268 | 1.22 | 0.209 |
-| fs | 1 | 1.200 | 0.370 | 89.5 | 424 | 0.49 | none |
-| fs | 2 | 2.304 | 0.822 | 46.8 | 384 | 1.06 | 0.111 |
-| fs | 3 | 3.323 | 1.269 | 24.9 | 371 | 1.34 | 0.546 |
+| tt | 1 | 1.022 | 0.315 | 63.3 | 292 | 0.32 | none |
+| tt | 2 | 2.043 | 0.725 | 50.1 | 316 | 0.92 | 0.013 |
+| tt | 3 | 2.979 | 1.142 | 27.9 | 315 | 1.26 | 0.358 |
+| ss | 1 | 0.790 | 0.235 | 96.3 | 446 | 0.29 | none |
+| ss | 2 | 1.545 | 0.523 | 75.7 | 486 | 0.71 | none |
+| ss | 3 | 2.165 | 0.806 | 51.2 | 516 | 1.07 | 0.082 |
+| ff | 1 | 1.376 | 0.487 | 62.9 | 221 | 0.53 | none |
+| ff | 2 | 2.723 | 1.069 | 29.5 | 220 | 1.08 | 0.185 |
+| ff | 3 | 3.969 | 1.645 | 14.5 | 205 | 1.24 | 0.559 |
+| sf | 1 | 0.865 | 0.249 | 37.7 | 199 | 0.19 | none |
+| sf | 2 | 1.843 | 0.607 | 52.7 | 243 | 0.76 | none |
+| sf | 3 | 2.728 | 0.985 | 32.7 | 258 | 1.23 | 0.212 |
+| fs | 1 | 1.202 | 0.395 | 83.3 | 389 | 0.49 | none |
+| fs | 2 | 2.301 | 0.863 | 43.1 | 359 | 1.06 | 0.112 |
+| fs | 3 | 3.296 | 1.318 | 23.2 | 353 | 1.33 | 0.547 |
 
-Q(2 GHz) is `none` where Im Z or Re Z at 2.0 GHz is not positive. The points sit 30 to 75 mV from the edge,
+Q(2 GHz) is `none` where Im Z or Re Z at 2.0 GHz is not positive. The points sit 30 mV below the box top,
 so their Q is far below the box's best. A point moves more over the corners than in attempt 4 (1.55 to
 2.72 GHz for point 2), because at low V_G the reference current still follows one threshold.
 
@@ -186,7 +198,8 @@ so their Q is far below the box's best. A point moves more over the corners than
 of the box (the largest phase slope |dφ/dω| of Z at f0, the best Q(2 GHz) and the lowest f0) and kicks each
 with a 50 ps differential current pulse, scaled so that the first peak is 12 mV. It then steps V_L by 5 mV at
 the best-Q setting and at the lowest V_G, and at tt, ss and ff it runs 20 mismatch samples at point 2 and at
-the best-Q setting. The figures are from `make study` on attempt 5.
+the best-Q setting. The figures are from `make study` on attempt 6, with every kick recorded for 100 ns after
+the pulse.
 
 settle is the last time at which the difference voltage is more than 1% of the first peak away from its
 value before the kick, counted from the pulse end. The tail is the part of the response left after a moving
@@ -194,55 +207,55 @@ average over one ringing period, given at 20 ns in % of the first peak.
 
 | corner | pick | V_G, V_ctrl, drop | settle (ns) | ringing settle (ns) | tail at 20 ns (%) |
 |---|---|---|---|---|---|
-| tt | phase slope | 0.68, 0.81, 80 mV | 0.86 | 0.97 | 0.004 |
-| tt | best Q | 1.08, 0.0, 80 mV | 0.51 | 0.51 | 0.006 |
+| tt | phase slope | 0.68, 0.54, 80 mV | 0.62 | 0.95 | 0.004 |
+| tt | best Q | 1.08, 0.0, 80 mV | 0.51 | 0.52 | 0.006 |
 | tt | lowest f0 | 0.55, 1.08, 20 mV | 0.06 | 0 | 0.001 |
-| ss | phase slope | 0.68, 0.54, 80 mV | 0.73 | 1.14 | 0.003 |
-| ss | best Q | 1.08, 0.0, 80 mV | 0.86 | 0.86 | 0.003 |
+| ss | phase slope | 1.08, 1.08, 80 mV | 0.91 | 0.90 | 0.003 |
+| ss | best Q | 1.08, 0.0, 80 mV | 0.89 | 0.88 | 0.003 |
 | ss | lowest f0 | 0.55, 1.08, 20 mV | 0.10 | 0 | 0.000 |
-| ff | phase slope | 0.55, 0.54, 80 mV | 0.91 | 0 | 0.004 |
-| ff | best Q | 1.08, 0.0, 80 mV | 0.25 | 0.25 | 0.015 |
-| ff | lowest f0 | 0.55, 1.08, 20 mV | 0.46 | 0 | 0.002 |
-| sf | phase slope | 0.68, 0.54, 80 mV | 0.81 | 0 | 0.004 |
-| sf | best Q | 1.08, 0.0, 80 mV | 0.45 | 0.45 | 0.006 |
+| ff | phase slope | 0.55, 0.81, 80 mV | 1.10 | 0 | 0.004 |
+| ff | best Q | 1.08, 0.0, 80 mV | 0.26 | 0.26 | 0.016 |
+| ff | lowest f0 | 0.55, 1.08, 20 mV | 0.43 | 0 | 0.002 |
+| sf | phase slope | 0.68, 0.81, 80 mV | 0.96 | 0 | 0.004 |
+| sf | best Q | 1.08, 0.0, 80 mV | 0.46 | 0.46 | 0.006 |
 | sf | lowest f0 | 0.55, 1.08, 20 mV | 0.05 | 0 | 0.000 |
-| fs | phase slope | 0.55, 1.08, 80 mV | 1.51 | 1.61 | 0.002 |
-| fs | best Q | 1.08, 0.0, 80 mV | 0.47 | 0.47 | 0.007 |
-| fs | lowest f0 | 0.55, 1.08, 20 mV | 0.74 | 0 | 0.001 |
+| fs | phase slope | 0.55, 0.54, 80 mV | 1.09 | 0 | 0.002 |
+| fs | best Q | 1.08, 0.0, 80 mV | 0.49 | 0.49 | 0.007 |
+| fs | lowest f0 | 0.55, 1.08, 20 mV | 0.71 | 0 | 0.001 |
 
-Every kick settles within 1.6 ns, against the limit of 20 ns, because the box now ends 20 to 45 mV inside the
-edges and every setting is well damped. A ringing settle of 0 means that the response does not ring. The
-slow tail through the gate networks stays below 0.02% of the first peak at 20 ns.
+Every kick settles within 1.1 ns, against the limit of 20 ns, because the box ends 30 mV or more inside the
+edges of the five corners and every setting is well damped. A ringing settle of 0 means that the response does
+not ring. The slow tail through the gate networks stays below 0.02% of the first peak at 20 ns.
 
 | corner | V_G, V_ctrl, drop | common-mode step (mV) | overshoot (%) | settle to 2% (ns) | differential burst (µV) |
 |---|---|---|---|---|---|
-| tt | 1.08, 0.0, 80 mV | 4.23 | 0.13 | 229 | 0.02 |
-| tt | 0.55, 0.54, 80 mV | 3.17 | 0.07 | 160 | 0.01 |
-| ss | 1.08, 0.0, 80 mV | 3.80 | 0.21 | 275 | 0.05 |
-| ss | 0.55, 0.54, 80 mV | 2.48 | 0.07 | 235 | 0.05 |
-| ff | 1.08, 0.0, 80 mV | 4.25 | 0.12 | 235 | 0.01 |
-| ff | 0.55, 0.54, 80 mV | 3.82 | 0.09 | 103 | 0.01 |
-| sf | 1.08, 0.0, 80 mV | 4.24 | 0.09 | 172 | 0.01 |
-| sf | 0.55, 0.54, 80 mV | 1.62 | 0.10 | 276 | 0.00 |
-| fs | 1.08, 0.0, 80 mV | 2.95 | 0.36 | 344 | 0.00 |
-| fs | 0.55, 0.54, 80 mV | 3.96 | 0.07 | 89 | 0.03 |
+| tt | 1.08, 0.0, 80 mV | 4.23 | 0.14 | 232 | 0.04 |
+| tt | 0.55, 0.54, 80 mV | 3.17 | 0.07 | 169 | 0.01 |
+| ss | 1.08, 0.0, 80 mV | 3.79 | 0.22 | 278 | 0.07 |
+| ss | 0.55, 0.54, 80 mV | 2.48 | 0.07 | 245 | 0.00 |
+| ff | 1.08, 0.0, 80 mV | 4.25 | 0.12 | 237 | 0.02 |
+| ff | 0.55, 0.54, 80 mV | 3.82 | 0.09 | 112 | 0.02 |
+| sf | 1.08, 0.0, 80 mV | 4.24 | 0.09 | 176 | 0.05 |
+| sf | 0.55, 0.54, 80 mV | 1.62 | 0.11 | 279 | 0.00 |
+| fs | 1.08, 0.0, 80 mV | 2.95 | 0.36 | 345 | 0.01 |
+| fs | 0.55, 0.54, 80 mV | 3.96 | 0.07 | 103 | 0.02 |
 
-The common-mode loop settles in 89 to 344 ns with at most 0.36% overshoot, and the differential voltage moves
+The common-mode loop settles in 103 to 345 ns with at most 0.36% overshoot, and the differential voltage moves
 by less than 0.1 µV. The common-mode step is smaller than the 5 mV of V_L where the loop runs near the end of
 its range (1.62 mV at sf and V_G 0.55 V). The same steps on attempt 2, before CP and R_S were changed, rang at
 15 to 20 MHz and grew at ff, sf and fs (see attempt 2 below).
 
 | corner | setting | f0 mean (GHz) | σ/mean (%) | invalid samples |
 |---|---|---|---|---|
-| tt | point 2 | 2.059 | 5.43 | 0 of 20 |
-| tt | best Q (1.08, 0.0, 80 mV) | 4.848 | 3.55 | 0 of 20 |
-| ss | point 2 | 1.561 | 5.22 | 0 of 20 |
-| ss | best Q (1.08, 0.0, 80 mV) | 3.471 | 3.45 | 0 of 20 |
-| ff | point 2 | 2.745 | 5.44 | 0 of 20 |
-| ff | best Q (1.08, 0.0, 80 mV) | 6.272 | 3.43 | 0 of 20 |
+| tt | point 2 | 2.059 | 5.38 | 0 of 20 |
+| tt | best Q (1.08, 0.0, 80 mV) | 4.668 | 3.59 | 0 of 20 |
+| ss | point 2 | 1.557 | 5.16 | 0 of 20 |
+| ss | best Q (1.08, 0.0, 80 mV) | 3.364 | 3.54 | 0 of 20 |
+| ff | point 2 | 2.743 | 5.31 | 0 of 20 |
+| ff | best Q (1.08, 0.0, 80 mV) | 6.014 | 3.44 | 0 of 20 |
 
 The samples use the kit's mismatch models with seed 1 and skip the DC-state search, because M3 and M4 have no
-DC loop. Every sample is valid at the box top, which lies 20 to 45 mV inside the edges at these corners. The
+DC loop. Every sample is valid at the box top, which lies 30 to 50 mV inside the edges at these corners. The
 spread is more than twice that of attempt 4 (1.84 to 2.35% at point 2), because MR and MRL are small devices
 and M3R now takes a fixed current (row V1 of `doc/design_review.rst`).
 
@@ -250,13 +263,13 @@ and M3R now takes a fixed current (row V1 of `doc/design_review.rst`).
 
 `make signoff` runs the f0_mismatch row on the schematic with 40 samples at each of tt, ss and ff and
 points 1, 2 and 3. The table gives signoff's σ/mean (sample standard deviation) from `make signoff` on
-attempt 5. Every one of the 360 samples was valid. The limit is 0.013333.
+attempt 6. Every one of the 360 samples was valid. The limit is 0.013333.
 
 | corner | point 1 | point 2 | point 3 |
 |---|---|---|---|
-| tt | 0.0590 | 0.0400 | 0.0361 |
-| ss | 0.0638 | 0.0387 | 0.0337 |
-| ff | 0.0528 | 0.0403 | 0.0333 |
+| tt | 0.0571 | 0.0397 | 0.0359 |
+| ss | 0.0618 | 0.0383 | 0.0336 |
+| ff | 0.0526 | 0.0393 | 0.0332 |
 
 Attempt 4 gave 0.0183 to 0.0328 in the same run, so the new bias doubled the spread.
 
@@ -265,13 +278,13 @@ Attempt 4 gave 0.0183 to 0.0328 in the same run, so the new bias doubled the spr
 `analysis/shares.py` shifts one device at a time by its one-sigma threshold, length, width and mobility
 mismatch (the kit's figures, read from `sg13g2_moslv_mismatch.lib`) and reports each device's share of the f0
 variance. Its root sum of squares is compared with 20 samples of the same setting. The table is from
-`analysis/shares.py` on attempt 5 at point 2 (the command at the end of this page).
+`analysis/shares.py` on attempt 6 at point 2 (the command at the end of this page).
 
 | corner | root sum of squares (%) | 20 samples (%) | largest shares |
 |---|---|---|---|
-| tt | 5.26 | 5.43 | MR 47%, M3R 42%, M3 and M4 5% each |
-| ss | 5.09 | 5.22 | MR 45%, M3R 43%, M3 and M4 5% each |
-| ff | 5.28 | 5.44 | MR 46%, M3R 43%, M3 and M4 4% each |
+| tt | 5.23 | 5.38 | MR 47%, M3R 42%, M3 and M4 5% each |
+| ss | 5.03 | 5.16 | MR 45%, M3R 43%, M3 and M4 5% each |
+| ff | 5.15 | 5.31 | MR 46%, M3R 43%, M3 and M4 4% each |
 
 The spread is a spread of the stack current, as in attempt 4, where the replica mirror (M1R, M3R, M3 and M4)
 carried more than 85% of it. Now MR alone carries almost half. At 0.48 µm by 0.13 µm its threshold sigma is
@@ -281,15 +294,15 @@ less than 2% together.
 
 ## Low frequency and the M_S-halved case
 
-At tt and point 2 one AC sweep from 100 Hz to 10 GHz (`make study` on attempt 5) gives Re Z of 251 Ω at
-100 Hz and 64 Ω at 10 MHz. Im Z is negative from 56 kHz to about 10 MHz (−38 Ω at 1 MHz, −0.3 Ω at 10 MHz),
+At tt and point 2 one AC sweep from 100 Hz to 10 GHz (`make study` on attempt 6) gives Re Z of 239 Ω at
+100 Hz and 60 Ω at 10 MHz. Im Z is negative from 63 kHz to about 10 MHz (−38 Ω at 1 MHz, −0.5 Ω at 10 MHz),
 where the coupling through C_B hands over to the DC bias through R_B. From 100 MHz up to f0 (2.04 GHz) Im Z
 is positive, so the setting passes the validity test, which starts at 100 MHz. R_B now conducts more at high
 current, so the band reaches higher at V_G 1.08 V: its top is 14 to 36 MHz over the box at the five corners
 (scan above). A user who drives the block below about 40 MHz sees a capacitive band there.
 
 Halving the width of M_S (both loads, at tt and the best-Q setting) does not make the block oscillate or
-lose validity: f0 moves from 4.82 to 5.14 GHz, Q(2 GHz) is 4.29 and the kick settles in 1.4 ns. The
+lose validity: f0 moves from 4.64 to 4.84 GHz, Q(2 GHz) is 3.98 and the kick settles in 1.3 ns. The
 common-mode loop lowers vp until the narrower loads carry the stack current at the same V_SD, and the edge
 depends on V_SD rather than on the loads' width. The planned fault `fault:ms_halved` can therefore not fail
 the kick row on this design (`doc/design_review.rst`, row C2).
@@ -388,7 +401,7 @@ that had ended attempt 3's box. Its scan, kicks, steps and mismatch are given ab
 box ending at 97.5 mV gave Q(2 GHz) of 5.18, 9.38 and 4.93 at tt, ss and ff, so the 2.5 mV of validity margin
 at the box top cannot grow without losing q_2ghz at ff.
 
-### Attempt 5: the bias over temperature (commit 7855212, the chosen design)
+### Attempt 5: the bias over temperature (commit 7855212)
 
 Attempt 4 met its rows at the five corners only because they pair slow with hot and fast with cold, where the
 threshold shifts of process and temperature cancel. At the crossings it failed: 130 of 325 settings invalid
@@ -438,10 +451,32 @@ The kicks of `analysis/core_study.py --part kicks` at the scan's three picks of 
 at the end of this page, on the scans of `make crossings`) settle within 3.97 ns (ff_hot, the phase-slope
 pick at V_G 0.55 V), with a tail of at most 0.011% at 20 ns.
 
-The chosen design has no invalid setting at the fifteen corners and crossings, f0 from at most 0.996 GHz
-(ff_hot) to at least 3.45 GHz (ss), and at most 2.917 mA (ff). At V_G 1.08 V it draws 0.72 times its tt
-current at ss_cold and 1.11 times at ff_hot. What it gives up is in the next section: Q(2 GHz) at the box top
-and the f0 spread.
+Attempt 5 had no invalid setting at those fifteen corners and crossings, f0 from at most 0.996 GHz (ff_hot)
+to at least 3.45 GHz (ss), and at most 2.917 mA (ff). At V_G 1.08 V it draws 0.72 times its tt current at
+ss_cold and 1.11 times at ff_hot. At ff_hot_hv (ff, 1.32 V, 125 °C), which the specification holds as a
+corner too, ten settings at the box top with V_G 0.55 and 0.68 V were invalid (Re Z at f0), and the kick at
+V_G 0.55 V, V_ctrl 1.08 V and an 80 mV drop did not settle within its 100 ns record (`docs/crossings.md`,
+label attempt 5).
+
+### Attempt 6: R_S as a port loss (the chosen design)
+
+What changed: R_S from 0.15/5 µm with its gates at vss to 6/0.5 µm in two fingers with its gates on vb3, and
+the points to V_G 0.66, 0.80 and 0.90 V, which put f0 at tt back near 1, 2 and 3 GHz. The bias, the core, the
+followers and the box are those of attempt 5. R_S's loss weighs most at low stack current and grows with the
+supply (the sizing notes above), so the edges at V_G 0.55 V rose by 25 mV or more and those at V_G 1.08 V by at
+most 5 mV, and f0 fell by 3 to 5% at the same setting (`make -j5 scan` and `make crossings` on attempts 5 and
+6).
+
+| design | bad settings at the five corners | bad settings at the crossings | highest f0 min (GHz) | lowest f0 max (GHz) | idd max (mA) | best Q(2 GHz) at tt / ss / ff | ff_hot_hv kick settle (ns) |
+|---|---|---|---|---|---|---|---|
+| attempt 5 | 0 | ff_hot_hv 10 | 0.996 (ff_hot) | 3.45 (ss) | 2.917 (ff) | 2.14 / 1.70 / 1.98 | not settled in 100 ns |
+| attempt 6 | 0 | none | 0.955 (ff_hot) | 3.34 (ss) | 2.917 (ff) | 2.02 / 1.58 / 1.87 | 3.19 |
+
+The f0 columns take the worst over the five corners and the crossings where f0_low and f0_high hold (ss_cold
+and ff_hot). The kicks of `analysis/core_study.py --part kicks` at the scan's three picks of each crossing
+settle within 3.26 ns (ff_hot_hv, the phase-slope pick at V_G 0.68 V, V_ctrl 0.54 V and an 80 mV drop), with
+a tail of at most 0.011% at 20 ns (the command at the end of this page). What attempt 6 gives up is Q(2 GHz)
+at the box top, 5 to 7% lower at tt, ss and ff, and 0.11 GHz of f0 max at ss.
 
 ## Finger counts of the drawn cells
 
@@ -471,30 +506,35 @@ and the zin testbench were not run again for the new counts. Their figures in th
 
 ## What limits the chosen design
 
-- q_2ghz misses on the schematic: Q(2 GHz) at the box top is 1.70 to 2.15 at the five corners. One V_L
-  range must be valid at all seven corners of the specification, and the edges spread from 85 mV (ff_hot)
-  to 140 mV (ss_cold), because the followers' level shift follows temperature faster than the loads' V_SD at
-  the edge. At ss_cold the common-mode loop also runs out of range (OT in triode at V_G 1.08 V), so V_L
+- q_2ghz misses on the schematic: Q(2 GHz) at the box top is 1.58 to 2.05 at the five corners. One V_L
+  range must be valid at all eight corners of the specification, and the edges at V_G 1.08 V spread from
+  100 mV (ff_hot and ff_hot_hv) to 140 mV (ss_cold_hv), because the followers' level shift follows
+  temperature faster than the loads' V_SD at the edge. At ss_cold the common-mode loop also runs out of range (OT in triode at V_G 1.08 V), so V_L
   moves the loads' V_SD by only about 10 mV there. A level shift that tracks temperature, and an amplifier
   that stays in range at −40 °C, are needed before the box top can move toward every corner's edge (row V2
   of `doc/design_review.rst`).
 - f0_mismatch misses by more than before: σ/mean 3.4 to 5.4% in 20 samples at tt, ss and ff. MR and MRL
   are small, and M3R now takes a fixed current from the mirror (row V1). The mismatch study sizes them.
-- The ends of the ranges have little margin. f0 min at ff_hot is 0.996 GHz (0.4% inside 1 GHz), the supply
-  current at ff is 2.917 mA (2.8% inside 3 mA), and f0 max at ss is 3.45 GHz, below the 3.5 GHz that the
+- The ends of the ranges have little margin. f0 min at ff_hot is 0.955 GHz (4.5% inside 1 GHz), the supply
+  current at ff is 2.917 mA (2.8% inside 3 mA), and f0 max at ss is 3.34 GHz, below the 3.5 GHz that the
   plan keeps for the wiring that extraction adds. The current at ff rises 1.7 mA/V with the supply (row V3).
 - gate_bias and settings_valid are met on the schematic at every corner and crossing: the gate error is at
-  most 0.17 mV (ff_hot) and g3 sits at most 1.9 mV below vb3 (sf_hot).
+  most 0.35 mV (ff_hot_hv), and g3 sits at most 1.9 mV below vb3 (sf_hot) but at one setting. At ss_cold_hv,
+  V_G 1.08 V, V_ctrl 0 and a 75 mV drop, the scan's op ends with g4 2.9 mV below vb3 and s1 3.4 mV from s2,
+  while its neighbours 5 mV away are symmetric. A scratch op with abstol 1e-15, reltol 1e-6 and vntol 1e-9
+  gives a symmetric state there, so it is the default tolerance on g4, which R_B holds through a high
+  resistance at −40 °C.
 
 ## How to repeat the runs
 
 | command | run |
 |---|---|
 | `make -j5 scan` | the scan at all five corners into `build/scan/CORNER` |
-| `make crossings LABEL=...` | the scan at tt and the ten crossings into `build/crossings/CORNER`, recorded under LABEL in `docs/crossings.md` |
+| `make crossings LABEL=...` | the scan at tt and the eleven crossings into `build/crossings/CORNER` and the kicks of `benches/crossings.toml`, recorded under LABEL in `docs/crossings.md` |
 | `make plots` | the two figures into `docs` |
 | `make zin` | the zin testbench at every corner and point (about 20 s) |
-| `make study` | kicks, V_L steps, mismatch samples, the sweep from 100 Hz and the M_S-halved case into `build/study/report.txt` (about 20 s after the scan) |
-| `.venv/bin/python analysis/shares.py --corner tt --vg 0.79 --vctrl 0.54 --vl-drop 0.05 --out build/shares/tt --samples 20` | the share study at one corner and setting (point 2) |
-| `.venv/bin/python analysis/core_study.py --scan build/crossings --out build/study_crossings --corners ss_cold,ss_cold_hv,ff_hot,tt_cold,tt_hot,tt_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot --part kicks` | the kicks at the crossings, after `make crossings` |
+| `make study` | kicks, V_L steps, mismatch samples, the sweep from 100 Hz and the M_S-halved case into `build/study/report.txt` (about 50 s after the scan) |
+| `make hand` | the hand model at tt and the three points into `build/hand` (`docs/hand-analysis.md`) |
+| `.venv/bin/python analysis/shares.py --corner tt --vg 0.80 --vctrl 0.54 --vl-drop 0.05 --out build/shares/tt --samples 20` | the share study at one corner and setting (point 2) |
+| `.venv/bin/python analysis/core_study.py --scan build/crossings --out build/study_crossings --corners ss_cold,ss_cold_hv,ff_hot,ff_hot_hv,tt_cold,tt_hot,tt_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot --part kicks` | the kicks at the crossings, after `make crossings` |
 | `make signoff` | the sign-off run with the mismatch samples of f0_mismatch |

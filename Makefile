@@ -98,7 +98,7 @@ pytest: setup
 # Sign off and accept a PASS or OPEN verdict
 # The post scripts and the fault commands run in .venv, so setup comes first.
 signoff: layout setup
-	echo "signoff: drc, lvs, pex, the faults and the 840 mismatch runs of f0_mismatch and box_top_mismatch (about 5 minutes on 2 cores)"
+	echo "signoff: drc, lvs, pex, the faults and the 840 mismatch runs of f0_mismatch and box_top_mismatch (about 3 minutes on 2 cores)"
 	signoff run $(CONFIG) | tee build/signoff.out
 	tail -n 1 build/signoff.out | grep -qE '^SIGNOFF (PASS|OPEN)' || { echo "signoff: the verdict is not PASS or OPEN"; exit 1; }
 

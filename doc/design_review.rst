@@ -932,7 +932,7 @@ samples of the kit's mismatch models.
      - major
      - The budget is kept in core-seconds against 45 minutes on 2 cores, with the DC-state search in tuning
        and in zin's samples only, and varactor_shorted aimed at f0_high.
-     - ``docs/budget.md``: about 4,150 of 5,400 core-seconds at the schematic's cost a setting. The cost on
+     - ``docs/budget.md``: about 4,080 of 5,400 core-seconds at the schematic's cost a setting. The cost on
        the extracted netlist is measured with the layout (issue 14).
    * - Y5
      - Two box-top points miss least-damped settings: at ff the setting at V_G min and V_ctrl max has an edge

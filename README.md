@@ -35,14 +35,14 @@ cover them, are listed in `doc/design_review.rst`.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layout, sign-off and the open list (about 5 minutes on 2 cores) |
-| `make test` | the tests: pytest, tcltest, layout, netlist check, own layout check and sign-off (about 7 minutes on 2 cores) |
+| `make` | the main job: layout, sign-off and the open list (about 4 minutes on 2 cores) |
+| `make test` | the tests: pytest, tcltest, layout, netlist check, own layout check and sign-off (about 5 minutes on 2 cores) |
 
 Both commands set themselves up on a fresh machine (`make setup` makes `.venv` from `requirements.txt`).
 Most of the time goes into the sign-off run. It prints one line before it starts and is then silent for
-about 4 minutes while the 360 mismatch runs of the f0_mismatch row and the 480 runs of box_top_mismatch go
-(259 s in the CI run of `docs/budget.md`). CI runs `bash .ci/run`, which installs what is missing and calls
-`make test`. You need the following on your machine.
+about 3 minutes while the 360 mismatch runs of the f0_mismatch row and the 480 runs of box_top_mismatch go
+(157 s in the CI run of commit 7d2676b in `docs/budget.md`). CI runs `bash .ci/run`, which installs what is
+missing and calls `make test`. You need the following on your machine.
 
 | what | where | installed by `.ci/run` where missing |
 |---|---|---|
@@ -308,6 +308,11 @@ oscillates can fall quiet for 15 ns between two bursts, so a shorter record may 
 A common-mode envelope that grows after the step stops the command with an error. `make study` picks the
 settings from the scan, scales each kick's pulse so that the first peak is 12 mV, and writes every figure into
 `build/study/report.txt`, with an `error =` line for a run that cannot be measured.
+
+`make crossings` also kicks the block at each [[kick]] row of `benches/crossings.toml`, and
+`tests/test_kick_rows.py` runs the same rows on the schematic in `make test`: each kick must settle within the
+kick_settle limit (20 ns) in its 100 ns record. The fault rs_undamped of `signoff/active_inductor.toml` puts
+R_S back to 0.15/5 µm with its gates at vss, and that test must fail on it.
 
 `analysis/shares.py` measures each device's share of the f0 spread. It shifts one device at a time by its
 one-sigma threshold, length, width and mobility mismatch, read from the kit's `sg13g2_moslv_mismatch.lib`,

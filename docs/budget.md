@@ -19,6 +19,7 @@ adds runs.
 | `.ci/run` on a fresh clone of commit c53a0e1, empty HOME, under `taskset -c 0,1` | 2 cores | 2 min 55 s | pytest 44 s (415 passed, 2 expected failures), spec 101 s, faults 7 s |
 | `.ci/run` on a fresh clone of commit e47cd48, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 22 s | pytest 58 s (465 passed, 2 expected failures), tcltest of four primitives, 18 cells in drc 16 s, lvs 9 s and pex 11 s, spec 106 s, faults 13 s |
 | `.ci/run` on a fresh clone of commit 7855212, empty HOME, under `taskset -c 0,1` | 2 cores | 6 min 44 s | pytest 87 s (531 passed, 3 expected failures), drc 21 s, lvs 13 s, pex 17 s, spec 259 s, faults 20 s; spec holds the 360 samples of f0_mismatch and 480 runs of box_top_mismatch/schematic that end in an error, because the zin bench has no points 4 to 7 yet |
+| `.ci/run` on a fresh clone of commit 7d2676b, empty HOME, under `taskset -c 0,1` | 2 cores | 4 min 25 s | pytest 67 s (571 passed, 3 expected failures), drc 15 s, lvs 9 s, pex 10 s, spec 157 s, faults 18 s (six, with rs_undamped); spec holds the 360 samples of f0_mismatch and 480 runs of box_top_mismatch/schematic that end in an error, because the zin bench has no points 4 to 7 yet |
 
 ## Counts of the signoff run
 
@@ -86,13 +87,13 @@ box of `benches/controls.inc` from attempt 6 of `docs/sizing.md`.
 | ms_halved, re-running kick's scan | 8 | 2,600 | no | 130 | 338 |
 | settings | | 13,515 | | | 3,301 |
 | kicks and V_L steps (10 kicks of 3.4 s, each recorded for 100 ns, and 2 steps of 0.5 s a corner, 8 corners, twice with ms_halved) | 8 | 192 transients | | | 560 |
-| the rest of `.ci/run` (setup, pytest, layout, drc, lvs, pex, the faults): 145 s of the 404 s at 7855212, on 2 cores | | | | | about 290 |
-| total | | | | | about 4,150 of 5,400 |
+| the rest of `.ci/run` (setup, pytest, layout, drc, lvs, pex, the faults): 108 s of the 265 s at 7d2676b, on 2 cores | | | | | about 216 |
+| total | | | | | about 4,080 of 5,400 |
 
 The costs a setting are those of the schematic, measured at 43fb53d (section above), and a kick's cost is the
 schematic's of attempt 6 at tt and its best-Q setting, from `analysis/kick.py` on an otherwise idle machine:
 3.4 s for a record of 100 ns after the pulse (two runs), against 1.2 s for the 25 ns of the earlier kicks (one
-run). On the schematic the plan fits with about 1,250 core-seconds to spare, so the settings and transients
+run). On the schematic the plan fits with about 1,320 core-seconds to spare, so the settings and transients
 may cost at most about 1.3 times the schematic's figures on the extracted netlist.
 The review measured several times the schematic's cost on a netlist of extracted size, which does not fit.
 The cost of one setting and of one kick on the extracted netlist is measured when the inductor's layout is

@@ -134,7 +134,7 @@ Some values of eq. (4) are not an op value of one device. Each one is fitted or 
 
 Each fit places the device alone with its terminals on DC sources at the op's node voltages, drives its node
 with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run on attempt 6
-of `docs/sizing.md` are listed against the op sums.
+of `docs/sizing.md` (commit 7d2676b) are listed against the op sums.
 
 | value | point 1, op / fit | point 2, op / fit | point 3, op / fit |
 |---|---|---|---|
@@ -153,7 +153,7 @@ value that is estimated rather than fitted, because the kit gives no figure for 
 
 ## Results at tt
 
-These figures come from `make hand` on the chosen design (attempt 6 of `docs/sizing.md`). The simulated f0 is
+These figures come from `make hand` on the chosen design (attempt 6 of `docs/sizing.md`, commit 7d2676b). The simulated f0 is
 the first falling crossing of Im Z_in in the same run's sweep. `docs/sizing.md` has 1.022, 2.043 and 2.979 GHz
 from the zin testbench.
 

@@ -11,8 +11,8 @@ pair OA and OB after the source followers FA and FB, and holds the drain common 
 drop below vdd sets the loads' source-drain voltage. CP, a PMOS capacitor from vp to vdd, compensates the loop.
 R_S has its gates on vb3 and also loads the ports with a loss of its own.
 
-This page gives the chosen design (attempt 6: the bias of attempt 5 with R_S as a port loss) and the attempts
-that led to it.
+This page gives the chosen design (attempt 6, commit 7d2676b: the bias of attempt 5 with R_S as a port loss)
+and the attempts that led to it. Every run named "on attempt 6" ran on the tree of that commit.
 On the schematic, the chosen design has no invalid setting at the five corners, at the crossings ss_cold,
 ff_hot and ff_hot_hv of the specification or at the other crossings of `docs/crossings.md`. It meets f0_low,
 f0_high and supply_current at the five corners where the specification holds them (tt, ss, ff, ss_cold and
@@ -458,7 +458,7 @@ corner too, ten settings at the box top with V_G 0.55 and 0.68 V were invalid (R
 V_G 0.55 V, V_ctrl 1.08 V and an 80 mV drop did not settle within its 100 ns record (`docs/crossings.md`,
 label attempt 5).
 
-### Attempt 6: R_S as a port loss (the chosen design)
+### Attempt 6: R_S as a port loss (commit 7d2676b, the chosen design)
 
 What changed: R_S from 0.15/5 µm with its gates at vss to 6/0.5 µm in two fingers with its gates on vb3, and
 the points to V_G 0.66, 0.80 and 0.90 V, which put f0 at tt back near 1, 2 and 3 GHz. The bias, the core, the
@@ -475,8 +475,11 @@ most 5 mV, and f0 fell by 3 to 5% at the same setting (`make -j5 scan` and `make
 The f0 columns take the worst over the five corners and the crossings where f0_low and f0_high hold (ss_cold
 and ff_hot). The kicks of `analysis/core_study.py --part kicks` at the scan's three picks of each crossing
 settle within 3.26 ns (ff_hot_hv, the phase-slope pick at V_G 0.68 V, V_ctrl 0.54 V and an 80 mV drop), with
-a tail of at most 0.011% at 20 ns (the command at the end of this page). What attempt 6 gives up is Q(2 GHz)
-at the box top, 5 to 7% lower at tt, ss and ff, and 0.11 GHz of f0 max at ss.
+a tail of at most 0.011% at 20 ns (the command at the end of this page). A scratch run of the 40 mismatch
+samples of `analysis/core_study.py` (its `mismatch` function, seed 1, without the DC-state search) at V_G
+0.55 V, both ends of V_ctrl and an 80 mV drop found every sample valid at ff_hot_hv and ff_hot, against 22 and
+32 of 40 invalid (Re Z at f0) at ff_hot_hv on attempt 5. What attempt 6 gives up is Q(2 GHz) at the box top,
+5 to 7% lower at tt, ss and ff, and 0.11 GHz of f0 max at ss.
 
 ## Finger counts of the drawn cells
 

@@ -124,17 +124,13 @@ def limits():
 def skipped_rows(path=None):
     """{corner: miss names} of the locked corners that the corners key of a limit's row leaves out."""
     path = scan.LIMITS if path is None else path
-    try:
-        with open(path, "rb") as handle:
-            spec = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise CrossingsError(f"cannot read the limits: {path}: {err}") from None
-    locked = [corner.get("name") for corner in spec.get("corner", []) if isinstance(corner, dict)]
-    rows = {row.get("name"): row for row in spec.get("spec", []) if isinstance(row, dict)}
     skipped = {}
+    try:
+        locked = [corner["name"] for corner in scan.read_corners(path)]
+        rows = {name: scan.read_spec_row(name, path) for name, _ in LIMIT_ROWS.values()}
+    except ScanError as err:
+        raise CrossingsError(f"cannot read the limits: {err}") from None
     for miss, (name, _) in LIMIT_ROWS.items():
-        if name not in rows:
-            raise CrossingsError(f"cannot read the limits: {path} has no [[spec]] row named {name}")
         corners = rows[name].get("corners")
         if corners is None:
             continue
@@ -484,10 +480,10 @@ def kick_table(entry, bounds):
     return lines
 
 
-def report_text(book, path=RECORD):
-    """The markdown page of every label in the record."""
-    bounds = limits()
-    skipped = skipped_rows()
+def report_text(book, path=RECORD, bounds=None, skipped=None):
+    """The markdown page of every label in the record, against limits() and skipped_rows() unless given."""
+    bounds = limits() if bounds is None else bounds
+    skipped = skipped_rows() if skipped is None else skipped
     shown = [f"{', '.join(sorted(skipped[corner]))} at {corner}" for corner in CORNERS if corner in skipped]
     guide = GUIDE.format(**{key: f"{value}" for key, value in bounds.items()},
                          ratio_low=f"{IDD_RATIO[0]}", ratio_high=f"{IDD_RATIO[1]}",
@@ -513,6 +509,7 @@ def run(label, netlist, out=None, jobs=5, record=RECORD, report=REPORT, source=N
         raise CrossingsError("the label is empty")
     check_corners()
     kicks = read_kicks() if kicks is None else kicks
+    bounds, skipped = limits(), skipped_rows()
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CrossingsError(f"{netlist}: no such netlist")
@@ -546,19 +543,18 @@ def run(label, netlist, out=None, jobs=5, record=RECORD, report=REPORT, source=N
     book = load_record(record)
     book[label] = {"note": note, "netlist": netlist.name, "netlist_sha256": digest, "corners": rows,
                    "kicks": kicked}
-    text = report_text(book, record)
+    text = report_text(book, record, bounds, skipped)
     write_atomic(record, record_text(book))
     write_atomic(report, text)
 
     # Show the result
     tt_idd = rows[REFERENCE]["idd_max_ma"]
-    skipped = skipped_rows()
     missed = [corner for corner, row in rows.items()
-              if misses(row, None if corner == REFERENCE else tt_idd, skipped=skipped.get(corner, ()))]
+              if misses(row, None if corner == REFERENCE else tt_idd, bounds, skipped.get(corner, ()))]
     print(f"label = {label}")
     print(f"corners = {len(rows)}")
     print(f"corners_with_misses = {len(missed)}" + (f" ({', '.join(missed)})" if missed else ""))
-    kick_missed = [row["corner"] for row in kicked if kick_misses(row)]
+    kick_missed = [row["corner"] for row in kicked if kick_misses(row, bounds)]
     print(f"kicks = {len(kicked)}")
     print(f"kicks_with_misses = {len(kick_missed)}" + (f" ({', '.join(kick_missed)})" if kick_missed else ""))
     print(f"record = {record}")

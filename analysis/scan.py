@@ -121,10 +121,8 @@ def read_corner(name, path=LIMITS, crossings=CROSSINGS):
     raise ScanError(f"corner {name} is not in {where} (it has {known})")
 
 
-def read_spec_limit(name, bound, path=LIMITS):
-    """The min or max of the [[spec]] row name of the specification, as a number."""
-    if bound not in ("min", "max"):
-        raise ScanError(f"bound {bound!r} is neither min nor max")
+def read_spec_row(name, path=LIMITS):
+    """The one [[spec]] row name of the specification, as a table."""
     try:
         with open(path, "rb") as handle:
             rows = tomllib.load(handle).get("spec", [])
@@ -133,7 +131,14 @@ def read_spec_limit(name, bound, path=LIMITS):
     found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
     if len(found) != 1:
         raise ScanError(f"{path}: {len(found)} [[spec]] rows are named {name}, not one")
-    value = found[0].get(bound)
+    return found[0]
+
+
+def read_spec_limit(name, bound, path=LIMITS):
+    """The min or max of the [[spec]] row name of the specification, as a number."""
+    if bound not in ("min", "max"):
+        raise ScanError(f"bound {bound!r} is neither min nor max")
+    value = read_spec_row(name, path).get(bound)
     if isinstance(value, bool) or not isinstance(value, (int, float)):
         raise ScanError(f"{path}: the {bound} of spec row {name} is {value!r}, not a number")
     return float(value)

@@ -618,9 +618,19 @@ def test_skipped_rows_of_the_specification():
     assert "ff_hot" not in skipped and "tt" not in skipped
 
 
+LIMITS_CORNER = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+LIMITS_ROWS = "".join(f'[[spec]]\nname = "{name}"\n' for name in ("f0_low", "f0_high", "supply_current",
+                                                                     "kick_settle"))
+
+
 @pytest.mark.parametrize("text, says", [
-    ('[[corner]]\nname = "tt"\n', "has no \\[\\[spec\\]\\] row named f0_low"),
-    ('[[spec]]\nname = "f0_low"\ncorners = "tt"\n', "the corners of f0_low are not a list of names"),
+    (LIMITS_CORNER + LIMITS_ROWS.replace('"f0_low"', '"nokit"'),
+     "0 \\[\\[spec\\]\\] rows are named f0_low, not one"),
+    (LIMITS_CORNER + LIMITS_ROWS + '[[spec]]\nname = "kick_settle"\n',
+     "2 \\[\\[spec\\]\\] rows are named kick_settle, not one"),
+    (LIMITS_CORNER + LIMITS_ROWS.replace('name = "f0_high"\n', 'name = "f0_high"\ncorners = "tt"\n'),
+     "the corners of f0_high are not a list of names"),
+    ('[[corner]]\nname = "tt"\n' + LIMITS_ROWS, "a corner has no process"),
     ('[[spec]\n', "cannot read the limits"),
 ])
 def test_bad_limits_for_the_skipped_rows_fail(tmp_path, text, says):

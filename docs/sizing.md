@@ -13,12 +13,14 @@ R_S has its gates on vb3 and also loads the ports with a loss of its own.
 
 This page gives the chosen design (attempt 6, commit 7d2676b: the bias of attempt 5 with R_S as a port loss)
 and the attempts that led to it. Every run named "on attempt 6" ran on the tree of that commit.
-On the schematic, the chosen design has no invalid setting at the five corners, at the crossings ss_cold,
+The chosen design has no invalid setting on the schematic at the five corners, at the crossings ss_cold,
 ff_hot and ff_hot_hv of the specification or at the other crossings of `docs/crossings.md`. It meets f0_low,
-f0_high and supply_current at the five corners where the specification holds them (tt, ss, ff, ss_cold and
-ff_hot), and gate_bias at all eight corners. It misses q_2ghz (Q(2 GHz) of about 2 at the box top) and
-f0_mismatch. Attempt 4 (commit 6ee8701) met q_2ghz on the schematic at the five corners but stopped working at
-the crossings.
+f0_high and supply_current on the schematic at the five corners where the specification holds them (tt, ss,
+ff, ss_cold and ff_hot), and gate_bias at all eight corners. The parasitics of the drawn cells lower f0 enough
+that f0_high is already missed at ss and ss_cold by the block assembled from those cells, before any top-level
+wiring (a run reported in issue 32; no bench of this project assembles the cells yet). On the schematic the
+chosen design misses q_2ghz (Q(2 GHz) of about 2 at the box top) and f0_mismatch. Attempt 4 (commit 6ee8701)
+met q_2ghz on the schematic at the five corners but stopped working at the crossings.
 
 ## Sizes
 
@@ -86,9 +88,9 @@ Magic does not extract the n-well junction of a PMOS capacitor, and the kit's mo
 The benches therefore add it as a capacitor from each well node to ground, written by `analysis/wells.py`
 into `benches/wells.inc` (generated, committed). The estimate uses 0.07 fF/µm² of well area and 0.82 fF/µm of
 well edge, for a well that reaches 0.62 µm past the diffusion on every side and 1 µm more on one side for the
-n+ well tap. This gives 51.69 fF on g1 and g2, 92.91 fF on s1 and s2, and 49.11 fF on vdd for CP. These
-figures are estimates and not kit values. They are kept out of the block netlist because the block holds no
-ideal element, and every bench that uses the schematic includes `benches/wells.inc`.
+n+ well tap. This gives 51.69 fF on g1 and g2, 79.01 fF on s1 and s2 for C_B of 52 µm, and 49.11 fF on vdd for
+CP. These figures are estimates and not kit values. They are kept out of the block netlist because the block
+holds no ideal element, and every bench that uses the schematic includes `benches/wells.inc`.
 
 ## Control box and points
 
@@ -112,7 +114,8 @@ the scans, 100 mV at ff_hot and ff_hot_hv (edge tables below and `docs/crossings
 | 2 | 0.80 | 0.54 | 50 | 2.043 |
 | 3 | 0.90 | 0.54 | 50 | 2.979 |
 
-The points sit in the middle of the V_L range. Their f0 comes from `make zin` on attempt 6.
+The points sit in the middle of the V_L range. The f0 figures of the table are for the schematic, from
+`make zin` on attempt 6.
 
 ## Scan of the box
 

@@ -290,8 +290,11 @@ samples at each of the three points. `--samples 3` gives a short mismatch run.
 `analysis/kick.py` runs one transient of the schematic at one corner and setting, with the testbench of the
 scan. A kick is a 50 ps differential current pulse between the ports (60 µA by default), simulated for
 100 ns after the pulse at a step of at most 5 ps during the pulse and 10 ps after it. A setting that
-oscillates can fall quiet for 15 ns between two bursts, so a shorter record may end in such a lull. A V_L step raises V_L by
-5 mV at 20 ns and runs for 500 ns at a step of at most 0.5 ns. `analysis/transient.py` measures both records.
+oscillates can fall quiet between two bursts. At the kick row of `benches/crossings.toml` with the R_S of
+attempt 5, the kick stays within 1% of its first peak from about 20 to 40 ns after the pulse and bursts again
+near 57 ns, so a 25 ns record would end in the lull (`analysis/kick.py kick` at that row on a copy of commit
+7e614cf with `tests/faults/rs_undamped.patch` applied). A V_L step raises V_L by 5 mV at 20 ns and runs for
+500 ns at a step of at most 0.5 ns. `analysis/transient.py` measures both records.
 
     .venv/bin/python analysis/kick.py kick --corner tt --vg 1.08 --vctrl 0.0 --vl-drop 0.09 --out build/kick
     .venv/bin/python analysis/kick.py step --corner tt --vg 1.08 --vctrl 0.0 --vl-drop 0.09 --out build/step

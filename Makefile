@@ -13,8 +13,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
-CELLS := quad_m12 quad_m34 quad_ota mirror_ms mirror_load mirror_rs mirror_rg mirror_rb mirror_m1r mirror_m3r \
-	mirror_fa mirror_fb mirror_sink mirror_tail var_cv var_cc var_cb var_cp
+CELLS := quad_m12 quad_m34 quad_ota mirror_ms mirror_load mirror_rs mirror_rd mirror_rg mirror_rb mirror_m1r \
+	mirror_m3r mirror_fa mirror_fb mirror_sink mirror_tail var_cv var_cc var_cb var_cp
 # active_inductor has a schematic but no layout yet
 SCHEMATICS := $(CELLS) active_inductor
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -22,7 +22,7 @@ NETLISTS := $(SCHEMATICS:%=cells/%.spice)
 LIBTCL := $(wildcard lib/*.tcl)
 CONFIG := signoff/active_inductor.toml
 
-.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin hand study cv crossings
+.PHONY: all test setup layout netlist check-netlist check-layout tcltest pytest signoff pending clean scan plots zin hand study cv crossings overdrive
 
 # Build the layout, sign off and list what is pending
 all: setup
@@ -148,6 +148,11 @@ zin:
 hand: setup
 	mkdir -p build/hand
 	$(PY) analysis/rlc_model.py --corner tt --points 1 2 3 --out build/hand | tee build/hand/tt.out
+
+# Drive the ports apart at each row of benches/overdrive.toml and check that the block comes back
+overdrive: setup
+	mkdir -p build
+	$(PY) analysis/overdrive.py --out build/overdrive | tee build/overdrive.out
 
 # Measure the capacitor cells, schematic against extracted
 cv: layout setup

@@ -22,8 +22,8 @@ PULSE_START = 100e-12
 PULSE_EDGE = 10e-12
 PULSE_WIDTH = 50e-12
 PULSE_END = PULSE_START + 2 * PULSE_EDGE + PULSE_WIDTH
-# Record 100 ns after the pulse. The kick row of benches/crossings.toml on the R_S of attempt 5
-# (tests/faults/rs_undamped.patch) stays within 1% of its first peak from about 20 to 40 ns after the
+# Record 100 ns after the pulse. The kick row of benches/crossings.toml without the loss pair R_D
+# (tests/faults/rd_removed.patch) stays within 1% of its first peak from about 20 to 40 ns after the
 # pulse and bursts again near 57 ns, so a record that ends 25 ns after the pulse ends in such a lull.
 KICK_AFTER = 100e-9
 FINE_UNTIL = 0.5e-9

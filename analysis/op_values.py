@@ -251,7 +251,7 @@ def instance(device):
 def op_deck(netlist, corner, setting, devices, wells=scan.WELLS, after=()):
     """One op run that prints the node voltages and every op value of every device, then runs after."""
     nets = sorted({net for device in devices for net in device.nets.values()} - {"vss"})
-    # Print 12 digits, so that the sign of a V_DS of tens of nV (R_S, which carries no DC current) is read
+    # Print 12 digits, so that the sign of a V_DS of tens of nV (R_S or R_D, which carry no DC current) is read
     # as PSP takes it when it picks the instance's frame.
     lines = bench(netlist, corner, setting, wells) + [".control", "set num_threads=1", "set numdgt=12", "op"]
     lines += [f"print v({probe(net)})" for net in nets]

@@ -20,14 +20,15 @@ ROLES = {
     "M1": ("sg13_lv_nmos", "inp", "g1", "s1", "vss"),
     "M3": ("sg13_lv_nmos", "s1", "g3", "vss", "vss"),
     "MS": ("sg13_lv_pmos", "inp", "vp", "vdd", "vdd"),
-    "RS": ("sg13_lv_pmos", "inp", "vb3", "cm", "vdd"),
+    "RS": ("sg13_lv_pmos", "inp", "vss", "cm", "vdd"),
+    "RD": ("sg13_lv_pmos", "inp", "vb3", "dmid", "vdd"),
     "CC": ("sg13_lv_pmos", "g2", "inp", "g2", "g2"),
     "CB": ("sg13_lv_pmos", "s1", "g4", "s1", "s1"),
     "CV": ("sg13_lv_nmos", "s1", "vctrl", "s1", "vss"),
 }
 
 # Nets that a differential drive leaves at AC ground
-AC_GROUND = {"vss", "vdd", "vg", "vctrl", "vl", "vb3", "cm", "vp"}
+AC_GROUND = {"vss", "vdd", "vg", "vctrl", "vl", "vb3", "cm", "dmid", "vp"}
 
 # AC sweep for k1, k3 and the simulated Z_in
 SWEEP_START_HZ = 1e8
@@ -138,7 +139,7 @@ def mos_terms(roles, k1, k3, omega):
     other node. k1 = v(g1)/v(inn) and k3 = v(g3)/v(s2) may be complex.
     """
     jw = 1j * omega
-    m1, m3, ms, rs = roles["M1"], roles["M3"], roles["MS"], roles["RS"]
+    m1, m3, ms, rs, rd = roles["M1"], roles["M3"], roles["MS"], roles["RS"], roles["RD"]
     terms = [
         Term("M1 drain: g_ds1 - k1 g_m1", "d", m1["gds"] - k1 * m1["gm"], -(m1["gm"] + m1["gds"] + m1["gmb"])),
         Term("M1 drain: C_d1 = C_dd1 + C_jd1 + C_gdol1", "d", jw * (m1["cdd"] + m1["cjd"] + m1["cgdol"]),
@@ -146,6 +147,7 @@ def mos_terms(roles, k1, k3, omega):
         Term("M1 drain: k1 C_dg1, C_dg1 = C_dg + C_gdol", "d", jw * k1 * (m1["cdg"] + m1["cgdol"])),
         Term("M_S load: G_MS + s C_dMS", "d", ms["gds"] + jw * (ms["cdd"] + ms["cjd"] + ms["cgdol"])),
         Term("sense device: G_RS + s C_RS", "d", rs["gds"] + jw * (rs["cdd"] + rs["cjd"] + rs["cgdol"])),
+        Term("loss device: G_RD + s C_RD", "d", rd["gds"] + jw * (rd["cdd"] + rd["cjd"] + rd["cgdol"])),
         Term("gate coupling: C_C (1 - k1)", "d", jw * cap_gate(roles["CC"]) * (1 - k1)),
         Term("M1 source: g_m1 + g_ds1 + g_mb1", "s", m1["gm"] + m1["gds"] + m1["gmb"], k1 * m1["gm"] - m1["gds"]),
         Term("M1 source: C_s1 = C_ss1 + C_js1 + C_gsol1", "s", jw * (m1["css"] + m1["cjs"] + m1["cgsol"]),
@@ -313,7 +315,7 @@ def fit_deck(corner, found, nodes, freq):
     process, vdd, temp = corner
     lines = ["one-device fits at the op bias", f".lib cornerMOSlv.lib mos_{process}", f".temp {temp}"]
     probes = []
-    for role, driven in (("MS", "d"), ("RS", "d"), ("CC", "g"), ("CB", "d"), ("CV", "d")):
+    for role, driven in (("MS", "d"), ("RS", "d"), ("RD", "d"), ("CC", "g"), ("CB", "d"), ("CV", "d")):
         if role not in found:
             continue
         drive_net = ROLES[role][1 + "dgsb".index(driven)]
@@ -359,7 +361,7 @@ def parse_fits(stdout, probes, freq):
 def op_lumped(roles):
     """The same lumped values from the op values, for the fits to compare."""
     out = {}
-    for role in ("MS", "RS"):
+    for role in ("MS", "RS", "RD"):
         values = roles[role]
         out[role] = {"g_s": values["gds"], "c_f": values["cdd"] + values["cjd"] + values["cgdol"]}
     out["CC"] = {"g_s": 0.0, "c_f": cap_gate(roles["CC"])}
@@ -443,17 +445,18 @@ def analyse(netlist, corner_name, point, folder, wells=scan.WELLS):
 
 def quantities(roles):
     """The op-value quantities of equation (4), each summed over the role's fingers, in mS and fF."""
-    m1, m3, ms, rs = roles["M1"], roles["M3"], roles["MS"], roles["RS"]
+    m1, m3, ms, rs, rd = roles["M1"], roles["M3"], roles["MS"], roles["RS"], roles["RD"]
     values = {
         "g_m1_ms": m1["gm"] * 1e3, "g_mb1_ms": m1["gmb"] * 1e3, "g_ds1_ms": m1["gds"] * 1e3,
         "g_m3_ms": m3["gm"] * 1e3, "g_ds3_ms": m3["gds"] * 1e3, "g_ms_ms": ms["gds"] * 1e3,
-        "g_rs_ms": rs["gds"] * 1e3,
+        "g_rs_ms": rs["gds"] * 1e3, "g_rd_ms": rd["gds"] * 1e3,
         "c_gg1_ff": cap_gate(m1), "c_d1_ff": m1["cdd"] + m1["cjd"] + m1["cgdol"],
         "c_dg1_ff": m1["cdg"] + m1["cgdol"], "c_s1_ff": m1["css"] + m1["cjs"] + m1["cgsol"],
         "c_sg1_ff": m1["csg"] + m1["cgsol"], "c_gs1_ff": m1["cgs"] + m1["cgsol"], "c_ds1_ff": m1["cds"],
         "c_sd1_ff": m1["csd"], "c_d3_ff": m3["cdd"] + m3["cjd"] + m3["cgdol"], "c_dg3_ff": m3["cdg"] + m3["cgdol"],
         "c_gg3_ff": cap_gate(m3), "c_dms_ff": ms["cdd"] + ms["cjd"] + ms["cgdol"],
-        "c_rs_ff": rs["cdd"] + rs["cjd"] + rs["cgdol"], "c_c_ff": cap_gate(roles["CC"]),
+        "c_rs_ff": rs["cdd"] + rs["cjd"] + rs["cgdol"], "c_rd_ff": rd["cdd"] + rd["cjd"] + rd["cgdol"],
+        "c_c_ff": cap_gate(roles["CC"]),
         "c_b_ff": cap_gate(roles["CB"]),
     }
     if "CV" in roles:

@@ -147,7 +147,7 @@ The second reader of the first round looked at limits, error cases and mode chan
        ``signoff/active_inductor.toml`` patch the generators and expect the check to fail. The fault with M3
        and M4 on their own drains aims at the q_2ghz row instead of the kick.
      - Partly. ``tests/test_check_layout.py`` runs the check on the drawn cases of
-       ``tests/cases/check_layout.toml``, and ``make check-layout`` runs it on the 18 cells of
+       ``tests/cases/check_layout.toml``, and ``make check-layout`` runs it on the 19 cells of
        ``layout/cells.tcl``. signoff's faults check plants ring_opened, dummy_removed, mirror_unit_moved and
        varactor_row_moved. The other two faults are not planted yet (pending rows
        ``fault:quad_off_centroid`` and ``fault:m34_gates_on_drains``).
@@ -594,7 +594,7 @@ case was taken except R6.
      - major
      - Every cell of the sign-off configurations sets ``parasitics = "rc"``.
      - ``signoff/active_inductor.toml`` sets it for every cell of its library, and signoff's pex check
-       extracted wire resistance in the 18 cells of ``layout/cells.tcl`` in ``make test``. The inductor has no
+       extracted wire resistance in the 19 cells of ``layout/cells.tcl`` in ``make test``. The inductor has no
        layout yet, and ``signoff/ctle.toml`` does not exist yet.
    * - R6
      - The stretch rows (RLC accuracy, noise, CTLE) are locked as binding, so the first release waits for the
@@ -754,7 +754,7 @@ at 8 and 16 fingers, and in wells a row) ran on the tree before that commit and 
      - None yet: the tuning and q_vl testbenches after extraction (pending rows
        ``active_inductor:spec:f0_high`` and ``active_inductor:spec:q_2ghz``).
    * - P7
-     - The 18 cells take 4,407 µm² with their rings (signoff's area figures) before any routing between
+     - The 19 cells take 4,484 µm² with their rings (signoff's area figures) before any routing between
        them, against the block's 5,000 µm². var_cb (1,416 µm²) and var_cc (789 µm²) are the largest, and
        their end dummies are full units.
      - major
@@ -892,13 +892,18 @@ samples of the kit's mismatch models.
      - critical
      - M1R has left the stack current, but the new reference devices are small and the spread grew (V1).
        The mismatch issue sizes the reference, M3R and M3 for it.
-     - ``make signoff`` on attempt 5: 3.33 to 6.38% (``docs/sizing.md``). Pending row
+     - ``make signoff`` on attempt 7: 3.26 to 6.07% (``docs/sizing.md``). Pending row
        ``f0_mismatch/schematic``.
    * - X5
      - ff_hot_hv: box top past the edge at low V_G; the kick there never settled in 100 ns.
      - critical
-     - R_S, 6/0.5 µm with gates on vb3, loads the ports.
-     - ``make crossings``; ``tests/test_kick_rows.py``; fault rs_undamped.
+     - R_D, 6/0.5 µm with gates on vb3, loads the ports.
+     - ``make crossings``; ``tests/test_kick_rows.py``; fault rd_removed.
+   * - X6
+     - ss, V_G 1.08 V: after 0.5 mA for 10 µs the ports flipped rail to rail, as cm followed the higher port.
+     - critical
+     - R_S senses cm through long PMOS gated at vss; R_D is the loss.
+     - ``tests/test_overdrive_rows.py``; fault sense_on_loss.
    * - Y1
      - R_B at V_GS = 0 could not hold g3 at ss_cold (1.15 TΩ, 87 to 113 mV of sag) and stay nearly open at
        ff_hot at once. A wider R_B traded the sag against a capacitive band up to 88 MHz.
@@ -948,7 +953,7 @@ samples of the kit's mismatch models.
      - critical
      - None in this issue. The mismatch issue sizes MR, MRL, M3R and M3 for matching, with the current and
        temperature behaviour checked again at the crossings.
-     - ``make signoff`` on attempt 5: σ/mean 3.33 to 6.38% at tt, ss and ff and points 1 to 3, against 1.83
+     - ``make signoff`` on attempt 7: σ/mean 3.26 to 6.07% at tt, ss and ff and points 1 to 3, against 1.83
        to 3.28% for attempt 4. ``analysis/shares.py`` at point 2: MR 45 to 47%, M3R 42 to 43%. Pending row
        ``f0_mismatch/schematic``.
    * - V2

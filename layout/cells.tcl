@@ -19,8 +19,10 @@ set balind_cells {
         nets {A {d inp g vp s vdd} B {d inn g vp s vdd}}} n vdd {inp inn vp vdd}
     mirror_load mirror {kind p w 2.0 l 0.5 pattern AB
         nets {A {d mirror g mirror s vdd} B {d vp g mirror s vdd}}} n vdd {mirror vp vdd}
-    mirror_rs mirror {kind p w 3.0 l 0.5 pattern ABBA dummy_net vdd
-        nets {A {d inp g vb3 s cm} B {d inn g vb3 s cm}}} n vdd {inp inn cm vb3 vdd}
+    mirror_rs mirror {kind p w 0.15 l 5.0 pattern AB dummy_net vdd
+        nets {A {d inp g vss s cm} B {d inn g vss s cm}}} n vdd {inp inn cm vss vdd}
+    mirror_rd mirror {kind p w 3.0 l 0.5 pattern ABBA dummy_net vdd
+        nets {A {d inp g vb3 s dmid} B {d inn g vb3 s dmid}}} n vdd {inp inn dmid vb3 vdd}
     mirror_rg mirror {kind p w 0.15 l 10.0 pattern AB dummy_net vg
         nets {A {d g1 g vss s vg} B {d g2 g vss s vg}}} n vg {g1 g2 vg vss}
     mirror_rb mirror {kind n w 1.0 l 1.0 pattern AB dummy_net vss

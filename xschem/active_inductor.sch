@@ -5,10 +5,12 @@ V {}
 S {}
 E {}
 T {active_inductor: transistor-only differential active inductor of balind (IHP SG13G2).
+R_S (RS1, RS2) senses the common mode at cm; R_D (RD1, RD2) is the port loss, its midpoint dmid tied to nothing else.
 xschem/netlist.sh writes cells/active_inductor.spice from it. Port order (sim_pinnumber): inp inn vg vctrl vl vdd vss.} -520 -760 0 0 0.3 0.3 {}
 T {Gyrator pair} -60 -600 0 0 0.25 0.25 {}
 T {C_C, R_G and varactors} 640 -600 0 0 0.25 0.25 {}
 T {C_B and R_B} 1340 -600 0 0 0.25 0.25 {}
+T {Port loss} 2040 -600 0 0 0.25 0.25 {}
 T {Sense and level shift} 640 230 0 0 0.25 0.25 {}
 T {OTA} 1340 230 0 0 0.25 0.25 {}
 T {Compensation} 2040 430 0 0 0.25 0.25 {}
@@ -88,11 +90,11 @@ N -20 500 -40 500 {lab=vb3}
 N 20 470 20 450 {lab=vb3}
 N 20 530 20 550 {lab=vss}
 N 20 500 80 500 {lab=vss}
-N 680 300 660 300 {lab=vb3}
+N 680 300 660 300 {lab=vss}
 N 720 330 720 350 {lab=inp}
 N 720 270 720 250 {lab=cm}
 N 720 300 780 300 {lab=vdd}
-N 1040 300 1060 300 {lab=vb3}
+N 1040 300 1060 300 {lab=vss}
 N 1000 330 1000 350 {lab=inn}
 N 1000 270 1000 250 {lab=cm}
 N 1000 300 940 300 {lab=vdd}
@@ -163,6 +165,14 @@ N 380 500 360 500 {lab=vbr}
 N 420 470 420 450 {lab=vbr}
 N 420 530 420 550 {lab=vb3}
 N 420 500 480 500 {lab=vss}
+N 2080 -500 2060 -500 {lab=vb3}
+N 2120 -470 2120 -450 {lab=inp}
+N 2120 -530 2120 -550 {lab=dmid}
+N 2120 -500 2180 -500 {lab=vdd}
+N 2440 -500 2460 -500 {lab=vb3}
+N 2400 -470 2400 -450 {lab=inn}
+N 2400 -530 2400 -550 {lab=dmid}
+N 2400 -500 2340 -500 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=MS1
 l=0.13u
 w=40u
@@ -308,6 +318,22 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 300 0 0 {name=RS1
+l=5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 300 0 1 {name=RS2
+l=5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=RD1
 l=0.5u
 w=6u
 ng=2
@@ -315,7 +341,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 300 0 1 {name=RS2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -500 0 1 {name=RD2
 l=0.5u
 w=6u
 ng=2
@@ -475,11 +501,11 @@ C {lab_pin.sym} -40 500 0 0 {name=l69 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 20 450 2 0 {name=l70 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 20 550 2 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 80 500 2 0 {name=l72 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 300 0 0 {name=l73 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 660 300 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 720 350 2 0 {name=l74 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 720 250 2 0 {name=l75 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 780 300 2 0 {name=l76 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1060 300 2 0 {name=l77 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 1060 300 2 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1000 350 0 0 {name=l78 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1000 250 0 0 {name=l79 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 940 300 0 0 {name=l80 sig_type=std_logic lab=vdd}
@@ -597,3 +623,11 @@ C {lab_pin.sym} 360 500 0 0 {name=l216 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 420 450 2 0 {name=l217 sig_type=std_logic lab=vbr}
 C {lab_pin.sym} 420 550 2 0 {name=l218 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 480 500 2 0 {name=l219 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2060 -500 0 0 {name=l220 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 2120 -450 2 0 {name=l221 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 2120 -550 2 0 {name=l222 sig_type=std_logic lab=dmid}
+C {lab_pin.sym} 2180 -500 2 0 {name=l223 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2460 -500 2 0 {name=l224 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 2400 -450 0 0 {name=l225 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 2400 -550 0 0 {name=l226 sig_type=std_logic lab=dmid}
+C {lab_pin.sym} 2340 -500 0 0 {name=l227 sig_type=std_logic lab=vdd}

@@ -4,34 +4,34 @@ K {}
 V {}
 S {}
 E {}
-T {mirror_rs: common-mode sense and damping resistors RS1/RS2 of balind (IHP SG13G2).
+T {mirror_rs: common-mode sense resistors RS1/RS2 of balind (IHP SG13G2).
 Reads the kit symbols sg13g2_pr/sg13_lv_pmos.sym; xschem/netlist.sh writes
-cells/mirror_rs.spice from it. Port order (sim_pinnumber): inp inn cm vb3 vdd.} -300 -340 0 0 0.2 0.2 {}
-N -20 0 -40 0 {lab=vb3}
+cells/mirror_rs.spice from it. Port order (sim_pinnumber): inp inn cm vss vdd.} -300 -340 0 0 0.2 0.2 {}
+N -20 0 -40 0 {lab=vss}
 N 20 -30 20 -50 {lab=cm}
 N 20 30 20 50 {lab=inp}
 N 20 0 80 0 {lab=vdd}
-N 340 0 360 0 {lab=vb3}
+N 340 0 360 0 {lab=vss}
 N 300 -30 300 -50 {lab=cm}
 N 300 30 300 50 {lab=inn}
 N 300 0 240 0 {lab=vdd}
 N -300 -120 -240 -120 {lab=inp}
 N -300 -60 -240 -60 {lab=inn}
 N -300 0 -240 0 {lab=cm}
-N -300 60 -240 60 {lab=vb3}
+N -300 60 -240 60 {lab=vss}
 N -300 120 -240 120 {lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=RS1
-l=0.5u
-w=6u
-ng=2
+l=5u
+w=0.15u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 1 {name=RS2
-l=0.5u
-w=6u
-ng=2
+l=5u
+w=0.15u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -39,18 +39,18 @@ spiceprefix=X
 C {iopin.sym} -300 -120 0 1 {name=p1 lab=inp sim_pinnumber=1}
 C {iopin.sym} -300 -60 0 1 {name=p2 lab=inn sim_pinnumber=2}
 C {iopin.sym} -300 0 0 1 {name=p3 lab=cm sim_pinnumber=3}
-C {iopin.sym} -300 60 0 1 {name=p4 lab=vb3 sim_pinnumber=4}
+C {iopin.sym} -300 60 0 1 {name=p4 lab=vss sim_pinnumber=4}
 C {iopin.sym} -300 120 0 1 {name=p5 lab=vdd sim_pinnumber=5}
-C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} -40 0 0 0 {name=l1 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -50 2 0 {name=l2 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 20 50 2 0 {name=l3 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 80 0 2 0 {name=l4 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 360 0 2 0 {name=l5 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} 360 0 2 0 {name=l5 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 300 -50 0 0 {name=l6 sig_type=std_logic lab=cm}
 C {lab_pin.sym} 300 50 0 0 {name=l7 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 240 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -240 -120 2 0 {name=l9 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -240 -60 2 0 {name=l10 sig_type=std_logic lab=inn}
 C {lab_pin.sym} -240 0 2 0 {name=l11 sig_type=std_logic lab=cm}
-C {lab_pin.sym} -240 60 2 0 {name=l12 sig_type=std_logic lab=vb3}
+C {lab_pin.sym} -240 60 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -240 120 2 0 {name=l13 sig_type=std_logic lab=vdd}

@@ -21,12 +21,13 @@ cover them, are listed in `doc/design_review.rst`.
 | Z_in measurement | `analysis/zin.py` | f0, Q, L and the validity test of one setting, read from an AC sweep |
 | DC-state search | `benches/dc_states.inc` | the operating point and the search for a second DC state, shared by every testbench and the scan |
 | zin testbench | `benches/zin.sp`, `benches/zin_post.py`, `benches/controls.inc` | Z_in at the three tuning points, for the f0_mismatch row |
-| the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | the chosen design of the core study and of the bias study (attempt 6), with its attempts, in `docs/sizing.md` |
+| the inductor's schematic | `xschem/active_inductor.sch`, `cells/active_inductor.spice` | the chosen design of the core study and of the bias study (attempt 7), with its attempts, in `docs/sizing.md` |
 | n-well estimate | `analysis/wells.py`, `benches/wells.inc` | the well capacitance of the PMOS capacitors, which extraction leaves out |
 | box scan and plots | `analysis/scan.py`, `analysis/plot_scan.py` | Z_in over the control box at the five corners, and the plots of f0 and Q(2 GHz) |
 | crossings | `analysis/crossings.py`, `benches/crossings.toml`, `docs/crossings.md` | the box scan at the corners that cross process, supply and temperature, for the design of f6dd5ff and each attempt of the bias |
 | hand analysis | `analysis/op_values.py`, `analysis/rlc_model.py`, `docs/hand-analysis.md` | op values of every device, a, b, c, d of the RLC paper's eq. (4) and the RLC model at the tuning points |
 | core study | `analysis/core_study.py`, `analysis/kick.py`, `analysis/transient.py`, `analysis/shares.py` | kicks, V_L steps and mismatch samples at the settings that the scan picks, and each device's share of the f0 spread |
+| overdrive | `analysis/overdrive.py`, `benches/overdrive.toml` | a long differential current between the ports, after which the block must come back to its operating point |
 | cells | `layout/cells.tcl`, `xschem/`, `cells/` | one signed-off cell for every device group of the inductor, at the sizes of `cells/active_inductor.spice` (table below) |
 | C–V of the capacitor cells | `analysis/cv.py` | C of each capacitor cell at three biases, schematic against extracted (`docs/hand-analysis.md`) |
 | the inductor's layout, the other testbenches, views | | not built yet (`signoff/pending`) |
@@ -115,8 +116,8 @@ n-well capacitance to its half's node, so C_C and C_B are drawn side by side.
 
 `layout/cells.tcl` draws one cell for every device group of `cells/active_inductor.spice` of attempt 4, each
 inside a guard ring, and each has its own schematic in `xschem/` and netlist in `cells/`. signoff's drc, lvs
-and pex pass on all of them (see `docs/budget.md` for the run). mirror_rs follows the chosen design (attempt
-6). The bias of attempt 5, which attempt 6 keeps, is not drawn yet:
+and pex pass on all of them (see `docs/budget.md` for the run). mirror_rs and mirror_rd follow the chosen
+design (attempt 7). The bias of attempt 5, which attempt 7 keeps, is not drawn yet:
 mirror_m1r holds M1R, which the block no longer has, mirror_rb and var_cb hold the R_B and C_B sizes of attempt
 4, and the new reference devices have no cell. The rows `primitive:mirror` and `primitive:varactor_array` of
 `signoff/pending` say so.
@@ -128,7 +129,8 @@ mirror_m1r holds M1R, which the block no longer has, mirror_rb and var_cb hold t
 | quad_ota | quad_cc | OA, OB: 4/0.5 µm, 2 fingers | ABBA, common tail | p+ to vss |
 | mirror_ms | mirror | M_S1, M_S2: 40/0.13 µm, 10 fingers | AABBAABBAABBBBAABBAA | n+ to vdd |
 | mirror_load | mirror | LA, LB: 2/0.5 µm | AB | n+ to vdd |
-| mirror_rs | mirror | RS1, RS2: 6/0.5 µm, 2 fingers, gates on vb3 | ABBA, dummies on vdd | n+ to vdd |
+| mirror_rs | mirror | RS1, RS2: 0.15/5 µm, gates on vss | AB, dummies on vdd | n+ to vdd |
+| mirror_rd | mirror | RD1, RD2: 6/0.5 µm, 2 fingers, gates on vb3 | ABBA, dummies on vdd | n+ to vdd |
 | mirror_rg | mirror | RG1, RG2: 0.15/10 µm, dogbone | AB, dummies on vg | n+ to vg |
 | mirror_rb | mirror | RB1, RB2: 1/1 µm | AB, dummies on vss | p+ to vss |
 | mirror_m1r | mirror | M1R: 24/0.13 µm, 6 fingers | AAAAAA | p+ to vss |
@@ -290,10 +292,10 @@ samples at each of the three points. `--samples 3` gives a short mismatch run.
 `analysis/kick.py` runs one transient of the schematic at one corner and setting, with the testbench of the
 scan. A kick is a 50 ps differential current pulse between the ports (60 µA by default), simulated for
 100 ns after the pulse at a step of at most 5 ps during the pulse and 10 ps after it. A setting that
-oscillates can fall quiet between two bursts. At the kick row of `benches/crossings.toml` with the R_S of
-attempt 5, the kick stays within 1% of its first peak from about 20 to 40 ns after the pulse and bursts again
-near 57 ns, so a 25 ns record would end in the lull (`analysis/kick.py kick` at that row on a copy of commit
-7e614cf with `tests/faults/rs_undamped.patch` applied). A V_L step raises V_L by 5 mV at 20 ns and runs for
+oscillates can fall quiet between two bursts. At the kick row of `benches/crossings.toml` without the loss
+pair R_D, the kick stays within 1% of its first peak from about 20 to 40 ns after the pulse and bursts again
+near 57 ns, so a 25 ns record would end in the lull (`analysis/kick.py kick` at that row on a copy of attempt 7
+with `tests/faults/rd_removed.patch` applied). A V_L step raises V_L by 5 mV at 20 ns and runs for
 500 ns at a step of at most 0.5 ns. `analysis/transient.py` measures both records.
 
     .venv/bin/python analysis/kick.py kick --corner tt --vg 1.08 --vctrl 0.0 --vl-drop 0.09 --out build/kick
@@ -314,14 +316,37 @@ settings from the scan, scales each kick's pulse so that the first peak is 12 mV
 
 `make crossings` also kicks the block at each [[kick]] row of `benches/crossings.toml`, and
 `tests/test_kick_rows.py` runs the same rows on the schematic in `make test`: each kick must settle within the
-kick_settle limit (20 ns) in its 100 ns record. The fault rs_undamped of `signoff/active_inductor.toml` puts
-R_S back to 0.15/5 µm with its gates at vss, and that test must fail on it.
+kick_settle limit (20 ns) in its 100 ns record. The fault rd_removed of `signoff/active_inductor.toml` leaves
+R_D out, and that test must fail on it.
 
 `analysis/shares.py` measures each device's share of the f0 spread. It shifts one device at a time by its
 one-sigma threshold, length, width and mobility mismatch, read from the kit's `sg13g2_moslv_mismatch.lib`,
 and compares the root sum of squares with mismatch samples of the same setting.
 
     .venv/bin/python analysis/shares.py --corner tt --vg 0.95 --vctrl 0.54 --vl-drop 0.06 --out build/shares/tt --samples 20
+
+## Overdrive and recovery
+
+`analysis/overdrive.py` pushes a differential current from inn into inp for some microseconds, then leaves the
+block alone and records both ports. It uses the testbench of the scan and ngspice's trapezoidal rule at a step
+of at most 100 ns. Each row of `benches/overdrive.toml` gives the corner, the setting, the current, its width
+and the length of the record. `make overdrive` runs every row, and `tests/test_overdrive_rows.py` runs them in
+`make test`.
+
+| figure | meaning |
+|---|---|
+| `drive_mv` | largest move of V(inp) − V(inn) from its value before the drive, up to the end of the drive |
+| `back_mv` | largest distance of either port from its voltage before the drive, over the last tenth of the record |
+| `turns` | reversals of either port over the second half of the record, each counted once the port has moved 1 mV back from its last extreme |
+
+A row comes back when `drive_mv` is at least 100 mV, `back_mv` at most 2 mV and `turns` is 0. The first row is
+ss at V_G 1.08 V, V_ctrl 0 and an 80 mV drop, with 0.5 mA for 10 µs and a 1 ms record. The fault sense_on_loss
+of `signoff/active_inductor.toml` takes the sense pair R_S out and senses cm at the midpoint of the loss pair
+R_D, and that test must fail on it. On that netlist the first row turns 23 times in the second half, and the
+same row with Gear at a step of at most 20 ns gives the same count and a `drive_mv` within 2%
+(`tests/test_overdrive_rows.py`).
+
+    .venv/bin/python analysis/overdrive.py --out build/overdrive
 
 ## Repository
 

@@ -139,3 +139,28 @@ Netlist `active_inductor.spice`, sha256 `7b7ff7fe970a`.
 | kick at | V_G, V_ctrl, drop | first peak (mV) | settle (ns) | record (ns) | misses |
 |---|---|---|---|---|---|
 | ff_hot_hv | 0.55 V, 1.08 V, 80 mV | 42.3 | 3.19 | 100 | - |
+
+## attempt 7
+
+The chosen design (docs/sizing.md, attempt 7): attempt 6 with R_S back to 0.15/5 um and its gates at vss as the common-mode sense, and the loss of attempt 6's R_S as the separate pair R_D, 6/0.5 um in two fingers with its gates on vb3 and its midpoint on no other device, on the same box.
+
+Netlist `active_inductor.spice`, sha256 `e5d63228c4a0`.
+
+| corner | process | VDD (V) | T (°C) | bad settings | f0 range (GHz) | idd max (mA) | idd / tt | edges at V_G max (mV) | g3 sag (mV) | band top (MHz) | misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | tt | 1.20 | 25 | 0 of 325 | 0.49 to 4.60 | 2.06 | 1.00 | 115, 115 | 0.8 | 22.4 | - |
+| ss_cold | ss | 1.08 | -40 | 0 of 325 | 0.19 to 4.08 | 1.49 | 0.72 | 135, 135 | 0.9 | 17.8 | - |
+| ss_cold_hv | ss | 1.32 | -40 | 0 of 325 | 0.22 to 4.34 | 1.75 | 0.85 | 140, 140 | 0.8 | 17.8 | - |
+| ff_hot | ff | 1.08 | 125 | 0 of 325 | 0.94 to 4.55 | 2.29 | 1.11 | 100, 100 | 0.6 | 22.4 | - |
+| ff_hot_hv | ff | 1.32 | 125 | 0 of 325 | 1.08 to 4.86 | 2.60 | 1.26 | 100, 100 | 0.6 | 22.4 | - |
+| tt_cold | tt | 1.20 | -40 | 0 of 325 | 0.40 to 4.83 | 2.13 | 1.03 | 135, 130 | 0.5 | 25.1 | - |
+| tt_hot | tt | 1.20 | 125 | 0 of 325 | 0.68 to 4.03 | 1.96 | 0.95 | 110, 105 | 0.6 | 17.8 | - |
+| tt_hot_lv | tt | 1.08 | 125 | 0 of 325 | 0.63 to 3.88 | 1.82 | 0.88 | 105, 100 | 0.7 | 17.8 | - |
+| sf_cold | sf | 1.20 | -40 | 0 of 325 | 0.30 to 4.54 | 1.91 | 0.93 | 135, 135 | 1.0 | 22.4 | - |
+| sf_hot | sf | 1.20 | 125 | 0 of 325 | 0.53 to 3.77 | 1.76 | 0.85 | 105, 105 | 1.9 | 17.8 | - |
+| fs_cold | fs | 1.20 | -40 | 0 of 325 | 0.54 to 5.19 | 2.36 | 1.15 | 130, 130 | 0.2 | 28.2 | - |
+| fs_hot | fs | 1.20 | 125 | 0 of 325 | 0.83 to 4.28 | 2.14 | 1.04 | 120, 120 | 0.3 | 20.0 | - |
+
+| kick at | V_G, V_ctrl, drop | first peak (mV) | settle (ns) | record (ns) | misses |
+|---|---|---|---|---|---|
+| ff_hot_hv | 0.55 V, 1.08 V, 80 mV | 41.5 | 3.22 | 100 | - |

@@ -9,6 +9,9 @@ and eq. (6) maps it onto an inductor L_S with its series loss r_S, in parallel w
 
     C_P = 1/a,  r_P = a / (c - b/a),  L_S = r_P / (C_P r_P d - b/a),  r_S = L_S b/a
 
+Here r_S is an element of the model's network, the loss in series with L_S. It is not the device R_S of the
+block, the common-mode sense pair RS1 and RS2, which enters the model below as the term G_RS + s C_RS.
+
 `analysis/rlc_model.py` computes a, b, c and d from the operating point of the schematic, maps them and
 compares the model's f0 with the simulated Z_in of the same circuit. `analysis/op_values.py` supplies the
 operating point.
@@ -27,12 +30,12 @@ The testbench around the block is the one of `benches/zin.sp`: the corner's supp
 of wiring on each port, the n-well estimate of `benches/wells.inc` and the symmetric op start. Each point
 runs ngspice twice, in one thread. The first run solves the op, prints every device's op values and sweeps
 Z_in, v(g1)/v(inn) and v(g3)/v(s2) from 100 MHz to 10 GHz at 100 points a decade. The second run places
-each lumped device alone at its op bias for the fits below. A point takes about one second.
+each lumped device alone at its op bias for the fits below. The three points take a few seconds together.
 
 ## The half circuit
 
-A differential drive keeps `cm`, `vp` and `vb3` at AC ground. The model therefore has two nodes, the drain
-d (`inp`) and the source s (`s1`), with v(inn) = −v_d and v(s2) = −v_s. The gates of M1/M2 and M3/M4 are
+A differential drive keeps `cm`, `dmid`, `vp` and `vb3` at AC ground. The model therefore has two nodes, the
+drain d (`inp`) and the source s (`s1`), with v(inn) = −v_d and v(s2) = −v_s. The gates of M1/M2 and M3/M4 are
 AC-coupled, so their voltages are written through the measured couplings
 
     v(g1) = −k1 v_d,  k1 = v(g1)/v(inn)
@@ -55,7 +58,8 @@ The factor 2 makes Z_in the differential impedance. The model's f0 is where Im Z
 | d | g_ds1 − k1 g_m1 | g_ds1 − g_m1 |
 | d | C_d1 = C_dd1 + C_jd1 + C_gdol1, and k1 C_dg1 | C_d1 |
 | d | G_MS and C_dMS of the M_S load | G_MS, C_dMS |
-| d | G_RS and C_RS of the common-mode sense device | none |
+| d | G_RD and C_RD of the port loss device R_D | none |
+| d | G_RS and C_RS of the common-mode sense device R_S | none |
 | d | C_C (1 − k1) | C_gg1 |
 | d | 10 fF of port wiring | none |
 | d, cross | −(g_m1 + g_ds1 + g_mb1) and −C_ds1 | g_m1 + g_ds1 + g_mb1 |
@@ -68,7 +72,7 @@ The factor 2 makes Z_in the differential impedance. The model's f0 is where Im Z
 | s | n-well of C_B, 79.01 fF | none |
 | s, cross | k1 g_m1 − g_ds1 and k1 C_sg1 − C_sd1 | g_m1 − g_ds1 |
 
-The block differs from the paper's Fig. 3 in four places, and the model follows the block.
+The block differs from the paper's Fig. 3 in five places, and the model follows the block.
 
 - The paper's 2C_S is the half circuit of one varactor floating between s1 and s2. The block has one
   varactor per side from s1 and s2 to `vctrl`, so C_v takes its place, not 2 C_v (design review O2).
@@ -78,8 +82,12 @@ The block differs from the paper's Fig. 3 in four places, and the model follows 
   so the measured k1 of 0.73 to 0.79 lies well below the divider's 0.90 to 0.93.
 - M3's gate is AC-coupled to s2 through C_B. g_m3 enters as k3 g_m3, and the current through C_B is
   C_B (1 − k3) v_s, which equals k3 C_gg3 where g3 carries only M3's gate.
-- The sense devices of the common-mode loop load the drains with G_RS and C_RS, 340 µS and 15.4 fF at
-  point 2, a loss that the block carries on purpose (`docs/sizing.md`).
+- The loss devices R_D load the drains with G_RD and C_RD, 340.1 µS and 15.4 fF a device at point 2. This
+  is a loss that the block carries on purpose (`docs/sizing.md`). Their sources meet at `dmid`, which carries
+  nothing else and is an AC ground under a differential drive.
+- The sense devices R_S of the common-mode loop, with their gates at vss and their sources on `cm`, add
+  G_RS and C_RS, 2.93 µS and 3.18 fF a device at point 2. That is 0.05% of G_D and 1.9% of C_D at the same
+  point (the ratios of the printed values).
 
 The paper prints the cross term of Δ as the square of (C_gs1 + C_sg1 − C_ds1 − C_sd1). Solving the two
 nodes gives the product C_DS C_SD instead, with C_DS = −C_ds1 and C_SD = k1 C_sg1 − C_sd1. At the three points
@@ -93,14 +101,15 @@ signs (C_XY = −∂Q_X/∂V_Y), which makes C_ds1 negative.
 k1 and k3 are complex at GHz (k1 has −0.017j to −0.030j). The model keeps them complex, and each term's
 admittance at the frequency of interest is split into G = Re Y and C = Im Y/ω. The frequency of interest is
 the model's own f0, found by iteration from 1, 2 or 3 GHz. With the real parts of k1 and k3 alone, the
-model's f0 would lie 1.2 to 1.9% higher (`f0_real_k_ghz` in the report).
+model's f0 would lie 1.2 to 1.9% higher (`f0_real_k_ghz` in the report, against `f0_model_ghz`).
 
 ## Where each value comes from
 
 ngspice's op gives every device's g_m, g_mb, g_ds and PSP charges, summed over fingers. On an extracted
 netlist the devices are found by their terminal nets, with drain and source swapped where a finger lies the
 other way round. Note that ngspice prints every PSP instance in its forward frame, with the drain on the
-higher net of an NMOS, and `analysis/op_values.py` turns the values back to the role's drain and source. The values of point 2 at tt are shown.
+higher net of an NMOS, and `analysis/op_values.py` turns the values back to the role's drain and source. The
+values of point 2 at tt are shown.
 
 | quantity | from | point 2 |
 |---|---|---|
@@ -110,9 +119,10 @@ higher net of an NMOS, and `analysis/op_values.py` turns the values back to the 
 | C_d1, C_dg1 | op of XM1 | 13.9, 12.0 fF |
 | C_s1, C_sg1, C_ds1, C_sd1 | op of XM1 | 21.2, 14.7, −2.22, 0.005 fF |
 | C_d3, C_dg3, C_gg3 | op of XM3 | 35.6, 28.9, 64.4 fF |
-| k1, k3 | AC run of the block, at the model's f0 | 0.752 − 0.025j, 0.834 + 0.000j |
-| G_MS, C_dMS | op of XMS1 (triode), and a fit | 8.023 mS, 33.2 fF |
-| G_RS, C_RS | op of XRS1 (triode), and a fit | 340 µS, 15.4 fF |
+| k1, k3 | AC run of the block, at the model's f0 | 0.7516 − 0.0256j, 0.8337 + 0.0002j |
+| G_MS, C_dMS | op of XMS1 (triode), and a fit | 8.024 mS, 33.2 fF |
+| G_RD, C_RD | op of XRD1 (triode), and a fit | 340.1 µS, 15.4 fF |
+| G_RS, C_RS | op of XRS1 (triode), and a fit | 2.93 µS, 3.18 fF |
 | C_C | op of XCC2 at its bias, and a fit | 293.7 fF |
 | C_B | op of XCB2 at its bias, and a fit | 472.2 fF |
 | C_v | op of XCV1 at its bias, and a fit | 54.6 fF |
@@ -127,58 +137,64 @@ Some values of eq. (4) are not an op value of one device. Each one is fitted or 
 |---|---|---|
 | k1, k3 | ratios of node voltages | read from the AC run of the whole block, interpolated in log f to the model's f0 |
 | G_MS, C_dMS | the load sits in triode with its gate on the loop's `vp`, and the op lists the drain's terms apart | the op sum gds and cdd + cjd + cgdol, checked by a fit |
-| G_RS, C_RS | as for M_S, on the sense device in triode with its gate on vb3 | as for M_S |
+| G_RD, C_RD | as for M_S, on the loss device in triode with its gate on vb3 | as for M_S |
+| G_RS, C_RS | as for M_S, on the sense device in triode with its gate on vss | as for M_S |
 | C_C, C_B | a PMOS capacitor near depletion, whose capacitance is the sum of several op terms at its real bias | cgg + cgsol + cgdol, checked by a fit |
 | C_v | a varactor with drain and source tied | cdd + css − cds − csd + cjd + cjs + cgdol + cgsol, checked by a fit |
 | n-well capacitance | PSP has no well junction and Magic's extraction leaves it out | 0.07 fF/µm² and 0.82 fF/µm, `analysis/wells.py` (`docs/sizing.md`) |
 
 Each fit places the device alone with its terminals on DC sources at the op's node voltages, drives its node
-with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run on attempt 6
-of `docs/sizing.md` (commit 7d2676b) are listed against the op sums.
+with 1 V AC at the model's f0 and takes G = Re I and C = Im I/ω. The fits of the `make hand` run on attempt 7,
+the chosen design of `docs/sizing.md`, are listed against the op sums.
 
 | value | point 1, op / fit | point 2, op / fit | point 3, op / fit |
 |---|---|---|---|
-| C_dMS (fF) | 33.505 / 33.506 | 33.225 / 33.228 | 33.085 / 33.090 |
-| G_MS (mS) | 7.5871 / 7.5871 | 8.0230 / 8.0230 | 8.8867 / 8.8867 |
-| G_RS (µS) | 416.24 / 416.25 | 340.07 / 340.08 | 287.37 / 287.39 |
-| C_RS (fF) | 15.678 / 15.678 | 15.431 / 15.431 | 15.197 / 15.197 |
-| C_C (fF) | 344.33 / 344.51 | 293.73 / 293.91 | 270.11 / 270.28 |
-| C_B (fF) | 477.38 / 477.51 | 472.16 / 472.29 | 466.93 / 467.06 |
-| C_v (fF) | 138.402 / 138.401 | 54.619 / 54.619 | 27.551 / 27.551 |
+| C_dMS (fF) | 33.505 / 33.506 | 33.226 / 33.229 | 33.095 / 33.099 |
+| G_MS (mS) | 7.5887 / 7.5887 | 8.0244 / 8.0244 | 8.9098 / 8.9098 |
+| G_RD (µS) | 416.246 / 416.249 | 340.075 / 340.089 | 287.768 / 287.797 |
+| C_RD (fF) | 15.678 / 15.678 | 15.431 / 15.431 | 15.199 / 15.199 |
+| G_RS (µS) | 2.991 / 2.992 | 2.927 / 2.930 | 2.876 / 2.884 |
+| C_RS (fF) | 3.181 / 3.181 | 3.177 / 3.177 | 3.174 / 3.174 |
+| C_C (fF) | 344.334 / 344.508 | 293.735 / 293.910 | 270.158 / 270.333 |
+| C_B (fF) | 477.377 / 477.508 | 472.162 / 472.293 | 466.924 / 467.055 |
+| C_v (fF) | 138.402 / 138.401 | 54.618 / 54.618 | 27.547 / 27.547 |
 
-The fits agree with the op sums within 0.1%. The fits also see a conductance of 0.05 to 0.81 µS through the
-capacitors, which the op sums leave out. The largest, 0.81 µS through the varactor at point 1, is 0.2% of G_S
-there. The n-well capacitance is the one
-value that is estimated rather than fitted, because the kit gives no figure for it.
+The fits agree with the op sums within 0.07%, except G_RS. Its fit lies 0.03 to 0.28% above the op's gds, at
+most 0.008 µS (point 3), which is negligible beside the 6.0 mS of G_D. The fits also see a conductance of
+0.049 to 0.788 µS through the capacitors, which the op sums leave out. The largest, 0.788 µS through the
+varactor at point 1, is 0.2% of G_S there. The n-well capacitance is the one value that is estimated rather
+than fitted, because the kit gives no figure for it.
 
 ## Results at tt
 
-These figures come from `make hand` on the chosen design (attempt 6 of `docs/sizing.md`, commit 7d2676b). The simulated f0 is
-the first falling crossing of Im Z_in in the same run's sweep. `docs/sizing.md` has 1.022, 2.043 and 2.979 GHz
-from the zin testbench.
+These figures come from `make hand` on attempt 7, the chosen design of `docs/sizing.md`. The simulated f0 is
+the first falling crossing of Im Z_in in the same run's sweep. `docs/sizing.md` has 1.011, 2.022 and 2.949 GHz
+from the zin testbench (`make zin` on attempt 7).
 
 | | point 1 | point 2 | point 3 |
 |---|---|---|---|
 | V_G, V_ctrl, V_L below vdd (V) | 0.66, 1.08, 0.050 | 0.80, 0.54, 0.050 | 0.90, 0.54, 0.050 |
-| k1 | 0.787 − 0.017j | 0.752 − 0.025j | 0.732 − 0.030j |
-| k1 as the divider C_C/(C_C + C_gg1) | 0.932 | 0.913 | 0.902 |
-| k3 | 0.842 | 0.834 | 0.829 |
-| C_D, C_S (fF) | 158.9, 371.0 | 160.7, 293.0 | 161.3, 268.6 |
-| G_D, G_S (mS) | 6.678, 0.440 | 6.073, 0.415 | 6.003, 0.538 |
-| L_S (nH) | 294.6 | 74.37 | 34.78 |
+| k1 | 0.7875 − 0.0171j | 0.7516 − 0.0256j | 0.7316 − 0.0304j |
+| k1 as the divider C_C/(C_C + C_gg1) | 0.9322 | 0.9134 | 0.9021 |
+| k3 | 0.8419 + 0.0001j | 0.8337 + 0.0002j | 0.8286 + 0.0003j |
+| C_D, C_S (fF) | 162.2, 371.0 | 164.0, 293.0 | 164.7, 268.6 |
+| G_D, G_S (mS) | 6.683, 0.440 | 6.077, 0.415 | 6.028, 0.538 |
+| L_S (nH) | 294.6 | 74.36 | 34.78 |
 | first-order L = 2 C_S/(k1 g_m1²) (nH) | 314.5 | 79.13 | 37.08 |
-| r_S (Ω) | 349.1 | 105.4 | 69.66 |
-| r_P (Ω) | 298.3 | 327.0 | 330.5 |
-| C_P (fF) | 79.46 | 80.33 | 80.65 |
-| f0 of the model (GHz) | 1.0230 | 2.0468 | 2.9879 |
-| f0 simulated (GHz) | 1.0219 | 2.0428 | 2.9796 |
-| error of the model's f0 | +0.10% | +0.20% | +0.28% |
-| Re Z_in at f0, model / simulated (Ω) | 290.2 / 290.2 | 315.3 / 315.6 | 313.8 / 314.4 |
+| r_S (Ω) | 349.0 | 105.3 | 69.62 |
+| r_P (Ω) | 298.1 | 326.8 | 329.2 |
+| C_P (fF) | 81.08 | 81.98 | 82.31 |
+| f0 of the model (GHz) | 1.0124 | 2.0260 | 2.9576 |
+| f0 simulated (GHz) | 1.0114 | 2.0222 | 2.9493 |
+| error of the model's f0 | +0.10% | +0.19% | +0.28% |
+| f0 of the model with real k1 and k3 (GHz) | 1.0249 | 2.0603 | 3.0145 |
+| Re Z_in at f0, model / simulated (Ω) | 289.8 / 289.9 | 314.9 / 315.2 | 312.3 / 313.0 |
 
 The model is a quasi-static two-node reduction with measured k1 and k3, so it tracks the simulation closely
-on the schematic. The first-order inductance, with the whole source capacitance C_S in place of C_v, is 6 to
-7% above L_S. C_P stays near 80 fF over the range, while V_ctrl and V_G move C_v from 28 to 138 fF and V_G moves
-g_m1. The points sit 30 mV below the top of the V_L range, and r_S is 70 to 349 Ω there.
+on the schematic. The first-order inductance, with the whole source capacitance C_S in place of C_v, is 6.4
+to 6.8% above L_S. C_P stays between 81.1 and 82.3 fF over the range, while V_ctrl and V_G move C_v from 28
+to 138 fF and V_G moves g_m1. The points sit 30 mV below the top of the V_L range, and the model's series loss
+r_S is 70 to 349 Ω there.
 
 The spec row `rlc_f0_error` (at most 15% at tt, ss and ff) is judged on the extracted layout. It stays in
 `signoff/pending` until the inductor has a layout and an rlc testbench.
@@ -192,8 +208,8 @@ The spec row `rlc_f0_error` (at most 15% at tt, ss and ff) is judged on the extr
 | a known RLC through a, b, c, d and back | `test_round_trip` |
 | an ideal RLC network in ngspice, fitted and mapped, within 1% | `test_ideal_rlc_in_ngspice_maps_back_within_1_percent` |
 | the block with 200 fF ideal capacitors in place of the varactors against eq. (4): f0 within 2% and Z_in at f0 within 3% | `test_ideal_varactors_match_equation_4` |
-| 2 C_v in place of C_v misses that block by more than 5% | `test_twice_c_v_would_miss_the_ideal_varactor_block` (17% in the run of 3841ceb) |
-| the schematic at tt point 2: f0 within 1%, Z_in at f0 within 1%, every fit within 1% of its op sum | `test_schematic_model_matches_simulation` |
+| 2 C_v in place of C_v misses that block by more than 5% | `test_twice_c_v_would_miss_the_ideal_varactor_block` (17% in the run of 3841ceb, not rerun on attempt 7) |
+| the schematic at tt point 2: f0 within 1%, Z_in at f0 within 1%, every fitted capacitance within 1% of its op sum | `test_schematic_model_matches_simulation` |
 | each condition of the mapping just past and just inside its edge | `test_mapping_fails_just_past_each_condition`, `test_mapping_holds_just_inside_each_condition`, `test_f0_needs_d_above_bc_over_a`, `test_coefficients_need_*` |
 | a missing or garbled AC sweep or fit output | `test_ac_sweep_missing_fails`, `test_garbled_ac_sweep_fails`, `test_broken_fit_output_fails` |
 | a device on `inp` or `s1` without a role, and a missing role | `test_device_without_a_role_fails`, `test_missing_role_fails` |
@@ -207,7 +223,7 @@ must fail on it. `test_planted_swap_is_caught` applies the same patch to a copy 
 The model is quasi-static, as PSP is in these runs. It reads a netlist of devices and capacitors only. An
 extracted netlist with wire resistance stops it with a message, because a resistor splits a node of the half
 circuit. The roles are found by net name, so an extracted netlist must carry the labels g1, g2, g3, g4, s1,
-s2, vp, cm and vb3 besides the ports. Only tt has been run for this page.
+s2, vp, cm, dmid and vb3 besides the ports. Only tt has been run for this page.
 
 ## Capacitor cells after extraction
 

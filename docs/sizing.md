@@ -6,17 +6,22 @@ opposite port by the PMOS capacitor C_C. M3 and M4 sit in the sources, and each 
 opposite source and biased at vb3 through the NMOS R_B. A reference current from MR and MRL, whose gates are
 at V_G, is mirrored by the PMOS MP0 and MP1 into the diode M3R, which makes vb3. One NMOS varactor C_V per side
 loads each source, and V_ctrl sets its bias. The PMOS loads M_S are driven by vp from the
-common-mode loop. That loop senses the drain common mode through the PMOS R_S, compares it with V_L in the
-pair OA and OB after the source followers FA and FB, and holds the drain common mode near V_L, so the V_L
-drop below vdd sets the loads' source-drain voltage. CP, a PMOS capacitor from vp to vdd, compensates the loop.
-R_S has its gates on vb3 and also loads the ports with a loss of its own.
+common-mode loop. That loop senses the drain common mode through the long PMOS R_S, whose gates are at vss,
+compares it with V_L in the pair OA and OB after the source followers FA and FB, and holds the drain common
+mode near V_L, so the V_L drop below vdd sets the loads' source-drain voltage. CP, a PMOS capacitor from vp to
+vdd, compensates the loop. R_D, a second PMOS pair with its gates on vb3, loads the ports with a loss of its
+own. Its midpoint dmid connects to nothing else, so the loss does not pull the sensed common mode toward the
+higher port when a large signal drives the ports apart.
 
-This page gives the chosen design (attempt 6, commit 7d2676b: the bias of attempt 5 with R_S as a port loss)
-and the attempts that led to it. Every run named "on attempt 6" ran on the tree of that commit.
+This page gives the chosen design (attempt 7: attempt 6 with the common-mode sense and the port loss in
+separate pairs) and the attempts that led to it. Every run named "on attempt 7" ran on the tree of the commit
+that brought in R_D.
 The chosen design has no invalid setting on the schematic at the five corners, at the crossings ss_cold,
 ff_hot and ff_hot_hv of the specification or at the other crossings of `docs/crossings.md`. It meets f0_low,
 f0_high and supply_current on the schematic at the five corners where the specification holds them (tt, ss,
-ff, ss_cold and ff_hot), and gate_bias at all eight corners. The parasitics of the drawn cells lower f0 enough
+ff, ss_cold and ff_hot), and gate_bias at all eight corners. After each row of `benches/overdrive.toml`, a
+differential current of up to 1 mA for microseconds, it comes back to its operating point (see Overdrive
+below). The parasitics of the drawn cells lower f0 enough
 that f0_high is already missed at ss and ss_cold by the block assembled from those cells, before any top-level
 wiring (a run reported in issue 32; no bench of this project assembles the cells yet). On the schematic the
 chosen design misses q_2ghz (Q(2 GHz) of about 2 at the box top) and f0_mismatch. Attempt 4 (commit 6ee8701)
@@ -42,7 +47,8 @@ All devices are sg13_lv. W is the total width over all fingers.
 | M3R | NMOS, diode | 9 | 0.13 | 3 | replica of M3, makes vb3 |
 | MP2 | PMOS | 0.15 | 8 | 1 | small copy of the reference current for MX |
 | MX | NMOS, diode, source on vb3 | 4 | 1 | 1 | makes vbr, the gate of R_B |
-| RS1, RS2 | PMOS, gate at vb3 | 6 | 0.5 | 2 | common-mode sense and port loss |
+| RS1, RS2 | PMOS, gate at vss | 0.15 | 5 | 1 | common-mode sense |
+| RD1, RD2 | PMOS, gate at vb3 | 6 | 0.5 | 2 | port loss, midpoint dmid |
 | FA | NMOS follower | 16 | 0.13 | 1 | level shift of cm |
 | FB | NMOS follower | 16 | 4 | 1 | level shift of V_L |
 | SA, SB | NMOS | 2 | 0.7 | 1 | follower currents |
@@ -67,13 +73,17 @@ The groups were sized for different jobs:
   with temperature. MRL is long, and it carries most of the current at the bottom of the range, where a long
   device spreads less over temperature than a short one. MP1 copies the reference 1:1 into M3R, which is
   1/6.2 of M3.
-- R_S adds a loss across the ports. Each device conducts 340 µS from its drain at tt and point 2, 416 µS at
-  point 1 and 287 µS at point 3 (`make hand`), against the core's gain, which grows with the stack current,
+- R_D adds a loss across the ports. Each device conducts 340 µS from its drain at tt and point 2, 416 µS at
+  point 1 and 288 µS at point 3 (`make hand`), against the core's gain, which grows with the stack current,
   so the loss weighs most at low V_G. Its V_SG is the drains' level less vb3, so it also grows with the
   supply, and vb3 falls as temperature rises. The edges of validity at V_G 0.55 V therefore lie 10 to 80 mV
-  above those at V_G 1.08 V at the five corners, while the edges at V_G 1.08 V, where Q(2 GHz) is read,
-  moved by at most 5 mV against attempt 5 (edge tables below and `docs/crossings.md`). With its channel
-  capacitance, 15.4 fF a device at point 2 (`make hand`), R_S lowers f0 by 3 to 5% at the same setting.
+  above those at V_G 1.08 V at the five corners (edge tables below and `docs/crossings.md`). With its channel
+  capacitance, 15.4 fF a device at point 2 (`make hand`), R_D lowers f0 by 3 to 5% at the same setting.
+- R_S only senses. Its gates at vss give it about 0.5 V more V_SG than R_D, so it keeps conducting from the
+  lower port when the ports are driven apart, and the common-mode loop holds their mean near its target. In a
+  scratch run of the first row of `benches/overdrive.toml`, cm stayed within 21 mV of the ports' mean while
+  they were up to 0.29 V apart. R_S conducts 2.9 µS a device and adds 3.2 fF to each port at point 2
+  (`make hand`).
 - R_B must carry the gate leakage of M3 and C_B at −40 °C and stay nearly open at 125 °C. Its gate is on vbr,
   the gate of the diode MX, which carries MP2's current, a fixed fraction (about 1/2,000) of the reference.
   R_B's conductance then follows that current and not a threshold. At V_GS = 0 (attempt 4) R_B was about
@@ -110,12 +120,12 @@ the scans, 100 mV at ff_hot and ff_hot_hv (edge tables below and `docs/crossings
 
 | point | V_G (V) | V_ctrl (V) | V_L drop (mV) | f0 at tt (GHz) |
 |---|---|---|---|---|
-| 1 | 0.66 | 1.08 | 50 | 1.022 |
-| 2 | 0.80 | 0.54 | 50 | 2.043 |
-| 3 | 0.90 | 0.54 | 50 | 2.979 |
+| 1 | 0.66 | 1.08 | 50 | 1.011 |
+| 2 | 0.80 | 0.54 | 50 | 2.022 |
+| 3 | 0.90 | 0.54 | 50 | 2.949 |
 
 The points sit in the middle of the V_L range. The f0 figures of the table are for the schematic, from
-`make zin` on attempt 6.
+`make zin` on attempt 7. The points were set on attempt 6, whose f0 at tt was about 1% higher.
 
 ## Scan of the box
 
@@ -127,15 +137,15 @@ settings). Every setting is measured by `analysis/zin.py`, with the validity tes
 `benches/dc_states.inc`, and f0 is refined by a linear sweep of 401 points across ±13%. The scan also prints
 the largest g3 sag (vb3 − g3 or vb3 − g4, the gate error that the leakage leaves across R_B) and the top of
 the capacitive band (the highest frequency below f0 at which Im Z is not positive). The figures below are
-from `make -j5 scan` on attempt 6.
+from `make -j5 scan` on attempt 7.
 
 | corner | bad settings | f0 min (GHz) at V_G, V_ctrl, drop | f0 max (GHz) at V_G, V_ctrl, drop | best Q(2 GHz) at V_G, V_ctrl, drop (f0) | idd max (mA) | gate error max (mV) | vs_diff max (mV) | g3 sag max (mV) | band top (MHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0 | 0.496 at 0.55, 1.08, 20 mV | 4.643 at 1.08, 0.0, 80 mV | 2.02 at 1.08, 0.0, 80 mV (4.643 GHz) | 2.062 | 0.03 | 0.25 | 0.77 | 22.4 |
-| ss | 0 | 0.378 at 0.55, 1.08, 20 mV | 3.345 at 1.08, 0.0, 80 mV | 1.58 at 1.08, 0.0, 80 mV (3.345 GHz) | 1.409 | 0.02 | 0.25 | 0.76 | 14.1 |
-| ff | 0 | 0.772 at 0.55, 1.08, 20 mV | 5.986 at 1.08, 0.0, 80 mV | 1.87 at 1.08, 0.0, 80 mV (5.986 GHz) | 2.917 | 0.06 | 0.06 | 0.28 | 35.5 |
-| sf | 0 | 0.368 at 0.55, 1.08, 20 mV | 4.347 at 1.08, 0.0, 80 mV | 1.77 at 1.08, 0.0, 80 mV (4.347 GHz) | 1.849 | 0.05 | 0.41 | 1.75 | 20.0 |
-| fs | 0 | 0.648 at 0.55, 1.08, 20 mV | 4.968 at 1.08, 0.0, 80 mV | 2.05 at 1.08, 0.0, 80 mV (4.968 GHz) | 2.273 | 0.03 | 0.08 | 0.38 | 25.1 |
+| tt | 0 | 0.491 at 0.55, 1.08, 20 mV | 4.596 at 1.08, 0.0, 80 mV | 2.01 at 1.08, 0.0, 80 mV (4.596 GHz) | 2.062 | 0.03 | 0.25 | 0.77 | 22.4 |
+| ss | 0 | 0.374 at 0.55, 1.08, 20 mV | 3.311 at 1.08, 0.0, 80 mV | 1.56 at 1.08, 0.0, 80 mV (3.311 GHz) | 1.409 | 0.02 | 0.25 | 0.76 | 14.1 |
+| ff | 0 | 0.764 at 0.55, 1.08, 20 mV | 5.925 at 1.08, 0.0, 80 mV | 1.86 at 1.08, 0.0, 80 mV (5.925 GHz) | 2.917 | 0.06 | 0.06 | 0.28 | 35.5 |
+| sf | 0 | 0.364 at 0.55, 1.08, 20 mV | 4.302 at 1.08, 0.0, 80 mV | 1.76 at 1.08, 0.0, 80 mV (4.302 GHz) | 1.849 | 0.05 | 0.41 | 1.75 | 20.0 |
+| fs | 0 | 0.642 at 0.55, 1.08, 20 mV | 4.918 at 1.08, 0.0, 80 mV | 2.04 at 1.08, 0.0, 80 mV (4.918 GHz) | 2.273 | 0.03 | 0.08 | 0.38 | 25.1 |
 
 The edge of validity is the largest V_L drop up to which every setting of an edge line is valid. Past it the
 setting fails on Re Z at f0 (the block would oscillate). Every forced branch of the DC-state search started
@@ -143,17 +153,18 @@ at least 0.5 V from zero.
 
 | corner | V_G 0.55, V_ctrl 0 | V_G 0.55, V_ctrl 1.08 | V_G 1.08, V_ctrl 0 | V_G 1.08, V_ctrl 1.08 |
 |---|---|---|---|---|
-| tt | 165 mV | 150 mV | 115 mV | 115 mV |
-| ss | 160 mV | 150 mV | 110 mV | 110 mV |
+| tt | 170 mV | 150 mV | 115 mV | 115 mV |
+| ss | 165 mV | 150 mV | 110 mV | 110 mV |
 | ff | 160 mV | 145 mV | 130 mV | 130 mV |
 | sf | 200 mV or more | 200 mV or more | 120 mV | 120 mV |
 | fs | 135 mV | 125 mV | 120 mV | 115 mV |
 
-At these five corners the edges at V_G 1.08 V lie within 110 to 130 mV, and those at V_G 0.55 V, where R_S's
+At these five corners the edges at V_G 1.08 V lie within 110 to 130 mV, and those at V_G 0.55 V, where R_D's
 loss weighs most, 10 to 80 mV higher. The crossings spread them further: 100 to 115 mV at ff_hot and
 ff_hot_hv and 135 mV to 200 mV or more at ss_cold and ss_cold_hv (`docs/crossings.md`). Inside the box a
-scratch probe (Re Z at f0 along V_L in 2.5 mV steps at five V_G values, without the DC-state search) put the
-lowest edge at 90 mV, at ff_hot_hv with V_G 0.68 or 0.82 V and V_ctrl 1.08 V. The box ends at 80 mV, so it
+scratch probe on attempt 6 (Re Z at f0 along V_L in 2.5 mV steps at five V_G values, without the DC-state
+search) put the lowest edge at 90 mV, at ff_hot_hv with V_G 0.68 or 0.82 V and V_ctrl 1.08 V. It was not
+repeated on attempt 7, whose edges on the scan's lines lie within 5 mV of attempt 6's. The box ends at 80 mV, so it
 sits 30 to 50 mV inside the edges at V_G 1.08 V of the five corners, and Q(2 GHz) at the box top is only
 about 2. Q falls by about half for every 5 mV away from the edge (attempt 4), so a box that ends
 within 5 mV of each corner's edge would need a level shift that tracks temperature (row V2 of
@@ -164,36 +175,36 @@ within 5 mV of each corner's edge would need a level shift that tracks temperatu
 ![Q(2 GHz) against the V_L drop](scan_q_vl.png)
 
 `make plots` draws both figures from the scan tables with `analysis/plot_scan.py`, from the same scan of
-attempt 6. A valid setting whose Q(2 GHz) does not exist leaves a gap, so the lines at V_G 0.55 V, where
+attempt 7. A valid setting whose Q(2 GHz) does not exist leaves a gap, so the lines at V_G 0.55 V, where
 f0 stays below 2 GHz, are not drawn.
 
 ## The zin testbench at the points
 
 `make zin` runs `signoff sim signoff/active_inductor.toml zin --schematic --samples 0` at each corner and
-point. The table is from `make zin` on attempt 6. Every run was valid, with a gate error of at most 0.024 mV
+point. The table is from `make zin` on attempt 7. Every run was valid, with a gate error of at most 0.024 mV
 and a vs_diff of at most 0.44 mV.
 
 | corner | point | f0 (GHz) | idd (mA) | L at 100 MHz (nH) | peak \|Z\| (Ω) | peak Q | Q(2 GHz) |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 1.022 | 0.315 | 63.3 | 292 | 0.32 | none |
-| tt | 2 | 2.043 | 0.725 | 50.1 | 316 | 0.92 | 0.013 |
-| tt | 3 | 2.979 | 1.142 | 27.9 | 315 | 1.26 | 0.358 |
-| ss | 1 | 0.790 | 0.235 | 96.3 | 446 | 0.29 | none |
-| ss | 2 | 1.545 | 0.523 | 75.7 | 486 | 0.71 | none |
-| ss | 3 | 2.165 | 0.806 | 51.2 | 516 | 1.07 | 0.082 |
-| ff | 1 | 1.376 | 0.487 | 62.9 | 221 | 0.53 | none |
-| ff | 2 | 2.723 | 1.069 | 29.5 | 220 | 1.08 | 0.185 |
-| ff | 3 | 3.969 | 1.645 | 14.5 | 205 | 1.24 | 0.559 |
-| sf | 1 | 0.865 | 0.249 | 37.7 | 199 | 0.19 | none |
-| sf | 2 | 1.843 | 0.607 | 52.7 | 243 | 0.76 | none |
-| sf | 3 | 2.728 | 0.985 | 32.7 | 258 | 1.23 | 0.212 |
-| fs | 1 | 1.202 | 0.395 | 83.3 | 389 | 0.49 | none |
-| fs | 2 | 2.301 | 0.863 | 43.1 | 359 | 1.06 | 0.112 |
-| fs | 3 | 3.296 | 1.318 | 23.2 | 353 | 1.33 | 0.547 |
+| tt | 1 | 1.011 | 0.315 | 63.2 | 292 | 0.31 | none |
+| tt | 2 | 2.022 | 0.725 | 50.1 | 316 | 0.92 | 0.007 |
+| tt | 3 | 2.949 | 1.142 | 27.8 | 315 | 1.26 | 0.352 |
+| ss | 1 | 0.781 | 0.235 | 96.1 | 446 | 0.29 | none |
+| ss | 2 | 1.530 | 0.523 | 75.6 | 485 | 0.71 | none |
+| ss | 3 | 2.143 | 0.806 | 51.2 | 516 | 1.07 | 0.072 |
+| ff | 1 | 1.362 | 0.487 | 62.9 | 220 | 0.53 | none |
+| ff | 2 | 2.696 | 1.069 | 29.5 | 220 | 1.08 | 0.180 |
+| ff | 3 | 3.929 | 1.645 | 14.5 | 205 | 1.24 | 0.555 |
+| sf | 1 | 0.856 | 0.249 | 37.7 | 199 | 0.19 | none |
+| sf | 2 | 1.824 | 0.607 | 52.7 | 243 | 0.76 | none |
+| sf | 3 | 2.700 | 0.985 | 32.7 | 258 | 1.23 | 0.207 |
+| fs | 1 | 1.190 | 0.395 | 83.2 | 389 | 0.49 | none |
+| fs | 2 | 2.278 | 0.863 | 43.1 | 358 | 1.06 | 0.105 |
+| fs | 3 | 3.264 | 1.318 | 23.2 | 353 | 1.33 | 0.540 |
 
 Q(2 GHz) is `none` where Im Z or Re Z at 2.0 GHz is not positive. The points sit 30 mV below the box top,
-so their Q is far below the box's best. A point moves more over the corners than in attempt 4 (1.55 to
-2.72 GHz for point 2), because at low V_G the reference current still follows one threshold.
+so their Q is far below the box's best. A point moves more over the corners than in attempt 4 (1.53 to
+2.70 GHz for point 2), because at low V_G the reference current still follows one threshold.
 
 ## Kicks, V_L steps and mismatch samples
 
@@ -201,7 +212,7 @@ so their Q is far below the box's best. A point moves more over the corners than
 of the box (the largest phase slope |dφ/dω| of Z at f0, the best Q(2 GHz) and the lowest f0) and kicks each
 with a 50 ps differential current pulse, scaled so that the first peak is 12 mV. It then steps V_L by 5 mV at
 the best-Q setting and at the lowest V_G, and at tt, ss and ff it runs 20 mismatch samples at point 2 and at
-the best-Q setting. The figures are from `make study` on attempt 6, with every kick recorded for 100 ns after
+the best-Q setting. The figures are from `make study` on attempt 7, with every kick recorded for 100 ns after
 the pulse.
 
 settle is the last time at which the difference voltage is more than 1% of the first peak away from its
@@ -210,20 +221,20 @@ average over one ringing period, given at 20 ns in % of the first peak.
 
 | corner | pick | V_G, V_ctrl, drop | settle (ns) | ringing settle (ns) | tail at 20 ns (%) |
 |---|---|---|---|---|---|
-| tt | phase slope | 0.68, 0.54, 80 mV | 0.62 | 0.95 | 0.004 |
-| tt | best Q | 1.08, 0.0, 80 mV | 0.51 | 0.52 | 0.006 |
+| tt | phase slope | 0.68, 0.54, 80 mV | 0.62 | 0.96 | 0.004 |
+| tt | best Q | 1.08, 0.0, 80 mV | 0.52 | 0.53 | 0.006 |
 | tt | lowest f0 | 0.55, 1.08, 20 mV | 0.06 | 0 | 0.001 |
-| ss | phase slope | 1.08, 1.08, 80 mV | 0.91 | 0.90 | 0.003 |
-| ss | best Q | 1.08, 0.0, 80 mV | 0.89 | 0.88 | 0.003 |
+| ss | phase slope | 1.08, 1.08, 80 mV | 0.92 | 0.91 | 0.003 |
+| ss | best Q | 1.08, 0.0, 80 mV | 0.90 | 0.89 | 0.003 |
 | ss | lowest f0 | 0.55, 1.08, 20 mV | 0.10 | 0 | 0.000 |
-| ff | phase slope | 0.55, 0.81, 80 mV | 1.10 | 0 | 0.004 |
+| ff | phase slope | 0.55, 0.54, 80 mV | 1.07 | 0 | 0.004 |
 | ff | best Q | 1.08, 0.0, 80 mV | 0.26 | 0.26 | 0.016 |
 | ff | lowest f0 | 0.55, 1.08, 20 mV | 0.43 | 0 | 0.002 |
 | sf | phase slope | 0.68, 0.81, 80 mV | 0.96 | 0 | 0.004 |
-| sf | best Q | 1.08, 0.0, 80 mV | 0.46 | 0.46 | 0.006 |
+| sf | best Q | 1.08, 0.0, 80 mV | 0.47 | 0.47 | 0.006 |
 | sf | lowest f0 | 0.55, 1.08, 20 mV | 0.05 | 0 | 0.000 |
 | fs | phase slope | 0.55, 0.54, 80 mV | 1.09 | 0 | 0.002 |
-| fs | best Q | 1.08, 0.0, 80 mV | 0.49 | 0.49 | 0.007 |
+| fs | best Q | 1.08, 0.0, 80 mV | 0.49 | 0.50 | 0.007 |
 | fs | lowest f0 | 0.55, 1.08, 20 mV | 0.71 | 0 | 0.001 |
 
 Every kick settles within 1.1 ns, against the limit of 20 ns, because the box ends 30 mV or more inside the
@@ -232,30 +243,30 @@ not ring. The slow tail through the gate networks stays below 0.02% of the first
 
 | corner | V_G, V_ctrl, drop | common-mode step (mV) | overshoot (%) | settle to 2% (ns) | differential burst (µV) |
 |---|---|---|---|---|---|
-| tt | 1.08, 0.0, 80 mV | 4.23 | 0.14 | 232 | 0.04 |
-| tt | 0.55, 0.54, 80 mV | 3.17 | 0.07 | 169 | 0.01 |
-| ss | 1.08, 0.0, 80 mV | 3.79 | 0.22 | 278 | 0.07 |
-| ss | 0.55, 0.54, 80 mV | 2.48 | 0.07 | 245 | 0.00 |
-| ff | 1.08, 0.0, 80 mV | 4.25 | 0.12 | 237 | 0.02 |
-| ff | 0.55, 0.54, 80 mV | 3.82 | 0.09 | 112 | 0.02 |
-| sf | 1.08, 0.0, 80 mV | 4.24 | 0.09 | 176 | 0.05 |
-| sf | 0.55, 0.54, 80 mV | 1.62 | 0.11 | 279 | 0.00 |
-| fs | 1.08, 0.0, 80 mV | 2.95 | 0.36 | 345 | 0.01 |
-| fs | 0.55, 0.54, 80 mV | 3.96 | 0.07 | 103 | 0.02 |
+| tt | 1.08, 0.0, 80 mV | 4.23 | 0.13 | 229 | 0.01 |
+| tt | 0.55, 0.54, 80 mV | 3.17 | 0.07 | 160 | 0.01 |
+| ss | 1.08, 0.0, 80 mV | 3.80 | 0.21 | 275 | 0.04 |
+| ss | 0.55, 0.54, 80 mV | 2.48 | 0.07 | 235 | 0.01 |
+| ff | 1.08, 0.0, 80 mV | 4.25 | 0.12 | 235 | 0.03 |
+| ff | 0.55, 0.54, 80 mV | 3.82 | 0.09 | 103 | 0.02 |
+| sf | 1.08, 0.0, 80 mV | 4.24 | 0.09 | 172 | 0.00 |
+| sf | 0.55, 0.54, 80 mV | 1.62 | 0.10 | 276 | 0.02 |
+| fs | 1.08, 0.0, 80 mV | 2.95 | 0.36 | 344 | 0.02 |
+| fs | 0.55, 0.54, 80 mV | 3.96 | 0.07 | 90 | 0.03 |
 
-The common-mode loop settles in 103 to 345 ns with at most 0.36% overshoot, and the differential voltage moves
+The common-mode loop settles in 90 to 344 ns with at most 0.36% overshoot, and the differential voltage moves
 by less than 0.1 µV. The common-mode step is smaller than the 5 mV of V_L where the loop runs near the end of
 its range (1.62 mV at sf and V_G 0.55 V). The same steps on attempt 2, before CP and R_S were changed, rang at
 15 to 20 MHz and grew at ff, sf and fs (see attempt 2 below).
 
 | corner | setting | f0 mean (GHz) | σ/mean (%) | invalid samples |
 |---|---|---|---|---|
-| tt | point 2 | 2.059 | 5.38 | 0 of 20 |
-| tt | best Q (1.08, 0.0, 80 mV) | 4.668 | 3.59 | 0 of 20 |
-| ss | point 2 | 1.557 | 5.16 | 0 of 20 |
-| ss | best Q (1.08, 0.0, 80 mV) | 3.364 | 3.54 | 0 of 20 |
-| ff | point 2 | 2.743 | 5.31 | 0 of 20 |
-| ff | best Q (1.08, 0.0, 80 mV) | 6.014 | 3.44 | 0 of 20 |
+| tt | point 2 | 1.997 | 5.58 | 0 of 20 |
+| tt | best Q (1.08, 0.0, 80 mV) | 4.554 | 4.13 | 0 of 20 |
+| ss | point 2 | 1.511 | 5.44 | 0 of 20 |
+| ss | best Q (1.08, 0.0, 80 mV) | 3.283 | 4.06 | 0 of 20 |
+| ff | point 2 | 2.661 | 5.45 | 0 of 20 |
+| ff | best Q (1.08, 0.0, 80 mV) | 5.870 | 3.93 | 0 of 20 |
 
 The samples use the kit's mismatch models with seed 1 and skip the DC-state search, because M3 and M4 have no
 DC loop. Every sample is valid at the box top, which lies 30 to 50 mV inside the edges at these corners. The
@@ -266,13 +277,13 @@ and M3R now takes a fixed current (row V1 of `doc/design_review.rst`).
 
 `make signoff` runs the f0_mismatch row on the schematic with 40 samples at each of tt, ss and ff and
 points 1, 2 and 3. The table gives signoff's σ/mean (sample standard deviation) from `make signoff` on
-attempt 6. Every one of the 360 samples was valid. The limit is 0.013333.
+attempt 7. Every one of the 360 samples was valid. The limit is 0.013333.
 
 | corner | point 1 | point 2 | point 3 |
 |---|---|---|---|
-| tt | 0.0571 | 0.0397 | 0.0359 |
-| ss | 0.0618 | 0.0383 | 0.0336 |
-| ff | 0.0526 | 0.0393 | 0.0332 |
+| tt | 0.0559 | 0.0388 | 0.0353 |
+| ss | 0.0607 | 0.0376 | 0.0332 |
+| ff | 0.0514 | 0.0384 | 0.0326 |
 
 Attempt 4 gave 0.0183 to 0.0328 in the same run, so the new bias doubled the spread.
 
@@ -281,13 +292,13 @@ Attempt 4 gave 0.0183 to 0.0328 in the same run, so the new bias doubled the spr
 `analysis/shares.py` shifts one device at a time by its one-sigma threshold, length, width and mobility
 mismatch (the kit's figures, read from `sg13g2_moslv_mismatch.lib`) and reports each device's share of the f0
 variance. Its root sum of squares is compared with 20 samples of the same setting. The table is from
-`analysis/shares.py` on attempt 6 at point 2 (the command at the end of this page).
+`analysis/shares.py` on attempt 7 at point 2 (the command at the end of this page).
 
 | corner | root sum of squares (%) | 20 samples (%) | largest shares |
 |---|---|---|---|
-| tt | 5.23 | 5.38 | MR 47%, M3R 42%, M3 and M4 5% each |
-| ss | 5.03 | 5.16 | MR 45%, M3R 43%, M3 and M4 5% each |
-| ff | 5.15 | 5.31 | MR 46%, M3R 43%, M3 and M4 4% each |
+| tt | 5.23 | 5.58 | MR 47%, M3R 42%, M3 and M4 5% each |
+| ss | 5.03 | 5.44 | MR 45%, M3R 43%, M3 and M4 5% each |
+| ff | 5.15 | 5.45 | MR 46%, M3R 43%, M3 and M4 4% each |
 
 The spread is a spread of the stack current, as in attempt 4, where the replica mirror (M1R, M3R, M3 and M4)
 carried more than 85% of it. Now MR alone carries almost half. At 0.48 µm by 0.13 µm its threshold sigma is
@@ -297,18 +308,53 @@ less than 2% together.
 
 ## Low frequency and the M_S-halved case
 
-At tt and point 2 one AC sweep from 100 Hz to 10 GHz (`make study` on attempt 6) gives Re Z of 239 Ω at
+At tt and point 2 one AC sweep from 100 Hz to 10 GHz (`make study` on attempt 7) gives Re Z of 239 Ω at
 100 Hz and 60 Ω at 10 MHz. Im Z is negative from 63 kHz to about 10 MHz (−38 Ω at 1 MHz, −0.5 Ω at 10 MHz),
-where the coupling through C_B hands over to the DC bias through R_B. From 100 MHz up to f0 (2.04 GHz) Im Z
+where the coupling through C_B hands over to the DC bias through R_B. From 100 MHz up to f0 (2.02 GHz) Im Z
 is positive, so the setting passes the validity test, which starts at 100 MHz. R_B now conducts more at high
 current, so the band reaches higher at V_G 1.08 V: its top is 14 to 36 MHz over the box at the five corners
 (scan above). A user who drives the block below about 40 MHz sees a capacitive band there.
 
 Halving the width of M_S (both loads, at tt and the best-Q setting) does not make the block oscillate or
-lose validity: f0 moves from 4.64 to 4.84 GHz, Q(2 GHz) is 3.98 and the kick settles in 1.3 ns. The
+lose validity: f0 moves from 4.60 to 4.80 GHz, Q(2 GHz) is 3.96 and the kick settles in 1.3 ns. The
 common-mode loop lowers vp until the narrower loads carry the stack current at the same V_SD, and the edge
 depends on V_SD rather than on the loads' width. The planned fault `fault:ms_halved` can therefore not fail
 the kick row on this design (`doc/design_review.rst`, row C2).
+
+## Overdrive
+
+A large differential signal can drive the ports apart for microseconds, and the block must then come back to
+its operating point. `make overdrive` runs the rows of `benches/overdrive.toml` with the rules of the README
+(each port within 2 mV of its voltage before the drive over the last tenth of a 1 ms record, and no turn of
+either port in its second half). The table is from `make overdrive` on attempt 7.
+
+| row | corner | V_G, V_ctrl, drop | drive | drive_mv | back_mv | turns |
+|---|---|---|---|---|---|---|
+| 1 | ss | 1.08, 0.0, 80 mV | 0.5 mA for 10 µs | 302.5 | 0.0008 | 0 |
+| 2 | ss | 1.08, 1.08, 80 mV | −1 mA for 1 µs | 371.0 | 0.0007 | 0 |
+| 3 | ff_hot_hv | 0.55, 1.08, 80 mV | 0.5 mA for 10 µs | 846.0 | 0.0000 | 0 |
+
+A scratch sweep of `analysis/overdrive.py` with the same rules ran 576 cases: the eight corners of the
+specification and the eight crossings of `docs/crossings.md`, V_G 0.55, 0.80 and 1.08 V, V_ctrl 0 and
+1.08 V, drops of 20 and 80 mV, and three drives (0.5 mA for 10 µs, −1 mA for 1 µs and 2 mA for 10 µs). No
+port turned in the second half of any record.
+
+- The 384 cases of the two smaller drives came back within 0.013 mV. In 44 of them the 0.5 mA drive split
+  the ports by only 61 to 99 mV, less than the 100 mV that a row needs, mostly at a 20 mV drop.
+- Of the 192 cases of 2 mA, 189 came back within 1.1 mV. That drive pushes the ports up to 2.3 V apart, past
+  both rails. At ss with V_G 0.55 V and an 80 mV drop (both ends of V_ctrl) it charges C_B so far that g3
+  returns through R_B, which conducts least at the bottom of the V_G range, and the ports were still 8.3 and
+  8.6 mV off at 1 ms. They crept back without a turn, and a scratch run of 4 ms at V_ctrl 0 had them within
+  0.1 mV of the operating point by 2 ms.
+- One case, tt_hot with V_G 1.08 V, V_ctrl 0, an 80 mV drop and 2 mA, stopped during the drive on ngspice's
+  "timestep too small" at g1. The same case with Gear at a step of at most 100 ns, or the trapezoidal rule at
+  20 ns, came back within 0.0001 mV.
+
+Scratch runs that held the ports at 1.08 and 0.2 V, or g1 at 0 V and g2 at 1.08 V, for 1 µs and then let go
+came back as well, at tt, ss, ff, ss_cold and ff_hot_hv with V_G 0.55 and 1.08 V, both ends of V_ctrl and an
+80 mV drop. On attempt 6 the four such runs at ss with V_G 1.08 V ended with the ports 0.82 to 0.95 V apart,
+three of them still swinging by about 2 V in the second half, and so did the run at ss_cold with V_G and
+V_ctrl at 1.08 V and the ports held.
 
 ## Attempts
 
@@ -461,12 +507,12 @@ corner too, ten settings at the box top with V_G 0.55 and 0.68 V were invalid (R
 V_G 0.55 V, V_ctrl 1.08 V and an 80 mV drop did not settle within its 100 ns record (`docs/crossings.md`,
 label attempt 5).
 
-### Attempt 6: R_S as a port loss (commit 7d2676b, the chosen design)
+### Attempt 6: R_S as a port loss (commit 7d2676b)
 
 What changed: R_S from 0.15/5 µm with its gates at vss to 6/0.5 µm in two fingers with its gates on vb3, and
 the points to V_G 0.66, 0.80 and 0.90 V, which put f0 at tt back near 1, 2 and 3 GHz. The bias, the core, the
 followers and the box are those of attempt 5. R_S's loss weighs most at low stack current and grows with the
-supply (the sizing notes above), so the edges at V_G 0.55 V rose by 25 mV or more and those at V_G 1.08 V by at
+supply (the notes on R_D above, which is that pair in attempt 7), so the edges at V_G 0.55 V rose by 25 mV or more and those at V_G 1.08 V by at
 most 5 mV, and f0 fell by 3 to 5% at the same setting (`make -j5 scan` and `make crossings` on attempts 5 and
 6).
 
@@ -483,6 +529,32 @@ samples of `analysis/core_study.py` (its `mismatch` function, seed 1, without th
 0.55 V, both ends of V_ctrl and an 80 mV drop found every sample valid at ff_hot_hv and ff_hot, against 22 and
 32 of 40 invalid (Re Z at f0) at ff_hot_hv on attempt 5. What attempt 6 gives up is Q(2 GHz) at the box top,
 5 to 7% lower at tt, ss and ff, and 0.11 GHz of f0 max at ss.
+
+### Attempt 7: the sense apart from the loss (the chosen design)
+
+What changed: R_S is again the sense of attempt 5 (0.15/5 µm, gates at vss), and the loss of attempt 6's R_S
+is the separate pair R_D (6/0.5 µm in two fingers, gates on vb3), whose midpoint dmid reaches no other device.
+The core, the bias, the followers, the box and the points are those of attempt 6.
+
+Attempt 6 took cm from the midpoint of its loss pair. At ss that pair has only about 0.45 V of V_SG at the
+operating point, so once the ports were far apart it conducted mainly from the higher port, and cm followed
+that port (0.96 to 0.98 V while the ports sat near 0.11 and 1.03 V). The common-mode loop then held the higher
+port near its target and did not pull the lower one back. M3 and M4, cross-coupled through C_B and biased
+through R_B, ran as an astable multivibrator. After the first row of `benches/overdrive.toml` (0.5 mA for
+10 µs at ss, V_G 1.08 V, V_ctrl 0 and an 80 mV drop) the ports flipped between about 0.1 and 1.04 V and
+turned 23 times in the second half of the 1 ms record. A scratch run with an ideal source of the ports' mean
+on cm, and the loss pair unchanged, came back within 0.01 mV, which puts the fault on the sense.
+
+| design | bad settings at the five corners | bad settings at the crossings | highest f0 min (GHz) | lowest f0 max (GHz) | idd max (mA) | best Q(2 GHz) at tt / ss / ff | ff_hot_hv kick settle (ns) | first overdrive row |
+|---|---|---|---|---|---|---|---|---|
+| attempt 6 | 0 | none | 0.955 (ff_hot) | 3.34 (ss) | 2.917 (ff) | 2.02 / 1.58 / 1.87 | 3.19 | 23 turns, 924 mV off at the end |
+| attempt 7 | 0 | none | 0.944 (ff_hot) | 3.31 (ss) | 2.917 (ff) | 2.01 / 1.56 / 1.86 | 3.22 | back within 0.001 mV, no turn |
+
+The columns are taken as for attempt 6, from `make -j5 scan`, `make crossings` and `analysis/overdrive.py` on
+each attempt. The kicks of `analysis/core_study.py --part kicks` at the scan's three picks of each crossing
+settle within 3.49 ns (ff_hot_hv, the phase-slope pick at V_G 0.68 V, V_ctrl 1.08 V and an 80 mV drop), with a
+tail of at most 0.011% at 20 ns. The sense adds 3.2 fF to each port, so f0 falls by about 1% at the same
+setting, and Q(2 GHz) at the box top by 0.3 to 1.1%.
 
 ## Finger counts of the drawn cells
 
@@ -512,24 +584,20 @@ and the zin testbench were not run again for the new counts. Their figures in th
 
 ## What limits the chosen design
 
-- q_2ghz misses on the schematic: Q(2 GHz) at the box top is 1.58 to 2.05 at the five corners. One V_L
+- q_2ghz misses on the schematic: Q(2 GHz) at the box top is 1.56 to 2.04 at the five corners. One V_L
   range must be valid at all eight corners of the specification, and the edges at V_G 1.08 V spread from
   100 mV (ff_hot and ff_hot_hv) to 140 mV (ss_cold_hv), because the followers' level shift follows
   temperature faster than the loads' V_SD at the edge. At ss_cold the common-mode loop also runs out of range (OT in triode at V_G 1.08 V), so V_L
   moves the loads' V_SD by only about 10 mV there. A level shift that tracks temperature, and an amplifier
   that stays in range at −40 °C, are needed before the box top can move toward every corner's edge (row V2
   of `doc/design_review.rst`).
-- f0_mismatch misses by more than before: σ/mean 3.4 to 5.4% in 20 samples at tt, ss and ff. MR and MRL
-  are small, and M3R now takes a fixed current from the mirror (row V1). The mismatch study sizes them.
-- The ends of the ranges have little margin. f0 min at ff_hot is 0.955 GHz (4.5% inside 1 GHz), the supply
-  current at ff is 2.917 mA (2.8% inside 3 mA), and f0 max at ss is 3.34 GHz, below the 3.5 GHz that the
+- f0_mismatch misses: σ/mean 3.3 to 6.1% in the sign-off run's 40 samples at tt, ss and ff. MR and MRL
+  are small, and M3R takes a fixed current from the mirror (row V1). The mismatch study sizes them.
+- The ends of the ranges have little margin. f0 min at ff_hot is 0.944 GHz (5.6% inside 1 GHz), the supply
+  current at ff is 2.917 mA (2.8% inside 3 mA), and f0 max at ss is 3.31 GHz, below the 3.5 GHz that the
   plan keeps for the wiring that extraction adds. The current at ff rises 1.7 mA/V with the supply (row V3).
 - gate_bias and settings_valid are met on the schematic at every corner and crossing: the gate error is at
-  most 0.35 mV (ff_hot_hv), and g3 sits at most 1.9 mV below vb3 (sf_hot) but at one setting. At ss_cold_hv,
-  V_G 1.08 V, V_ctrl 0 and a 75 mV drop, the scan's op ends with g4 2.9 mV below vb3 and s1 3.4 mV from s2,
-  while its neighbours 5 mV away are symmetric. A scratch op with abstol 1e-15, reltol 1e-6 and vntol 1e-9
-  gives a symmetric state there, so it is the default tolerance on g4, which R_B holds through a high
-  resistance at −40 °C.
+  most 0.35 mV (ff_hot_hv), and g3 sits at most 1.9 mV below vb3 (sf_hot).
 
 ## How to repeat the runs
 
@@ -541,6 +609,7 @@ and the zin testbench were not run again for the new counts. Their figures in th
 | `make zin` | the zin testbench at every corner and point (about 20 s) |
 | `make study` | kicks, V_L steps, mismatch samples, the sweep from 100 Hz and the M_S-halved case into `build/study/report.txt` (about 50 s after the scan) |
 | `make hand` | the hand model at tt and the three points into `build/hand` (`docs/hand-analysis.md`) |
+| `make overdrive` | the rows of `benches/overdrive.toml` into `build/overdrive` (about 25 s) |
 | `.venv/bin/python analysis/shares.py --corner tt --vg 0.80 --vctrl 0.54 --vl-drop 0.05 --out build/shares/tt --samples 20` | the share study at one corner and setting (point 2) |
 | `.venv/bin/python analysis/core_study.py --scan build/crossings --out build/study_crossings --corners ss_cold,ss_cold_hv,ff_hot,ff_hot_hv,tt_cold,tt_hot,tt_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot --part kicks` | the kicks at the crossings, after `make crossings` |
 | `make signoff` | the sign-off run with the mismatch samples of f0_mismatch |

@@ -260,7 +260,10 @@ def test_scaled_kick_in_ngspice(tmp_path):
           f"{figures['first_peak_v'] * 1e3:.3f} mV at {figures['pulse_ua']:.1f} uA, {seconds:.1f} s")
     assert figures["first_peak_v"] == pytest.approx(12e-3, rel=0.05)
     assert not figures["growing"]
-    assert seconds < 10
+
+    # Bound the cost by runs, not by the clock: one kick at the default pulse and one at the scaled pulse
+    decks = sorted(path.relative_to(tmp_path).as_posix() for path in tmp_path.rglob("*.sp"))
+    assert decks == ["default/kick.sp", "scaled/kick.sp"]
 
 
 # Second means for the kick

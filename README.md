@@ -36,13 +36,13 @@ cover them, are listed in `doc/design_review.rst`.
 
 | command | what it does |
 |---|---|
-| `make` | the main job: layout, sign-off and the open list (about 4 minutes on 2 cores) |
-| `make test` | the tests: pytest, tcltest, layout, netlist check, own layout check and sign-off (about 5 minutes on 2 cores) |
+| `make` | the main job: layout, sign-off and the open list (about 6 minutes on 2 cores) |
+| `make test` | the tests: pytest, tcltest, layout, netlist check, own layout check and sign-off (about 9 minutes on 2 cores) |
 
 Both commands set themselves up on a fresh machine (`make setup` makes `.venv` from `requirements.txt`).
 Most of the time goes into the sign-off run. It prints one line before it starts and is then silent for
-about 3 minutes while the 360 mismatch runs of the f0_mismatch row and the 480 runs of box_top_mismatch go
-(157 s in the CI run of commit 7d2676b in `docs/budget.md`). CI runs `bash .ci/run`, which installs what is
+about 4 minutes while the 360 mismatch runs of the f0_mismatch row and the 480 runs of box_top_mismatch go
+(258 s in the CI run of commit af834d0 in `docs/budget.md`). CI runs `bash .ci/run`, which installs what is
 missing and calls `make test`. You need the following on your machine.
 
 | what | where | installed by `.ci/run` where missing |

@@ -20,6 +20,7 @@ adds runs.
 | `.ci/run` on a fresh clone of commit e47cd48, empty HOME, under `taskset -c 0,1` | 2 cores | 3 min 22 s | pytest 58 s (465 passed, 2 expected failures), tcltest of four primitives, 18 cells in drc 16 s, lvs 9 s and pex 11 s, spec 106 s, faults 13 s |
 | `.ci/run` on a fresh clone of commit 7855212, empty HOME, under `taskset -c 0,1` | 2 cores | 6 min 44 s | pytest 87 s (531 passed, 3 expected failures), drc 21 s, lvs 13 s, pex 17 s, spec 259 s, faults 20 s; spec holds the 360 samples of f0_mismatch and 480 runs of box_top_mismatch/schematic that end in an error, because the zin bench has no points 4 to 7 yet |
 | `.ci/run` on a fresh clone of commit 7d2676b, empty HOME, under `taskset -c 0,1` | 2 cores | 4 min 25 s | pytest 67 s (571 passed, 3 expected failures), drc 15 s, lvs 9 s, pex 10 s, spec 157 s, faults 18 s (six, with rs_undamped); spec holds the 360 samples of f0_mismatch and 480 runs of box_top_mismatch/schematic that end in an error, because the zin bench has no points 4 to 7 yet |
+| `.ci/run` on a fresh clone of commit af834d0, empty HOME, under `taskset -c 0,1` | 2 cores | 8 min 48 s | pytest 177 s (610 passed, 3 expected failures), 19 cells in drc 26 s, lvs 18 s and pex 20 s, spec 258 s, faults 51 s (seven, with rd_removed and sense_on_loss); pytest now holds the three overdrive rows of 1 ms and the second simulation of the first row |
 
 ## Counts of the signoff run
 
@@ -34,7 +35,9 @@ These counts are from `signoff run signoff/active_inductor.toml` in the 2-core r
 | faults | 2 command faults (ring_opened, dummy_removed), each a layout rebuild and `make check-layout`, and from 12e03aa rlc_cp_rp_swapped, the round-trip pytest of the RLC mapping, with no simulation; from e47cd48 also mirror_unit_moved and varactor_row_moved, two more layout rebuilds | 4 s, then 4 s, then 8 s for all three, then 13 s for all five |
 | spec | the zin testbench on the schematic for f0_mismatch: 40 mismatch samples at each of tt, ss and ff and points 1, 2 and 3 | 131 s at 8291a06, 104 s at e3353dd |
 
-Op+AC settings: 360 of 9,000 at 8291a06. Transients: 0 of 120.
+Op+AC settings: 360 of 9,000 at 8291a06. Transients: 0 of 120 in the spec rows. The faults rd_removed and
+sense_on_loss run pytest on a patched copy, one kick and three overdrive transients, so the signoff run holds
+4 of 120 from af834d0.
 
 The hand model's pytest runs (`tests/test_rlc_model.py`, `tests/test_op_values.py`) call ngspice directly
 and are not signoff settings. Together they take about 2 s. `make hand` is not part of CI.

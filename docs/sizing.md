@@ -14,8 +14,8 @@ own. Its midpoint dmid connects to nothing else, so the loss does not pull the s
 higher port when a large signal drives the ports apart.
 
 This page gives the chosen design (attempt 7: attempt 6 with the common-mode sense and the port loss in
-separate pairs) and the attempts that led to it. Every run named "on attempt 7" ran on the tree of the commit
-that brought in R_D.
+separate pairs, commit 7e67f4a) and the attempts that led to it. Every run named "on attempt 7" ran on the
+tree of that commit.
 The chosen design has no invalid setting on the schematic at the five corners, at the crossings ss_cold,
 ff_hot and ff_hot_hv of the specification or at the other crossings of `docs/crossings.md`. It meets f0_low,
 f0_high and supply_current on the schematic at the five corners where the specification holds them (tt, ss,
@@ -530,7 +530,7 @@ samples of `analysis/core_study.py` (its `mismatch` function, seed 1, without th
 32 of 40 invalid (Re Z at f0) at ff_hot_hv on attempt 5. What attempt 6 gives up is Q(2 GHz) at the box top,
 5 to 7% lower at tt, ss and ff, and 0.11 GHz of f0 max at ss.
 
-### Attempt 7: the sense apart from the loss (the chosen design)
+### Attempt 7: the sense apart from the loss (commit 7e67f4a, the chosen design)
 
 What changed: R_S is again the sense of attempt 5 (0.15/5 µm, gates at vss), and the loss of attempt 6's R_S
 is the separate pair R_D (6/0.5 µm in two fingers, gates on vb3), whose midpoint dmid reaches no other device.

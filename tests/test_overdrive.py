@@ -12,6 +12,7 @@ CASES = ROOT / "tests" / "cases" / "overdrive"
 sys.path.insert(0, str(ROOT / "analysis"))
 
 import overdrive  # noqa: E402
+import transient  # noqa: E402
 from overdrive import OverdriveError  # noqa: E402
 from transient import TransientError  # noqa: E402
 
@@ -178,7 +179,6 @@ def test_a_bad_record_fails(case, says):
 ])
 def test_a_bad_wave_file_fails(name, says):
     print(f"case: the wave file {name}")
-    import transient
     with pytest.raises(TransientError, match=says):
         transient.read_wave(CASES / name)
 

@@ -538,12 +538,13 @@ The core, the bias, the followers, the box and the points are those of attempt 6
 
 Attempt 6 took cm from the midpoint of its loss pair. At ss that pair has only about 0.45 V of V_SG at the
 operating point, so once the ports were far apart it conducted mainly from the higher port, and cm followed
-that port (0.96 to 0.98 V while the ports sat near 0.11 and 1.03 V). The common-mode loop then held the higher
-port near its target and did not pull the lower one back. M3 and M4, cross-coupled through C_B and biased
-through R_B, ran as an astable multivibrator. After the first row of `benches/overdrive.toml` (0.5 mA for
-10 µs at ss, V_G 1.08 V, V_ctrl 0 and an 80 mV drop) the ports flipped between about 0.1 and 1.04 V and
-turned 23 times in the second half of the 1 ms record. A scratch run with an ideal source of the ports' mean
-on cm, and the loss pair unchanged, came back within 0.01 mV, which puts the fault on the sense.
+that port. The common-mode loop then held the higher port near its target and did not pull the lower one
+back. M3 and M4, cross-coupled through C_B and biased through R_B, ran as an astable multivibrator. After the
+first row of `benches/overdrive.toml` (0.5 mA for 10 µs at ss, V_G 1.08 V, V_ctrl 0 and an 80 mV drop) the
+ports flipped between about 0.1 and 1.04 V and turned 23 times in the second half of the 1 ms record. In a
+scratch run of that row, cm stayed at 0.96 to 0.98 V while the ports sat at 0.11 to 0.25 V and 1.01 to
+1.03 V. Another scratch run with an ideal source of the ports' mean on cm, and the loss pair unchanged, came
+back within 0.01 mV, which puts the fault on the sense.
 
 | design | bad settings at the five corners | bad settings at the crossings | highest f0 min (GHz) | lowest f0 max (GHz) | idd max (mA) | best Q(2 GHz) at tt / ss / ff | ff_hot_hv kick settle (ns) | first overdrive row |
 |---|---|---|---|---|---|---|---|---|

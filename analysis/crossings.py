@@ -3,19 +3,17 @@
 import argparse
 import hashlib
 import json
-import math
 import os
 import re
 import subprocess
 import sys
 import tempfile
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import scan  # noqa: E402
-from scan import ScanError  # noqa: E402
+from scan import ScanError, is_number  # noqa: E402
 import kick  # noqa: E402
 from kick import KickError  # noqa: E402
 from transient import TransientError  # noqa: E402
@@ -91,10 +89,6 @@ class CrossingsError(RuntimeError):
 
 # Checks
 
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def check_corners():
     """Every corner must be known to the scan, and every crossing corner scanned, before anything runs."""
     for corner in CORNERS:
@@ -145,31 +139,7 @@ def skipped_rows(path=None):
 def read_kicks(path=None):
     """The [[kick]] rows of the crossings file, each at a scanned corner with a finite setting."""
     path = scan.CROSSINGS if path is None else path
-    try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("kick", [])
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise CrossingsError(f"{path}: cannot read the kicks ({err})") from None
-    if not isinstance(rows, list):
-        raise CrossingsError(f"{path}: kick is not a list of [[kick]] tables")
-    kicks = []
-    for number, row in enumerate(rows, 1):
-        where = f"{path}: kick {number}"
-        if not isinstance(row, dict):
-            raise CrossingsError(f"{where} is not a table")
-        missing = [key for key in KICK_KEYS if key not in row]
-        if missing:
-            raise CrossingsError(f"{where} has no {', '.join(missing)}")
-        unknown = [key for key in row if key not in KICK_KEYS]
-        if unknown:
-            raise CrossingsError(f"{where} has the unknown key {', '.join(unknown)}")
-        if row["corner"] not in CORNERS:
-            raise CrossingsError(f"{where}: corner {row['corner']!r} is not one of the crossings")
-        for key in ("vg", "vctrl", "vl_drop"):
-            if not is_number(row[key]):
-                raise CrossingsError(f"{where}: {key} = {row[key]!r} is not a number")
-        kicks.append({key: row[key] for key in KICK_KEYS})
-    return kicks
+    return scan.read_tables(path, "kick", KICK_KEYS, CORNERS, CrossingsError, "kicks", "the crossings")
 
 
 def netlist_hash(path):

@@ -1,9 +1,7 @@
 # Overdrive and recovery of the block
 
 import argparse
-import math
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -43,43 +41,20 @@ class OverdriveError(RuntimeError):
 
 # Rows
 
-def is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 def read_rows(path=ROWS):
     """The [[overdrive]] rows of benches/overdrive.toml, each at a known corner with finite values."""
-    try:
-        with open(path, "rb") as handle:
-            rows = tomllib.load(handle).get("overdrive", [])
-    except (OSError, tomllib.TOMLDecodeError) as err:
-        raise OverdriveError(f"{path}: cannot read the rows ({err})") from None
-    if not isinstance(rows, list) or not rows:
-        raise OverdriveError(f"{path}: no [[overdrive]] row")
     known = [corner["name"] for corner in scan.known_corners()]
-    checked = []
+    rows = scan.read_tables(path, "overdrive", ROW_KEYS, known, OverdriveError, "rows", " ".join(known))
+    if not rows:
+        raise OverdriveError(f"{path}: no [[overdrive]] row")
     for number, row in enumerate(rows, 1):
         where = f"{path}: overdrive {number}"
-        if not isinstance(row, dict):
-            raise OverdriveError(f"{where} is not a table")
-        missing = [key for key in ROW_KEYS if key not in row]
-        if missing:
-            raise OverdriveError(f"{where} has no {', '.join(missing)}")
-        unknown = [key for key in row if key not in ROW_KEYS]
-        if unknown:
-            raise OverdriveError(f"{where} has the unknown key {', '.join(unknown)}")
-        if row["corner"] not in known:
-            raise OverdriveError(f"{where}: corner {row['corner']!r} is not one of {' '.join(known)}")
-        for key in ROW_KEYS[1:]:
-            if not is_number(row[key]):
-                raise OverdriveError(f"{where}: {key} = {row[key]!r} is not a number")
         if row["current_ma"] == 0 or row["width_us"] <= 0:
             raise OverdriveError(f"{where}: the drive needs a current other than 0 and a positive width")
         if row["record_us"] * 1e-6 < 2 * (DRIVE_START + row["width_us"] * 1e-6 + 2 * DRIVE_EDGE):
             raise OverdriveError(f"{where}: record_us = {row['record_us']} ends before twice the drive's end, "
                                  "so its second half would hold the drive")
-        checked.append({key: row[key] for key in ROW_KEYS})
-    return checked
+    return rows
 
 
 # Deck

@@ -121,6 +121,40 @@ def read_corner(name, path=LIMITS, crossings=CROSSINGS):
     raise ScanError(f"corner {name} is not in {where} (it has {known})")
 
 
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def read_tables(path, table, keys, corners, error, label, corners_label):
+    """The [[table]] entries of a TOML file, each with exactly keys, a corner among corners and numbers in the
+    other keys. error is the exception to raise, label names what is read and corners_label the corners."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get(table, [])
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        raise error(f"{path}: cannot read the {label} ({err})") from None
+    if not isinstance(rows, list):
+        raise error(f"{path}: {table} is not a list of [[{table}]] tables")
+    checked = []
+    for number, row in enumerate(rows, 1):
+        where = f"{path}: {table} {number}"
+        if not isinstance(row, dict):
+            raise error(f"{where} is not a table")
+        missing = [key for key in keys if key not in row]
+        if missing:
+            raise error(f"{where} has no {', '.join(missing)}")
+        unknown = [key for key in row if key not in keys]
+        if unknown:
+            raise error(f"{where} has the unknown key {', '.join(unknown)}")
+        if row["corner"] not in corners:
+            raise error(f"{where}: corner {row['corner']!r} is not one of {corners_label}")
+        for key in keys:
+            if key != "corner" and not is_number(row[key]):
+                raise error(f"{where}: {key} = {row[key]!r} is not a number")
+        checked.append({key: row[key] for key in keys})
+    return checked
+
+
 def read_spec_row(name, path=LIMITS):
     """The one [[spec]] row name of the specification, as a table."""
     try:

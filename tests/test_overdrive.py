@@ -216,7 +216,7 @@ def test_a_row_without_a_key_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, says", [("", "no \\[\\[overdrive\\]\\] row"), ("[[overdrive]\n", "cannot read"),
-                                        ("overdrive = 3\n", "no \\[\\[overdrive\\]\\] row")])
+                                        ("overdrive = 3\n", "overdrive is not a list")])
 def test_an_empty_or_garbled_rows_file_fails(tmp_path, text, says):
     print(f"case: a rows file holding {text!r}")
     path = tmp_path / "rows.toml"

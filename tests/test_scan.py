@@ -264,3 +264,25 @@ def test_missing_search_file_fails(tmp_path):
     with pytest.raises(ScanError, match="nosearch.inc: cannot read"):
         scan.dc_search(tmp_path / "nosearch.inc")
 
+
+
+@pytest.mark.parametrize("text, says", [
+    ("row = [1, 2]\n", "row 1 is not a table"),
+    ('[[row]]\ncorner = "tt"\nvg = 1.0\n[[row]]\ncorner = "nokit"\nvg = 1.0\n',
+     "row 2: corner 'nokit' is not one of tt"),
+    ('[[row]]\ncorner = "tt"\nvg = nan\n', "row 1: vg = nan is not a number"),
+])
+def test_tables_of_a_rows_file_are_checked(tmp_path, text, says):
+    print(f"case: a rows file that fails with '{says}'")
+    path = tmp_path / "rows.toml"
+    path.write_text(text)
+    with pytest.raises(ScanError, match=says):
+        scan.read_tables(path, "row", ("corner", "vg"), ("tt",), ScanError, "rows", "tt")
+
+
+def test_tables_of_a_rows_file_are_returned_with_their_keys(tmp_path):
+    print("case: two good rows come back in order")
+    path = tmp_path / "rows.toml"
+    path.write_text('[[row]]\ncorner = "tt"\nvg = 1.0\n[[row]]\ncorner = "tt"\nvg = 0.5\n')
+    rows = scan.read_tables(path, "row", ("corner", "vg"), ("tt",), ScanError, "rows", "tt")
+    assert rows == [{"corner": "tt", "vg": 1.0}, {"corner": "tt", "vg": 0.5}]

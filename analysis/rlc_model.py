@@ -142,24 +142,27 @@ def mos_terms(roles, k1, k3, omega):
     m1, m3, ms, rs, rd = roles["M1"], roles["M3"], roles["MS"], roles["RS"], roles["RD"]
     terms = [
         Term("M1 drain: g_ds1 - k1 g_m1", "d", m1["gds"] - k1 * m1["gm"], -(m1["gm"] + m1["gds"] + m1["gmb"])),
-        Term("M1 drain: C_d1 = C_dd1 + C_jd1 + C_gdol1", "d", jw * (m1["cdd"] + m1["cjd"] + m1["cgdol"]),
-             -jw * m1["cds"]),
+        Term("M1 drain: C_d1 = C_dd1 + C_jd1 + C_gdol1", "d", jw * cap_drain(m1), -jw * m1["cds"]),
         Term("M1 drain: k1 C_dg1, C_dg1 = C_dg + C_gdol", "d", jw * k1 * (m1["cdg"] + m1["cgdol"])),
-        Term("M_S load: G_MS + s C_dMS", "d", ms["gds"] + jw * (ms["cdd"] + ms["cjd"] + ms["cgdol"])),
-        Term("sense device: G_RS + s C_RS", "d", rs["gds"] + jw * (rs["cdd"] + rs["cjd"] + rs["cgdol"])),
-        Term("loss device: G_RD + s C_RD", "d", rd["gds"] + jw * (rd["cdd"] + rd["cjd"] + rd["cgdol"])),
+        Term("M_S load: G_MS + s C_dMS", "d", ms["gds"] + jw * cap_drain(ms)),
+        Term("sense device: G_RS + s C_RS", "d", rs["gds"] + jw * cap_drain(rs)),
+        Term("loss device: G_RD + s C_RD", "d", rd["gds"] + jw * cap_drain(rd)),
         Term("gate coupling: C_C (1 - k1)", "d", jw * cap_gate(roles["CC"]) * (1 - k1)),
         Term("M1 source: g_m1 + g_ds1 + g_mb1", "s", m1["gm"] + m1["gds"] + m1["gmb"], k1 * m1["gm"] - m1["gds"]),
         Term("M1 source: C_s1 = C_ss1 + C_js1 + C_gsol1", "s", jw * (m1["css"] + m1["cjs"] + m1["cgsol"]),
              jw * (k1 * (m1["csg"] + m1["cgsol"]) - m1["csd"])),
         Term("M3 drain: g_ds3 - k3 g_m3", "s", m3["gds"] - k3 * m3["gm"]),
-        Term("M3 drain: C_d3 + k3 C_dg3", "s", jw * (m3["cdd"] + m3["cjd"] + m3["cgdol"]
-                                                     + k3 * (m3["cdg"] + m3["cgdol"]))),
+        Term("M3 drain: C_d3 + k3 C_dg3", "s", jw * (cap_drain(m3) + k3 * (m3["cdg"] + m3["cgdol"]))),
         Term("M4 gate through C_B: C_B (1 - k3)", "s", jw * cap_gate(roles["CB"]) * (1 - k3)),
     ]
     if "CV" in roles:
         terms.append(Term("varactor: C_v", "s", jw * cap_varactor(roles["CV"])))
     return terms
+
+
+def cap_drain(values):
+    """Capacitance at the drain: its own charge term, the junction and the overlap."""
+    return values["cdd"] + values["cjd"] + values["cgdol"]
 
 
 def cap_gate(values):
@@ -363,7 +366,7 @@ def op_lumped(roles):
     out = {}
     for role in ("MS", "RS", "RD"):
         values = roles[role]
-        out[role] = {"g_s": values["gds"], "c_f": values["cdd"] + values["cjd"] + values["cgdol"]}
+        out[role] = {"g_s": values["gds"], "c_f": cap_drain(values)}
     out["CC"] = {"g_s": 0.0, "c_f": cap_gate(roles["CC"])}
     out["CB"] = {"g_s": 0.0, "c_f": cap_gate(roles["CB"])}
     if "CV" in roles:
@@ -450,12 +453,12 @@ def quantities(roles):
         "g_m1_ms": m1["gm"] * 1e3, "g_mb1_ms": m1["gmb"] * 1e3, "g_ds1_ms": m1["gds"] * 1e3,
         "g_m3_ms": m3["gm"] * 1e3, "g_ds3_ms": m3["gds"] * 1e3, "g_ms_ms": ms["gds"] * 1e3,
         "g_rs_ms": rs["gds"] * 1e3, "g_rd_ms": rd["gds"] * 1e3,
-        "c_gg1_ff": cap_gate(m1), "c_d1_ff": m1["cdd"] + m1["cjd"] + m1["cgdol"],
+        "c_gg1_ff": cap_gate(m1), "c_d1_ff": cap_drain(m1),
         "c_dg1_ff": m1["cdg"] + m1["cgdol"], "c_s1_ff": m1["css"] + m1["cjs"] + m1["cgsol"],
         "c_sg1_ff": m1["csg"] + m1["cgsol"], "c_gs1_ff": m1["cgs"] + m1["cgsol"], "c_ds1_ff": m1["cds"],
-        "c_sd1_ff": m1["csd"], "c_d3_ff": m3["cdd"] + m3["cjd"] + m3["cgdol"], "c_dg3_ff": m3["cdg"] + m3["cgdol"],
-        "c_gg3_ff": cap_gate(m3), "c_dms_ff": ms["cdd"] + ms["cjd"] + ms["cgdol"],
-        "c_rs_ff": rs["cdd"] + rs["cjd"] + rs["cgdol"], "c_rd_ff": rd["cdd"] + rd["cjd"] + rd["cgdol"],
+        "c_sd1_ff": m1["csd"], "c_d3_ff": cap_drain(m3), "c_dg3_ff": m3["cdg"] + m3["cgdol"],
+        "c_gg3_ff": cap_gate(m3), "c_dms_ff": cap_drain(ms),
+        "c_rs_ff": cap_drain(rs), "c_rd_ff": cap_drain(rd),
         "c_c_ff": cap_gate(roles["CC"]),
         "c_b_ff": cap_gate(roles["CB"]),
     }
